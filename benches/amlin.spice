@@ -1,0 +1,57 @@
+amlin : output against drain supply scale at 2.4 GHz
+* =============================================================================
+*  amlin.spice : drive at 25, 50, 75 and 100 % of both drain supplies
+* =============================================================================
+
+.include pa/pa_top.spice
+
+.param period = 416.6667p
+.param scale  = 1
+
+* -----------------------------------------------------------------------------
+*  Source, 50 ohm and 30 ps edges
+* -----------------------------------------------------------------------------
+vsrc    src    0       pulse(0 1.2 0 30p 30p {period/2 - 30p} {period})
+rsrc    src    in      50
+
+* -----------------------------------------------------------------------------
+*  Supplies through bond wires
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       {vdd}
+rdd     vdd_s  vdd_b   0.1
+ldd     vdd_b  vdd12   1n
+vbotsrc vbot_s 0       {vbot*scale}
+rbot    vbot_s vbot_b  0.1
+lbot    vbot_b vbot    1n
+vtopsrc vtop_s 0       {vtop*scale}
+rtop    vtop_s vtop_b  0.1
+ltop    vtop_b vtop    1n
+
+* -----------------------------------------------------------------------------
+*  Amplifier and load
+* -----------------------------------------------------------------------------
+xpa     in     out     vdd12   vbot   vtop   0   pa_top
+rload   out    0       50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+foreach percent 25 50 75 100
+  let fraction = $percent/100
+  alterparam scale = $&fraction
+  reset
+  tran 1p 16.66667n 0 2p
+  let vsrc  = v(src)
+  let vout  = v(out)
+  let vmid  = v(xpa.mid)
+  let vgtop = v(xpa.gtop)
+  let ibot  = -i(vbotsrc)
+  let itop  = -i(vtopsrc)
+  let vbot  = v(vbot_s)
+  let vtop  = v(vtop_s)
+  wrdata amlin_$percent.dat vsrc vout vmid vgtop ibot itop vbot vtop
+end
+.endc
+
+.end

@@ -1,0 +1,63 @@
+drive : saturated drive at 2.4 GHz into 50 ohm
+* =============================================================================
+*  drive.spice : saturated drive, steady state, 50 ohm load
+* =============================================================================
+
+.include pa/pa_top.spice
+
+.param period = 416.6667p
+
+* -----------------------------------------------------------------------------
+*  Source, 50 ohm and 30 ps edges
+* -----------------------------------------------------------------------------
+vsrc    src    0       pulse(0 1.2 0 30p 30p {period/2 - 30p} {period})
+rsrc    src    in      50
+
+* -----------------------------------------------------------------------------
+*  Supplies through bond wires
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       {vdd}
+rdd     vdd_s  vdd_b   0.1
+ldd     vdd_b  vdd12   1n
+vbotsrc vbot_s 0       {vbot}
+rbot    vbot_s vbot_b  0.1
+lbot    vbot_b vbot    1n
+vtopsrc vtop_s 0       {vtop}
+rtop    vtop_s vtop_b  0.1
+ltop    vtop_b vtop    1n
+
+* -----------------------------------------------------------------------------
+*  Amplifier and load
+* -----------------------------------------------------------------------------
+xpa     in     out     vdd12   vbot   vtop   0   pa_top
+rload   out    0       50
+
+* 30 settling cycles, then 10 measured
+.tran 1p 16.66667n 0 2p
+
+.control
+run
+
+let vsrc  = v(src)
+let vin   = v(in)
+let vout  = v(out)
+let vgbot = v(xpa.gbot)
+let vmid  = v(xpa.mid)
+let vdtop = v(xpa.dtop)
+let vgtop = v(xpa.gtop)
+let vgnd  = v(xpa.vssc)
+* rwgnd in pa_top is 0.05 ohm
+let im1   = v(xpa.vssc)/0.05
+let ibot  = -i(vbotsrc)
+let itop  = -i(vtopsrc)
+let idd   = -i(vddsrc)
+let vbot  = v(vbot_s)
+let vtop  = v(vtop_s)
+let vdd   = v(vdd_s)
+
+set wr_singlescale
+set wr_vecnames
+wrdata drive.dat vsrc vin vout vgbot vmid vdtop vgtop vgnd im1 ibot itop idd vbot vtop vdd
+.endc
+
+.end

@@ -1,0 +1,55 @@
+quiet : no drive, open output, rails ramped from zero
+* =============================================================================
+*  quiet.spice : rest state and oscillation with no drive
+* =============================================================================
+
+.include pa/pa_top.spice
+
+* -----------------------------------------------------------------------------
+*  Source at rest through 50 ohm
+* -----------------------------------------------------------------------------
+vsrc    src    0       0
+rsrc    src    in      50
+
+* -----------------------------------------------------------------------------
+*  Supplies ramped from zero in 1 ns
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       pwl(0 0 1n {vdd})
+rdd     vdd_s  vdd_b   0.1
+ldd     vdd_b  vdd12   1n
+vbotsrc vbot_s 0       pwl(0 0 1n {vbot})
+rbot    vbot_s vbot_b  0.1
+lbot    vbot_b vbot    1n
+vtopsrc vtop_s 0       pwl(0 0 1n {vtop})
+rtop    vtop_s vtop_b  0.1
+ltop    vtop_b vtop    1n
+
+* -----------------------------------------------------------------------------
+*  Amplifier, output open
+* -----------------------------------------------------------------------------
+xpa     in     out     vdd12   vbot   vtop   0   pa_top
+
+* every node starts at zero, so the ramp is a real power-up
+.tran 2p 40n 0 5p uic
+
+.control
+run
+let vout  = v(out)
+let vmid  = v(xpa.mid)
+let vdtop = v(xpa.dtop)
+let vgtop = v(xpa.gtop)
+let vgbot = v(xpa.gbot)
+* rwgnd in pa_top is 0.05 ohm
+let im1   = v(xpa.vssc)/0.05
+let ibot  = -i(vbotsrc)
+let itop  = -i(vtopsrc)
+let idd   = -i(vddsrc)
+let vbot  = v(vbot_s)
+let vtop  = v(vtop_s)
+let vdd   = v(vdd_s)
+set wr_singlescale
+set wr_vecnames
+wrdata quiet.dat vout vmid vdtop vgtop vgbot im1 ibot itop idd vbot vtop vdd
+.endc
+
+.end

@@ -1,0 +1,153 @@
+=============================================
+Design review of the stacked class-E driver
+=============================================
+
+1 Scope
+=======
+
+The plan of the driver was read against the specification by reviewers who
+had no part in it. Each finding below is a concrete failing case worked by
+hand, with no simulation. Every finding was fixed in the plan before the first
+circuit was written. No limit of the specification was eased. A second reading
+of the plan added cases S1 to S5.
+
+2 Findings
+==========
+
+The table below lists each failing case, its severity, the fix and the run
+that covers it. "Not built yet" means that the covering run needs a part that
+is still on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At tt the lossless drain draw is 16 mW while conduction in M1 and M2,
+       feed inductors and matches take 40 to 60 %, so estimates gave 26 to
+       37 % efficiency and 6 to 8.6 dBm at 95 % supplies. A 40 ps edge costs
+       13 mW per mm of M1 in the predriver.
+     - serious
+     - Budget rebuilt for 10 dBm, resonators merged into the matches, 70 ps
+       gate edge, M1 chosen between conduction and gate power from the device
+       tables.
+     - drive bench at every corner, which prints the loss of each inductor,
+       the switch loss and the predriver power (rows pout, efficiency,
+       dc_power).
+   * - R2
+     - At 25 % supply the intermediate node peaks at 0.29 V while the top
+       gate sits near 0.9 V, so M2 never turns off and the top path's
+       fundamental halves. With an equal power split the 25 % point falls
+       1.8 to 2.5 dB below the line.
+     - serious
+     - The top path carries about a third of the output power. amlin prints
+       20 log10(A/s), the least Vgs of M2 and both supply currents at each
+       point, and the datasheet states any sink current of vbot.
+     - amlin bench at every corner (rows amplitude_line, phase_sweep).
+   * - R3
+     - The stress table used 3.56 times the supply. The tuned waveform peaks
+       at 3.65 times, so at 105 % the top drain reaches 2.45 V and, at the
+       slow corners with the top gate at 0.855 V, M2 sees 1.37 V gate to
+       drain unless the gate follows the intermediate node by at least 0.31.
+     - serious
+     - Stress budget at 3.65 times each supply and the corner's own rail.
+       Cg is sized for a follow fraction near 0.36 at slow_hot with high
+       capacitor corners.
+     - drive bench stress rows at 105 % at every corner, and the mismatch
+       row vgd_top_mismatch.
+   * - R4
+     - A switch model with only on-resistance and C(V) holds the top gate at
+       0.9 V, so the model's M2 first turns off at 38 % supply against about
+       48 % on transistors, four steps of the fine sweep apart.
+     - serious
+     - The model's top switch keeps its gate node with Cgs and Cgd charge and
+       the real Cg and divider.
+     - Not built yet (the model bench prints its error at the four amlin
+       points).
+   * - R5
+     - With only the first inverter self-biased, a few millivolts of offset
+       put M1's gate at either rail, and with M1 on the feed inductors pass
+       about 260 mA.
+     - serious
+     - The input is DC-coupled through an R-C termination that passes no DC,
+       the inverter count to M1's gate is even and the input rests low, so M1
+       rests off. The stability bench finds its own bias.
+     - quiet bench (rest currents) and stability bench (bias by bisection).
+   * - R6
+     - Cg placed from the top gate to the intermediate node makes the gate
+       follow by 0.9, so M2 never turns off, every stress row passes and the
+       planted Cg fault could never be caught.
+     - serious
+     - Cg runs from the top gate to ground. The planted fault is Cg four
+       times too large, which drops the follow fraction to about 0.09.
+     - Netlist (pa_core). The fault entry is not built yet.
+   * - R7
+     - L-sections from 17.5 to 100 ohm and from 70 to 100 ohm shift about
+       -65 and -33 degrees. Driven in phase, the branches then present
+       18.3 - j7.8 and 51 + j7.3 ohm and the top stage loses zero-voltage
+       switching.
+     - minor
+     - M_A and M_B are designed for equal insertion phase, with the pad
+       capacitance inside the match.
+     - network bench: each branch impedance within 5 % and 5 degrees of its
+       design value at every corner (project rows network_*).
+   * - R8
+     - With the input at rest M1 is off, but M2 conducts from vtop into vbot,
+       about 35 mA, which a supply modulator may not sink.
+     - serious
+     - The datasheet states the current and that the modulator parks both
+       supplies at zero when idle. An enable that pulls the top gate low is
+       the first mode to add.
+     - quiet bench (prints the current from vtop into vbot).
+   * - S1
+     - Every binding row sits in the configuration of kind models, whose
+       decks take the schematic core. A drawn core with more capacitance at
+       the top gate could follow less and miss vgd_top while the schematic
+       row passes, and a circuit fault patched into the schematic would not
+       reach the extracted netlist.
+     - serious
+     - Once pa_core is drawn it gets its layout key in signoff/pa.toml, so
+       every transistor bench of that configuration loads the extracted core
+       and fails without it. Circuit faults then patch the layout script's
+       parameters as well.
+     - Not built yet (the drawn core is on the pending list with this rule).
+   * - S2
+     - Capacitance-only extraction drops wiring resistance. About 0.2 ohm of
+       thin metal in M1's source and drain takes 1.5 mW, near 7 % of the
+       drain power, and no row would show it.
+     - serious
+     - pa_top carries series resistance estimates on the intermediate node,
+       the top drain and the switch ground. Once drawn, these are recomputed
+       from the drawn metal and vias.
+     - drive bench (the estimates are in every transistor bench). The values
+       from drawn metal are not built yet.
+   * - S3
+     - The stability bench sets its bias from a DC sweep. With a chain gain
+       near 1e4 a 1 mV sweep jumps from rail to rail, so the S-parameter point
+       can leave M1 fully on or off, where mu exceeds 1 trivially.
+     - serious
+     - The input level is found by bisection until the bottom gate sits at
+       half the rail. The bench prints the gate's offset, and a project row
+       holds it within 50 mV.
+     - stability bench (project row stability_bias).
+   * - S4
+     - The plan sized M1's metal for 40 mA DC and 110 mA peak, while the
+       power budget returns about 57 mA DC and 157 mA peak through M1.
+     - serious
+     - The drive bench prints the mean and peak current in M1's source path.
+       The layout will size metal, contacts and vias for the largest values
+       over the corners at 105 % supplies.
+     - drive bench (im1_mean_ma, im1_peak_ma). The layout is not built yet.
+   * - S5
+     - A signed model error passes however far the model reads below the
+       transistors, because the row has only a maximum.
+     - serious
+     - psat_err_db is the absolute difference in dB between the model's and
+       the transistors' saturated output power, tested with the model both
+       above and below.
+     - Not built yet (the model is on the pending list with this rule).
