@@ -50,7 +50,7 @@ foreach percent 25 50 75 100
   let itop  = -i(vtopsrc)
   let vbot  = v(vbot_s)
   let vtop  = v(vtop_s)
-  wrdata amlin_$percent.dat vsrc vout vmid vgtop ibot itop vbot vtop
+  wrdata amlin_{$percent}.dat vsrc vout vmid vgtop ibot itop vbot vtop
 end
 .endc
 

@@ -38,6 +38,13 @@ rload   out    0       50
 .control
 run
 
+* inductor power, taken before vbot and vtop are renamed below
+let p_lfb = (v(xpa.midn) - v(vbot)) * i(l.xpa.xnet.xlfb.l1)
+let p_lft = (v(xpa.dtopn) - v(vtop)) * i(l.xpa.xnet.xlft.l1)
+let p_la1 = (v(xpa.midn) - v(xpa.xnet.na)) * i(l.xpa.xnet.xla1.l1)
+let p_lb1 = (v(xpa.dtopn) - v(xpa.xnet.nb)) * i(l.xpa.xnet.xlb1.l1)
+let p_la2 = v(out) * i(l.xpa.xnet.xla2.l1)
+
 let vsrc  = v(src)
 let vin   = v(in)
 let vout  = v(out)
@@ -58,6 +65,7 @@ let vdd   = v(vdd_s)
 set wr_singlescale
 set wr_vecnames
 wrdata drive.dat vsrc vin vout vgbot vmid vdtop vgtop vgnd im1 ibot itop idd vbot vtop vdd
++ p_lfb p_lft p_la1 p_lb1 p_la2
 .endc
 
 .end

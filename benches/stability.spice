@@ -5,14 +5,23 @@ stability : S-parameters 0.1 to 12 GHz at the switching threshold
 
 .include pa/pa_top.spice
 
-.param vbias = 0.6
-
 * -----------------------------------------------------------------------------
 *  Ports, 50 ohm each
 * -----------------------------------------------------------------------------
-vport1  pin    0       dc {vbias} ac 1 portnum 1 z0 50
-vtrim   pin    in      dc 0
-vport2  out    0       dc 0       ac 0 portnum 2 z0 50
+vport1  in     0       dc 0 ac 1 portnum 1 z0 50
+vport2  out    0       dc 0 ac 0 portnum 2 z0 50
+
+* -----------------------------------------------------------------------------
+*  DC servo on the pad
+* -----------------------------------------------------------------------------
+* The four inverters latch at their threshold through the rail's bond wire,
+* so no fixed pad level puts gbot near half the rail. The servo drives the
+* pad's DC level until gbot sits at half the rail. Its 1 kH choke is open
+* at every frequency of the sweep, so the two-port sees only the amplifier.
+vhalf   half   0       {vdd/2}
+vguess  guess  0       {vdd/2}
+eservo  servo  guess   xpa.gbot  half  -10
+lservo  servo  in      1k
 
 * -----------------------------------------------------------------------------
 *  Supplies through bond wires
@@ -30,49 +39,11 @@ ltop    vtop_b vtop    1n
 xpa     in     out     vdd12   vbot   vtop   0   pa_top
 
 .control
-
-* threshold by bisection on the bottom gate
-* The chain gain is near 1e4, so a plain sweep steps over the threshold and
-* leaves the switch at a rail. The port takes a coarse level and vtrim a fine
-* one, because echoed values carry only six digits. vtrim lowers the pad.
-option reltol=1e-6 vntol=1e-9
 op
-let halfway = v(vdd_s)/2
-set half = "$&halfway"
-
-set low = 0
-set high = 1.2
-repeat 14
-  let middle = ($low + $high)/2
-  set level = "$&middle"
-  alter vport1 dc = $level
-  op
-  let gate = v(xpa.gbot)
-  if gate > $half
-    set high = "$level"
-  else
-    set low = "$level"
-  end
-end
-
-set low = -1e-3
-set high = 1e-3
-repeat 30
-  let middle = ($low + $high)/2
-  set trim = "$&middle"
-  alter vtrim dc = $trim
-  op
-  let gate = v(xpa.gbot)
-  if gate > $half
-    set low = "$trim"
-  else
-    set high = "$trim"
-  end
-end
-
-let offset = 1000*abs(gate - $half)
-let threshold = $level - $trim
-echo "vin_threshold_v = $&threshold"
+let gate = v(xpa.gbot)
+let pad = v(in)
+let offset = 1000*abs(gate - v(half))
+echo "vin_threshold_v = $&pad"
 echo "gbot_op_v = $&gate"
 echo "gbot_offset_mv = $&offset"
 

@@ -1,0 +1,391 @@
+# =============================================================================
+#  measure.py : waveform figures for the PA benches
+# =============================================================================
+
+import math
+import os
+
+import numpy as np
+
+# -----------------------------------------------------------------------------
+#  Constants
+# -----------------------------------------------------------------------------
+
+F0               = 2.4e9
+PERIOD           = 1.0 / F0
+LOAD_OHM         = 50.0
+POINTS_PER_CYCLE = 256
+MIN_PER_CYCLE    = 20        # raw samples a cycle, averaged over the window
+MIN_QUIET_POINTS = 50        # raw samples in the quiet window
+QUIET_SPAN       = 10e-9
+SETTLED_CYCLES   = (30, 40)
+STEPPED_CYCLES   = (90, 100)
+AMLIN_POINTS     = (("25", 0.25), ("50", 0.50), ("75", 0.75), ("100", 1.00))
+
+# Window ends may sit a rounding error past the last printed time point.
+TIME_TOLERANCE   = 1e-6 * PERIOD
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+#  Data files
+# -----------------------------------------------------------------------------
+
+class Table:
+
+    def __init__(self, path, names, data):
+        self.path = path
+        self.names = names
+        self.columns = {name: data[:, index] for index, name in enumerate(names)}
+        self.scale = data[:, 0]
+
+    def __getitem__(self, name):
+        return self.columns[name]
+
+    def starting(self, prefix):
+        return [name for name in self.names if name.startswith(prefix)]
+
+
+def read_table(path, scale, required):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file not found")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        lines = handle.read().splitlines()
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1)]
+    numbered = [(number, fields) for number, fields in numbered if fields]
+    if not numbered:
+        raise MeasureError(f"{path}: empty file")
+
+    names = numbered[0][1]
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is '{names[0]}', expected '{scale}'")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: repeated column names: {' '.join(repeated)}")
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns: {' '.join(missing)}")
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        values = []
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {name} is not a number ({field})") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {field}")
+            values.append(value)
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: header only, no data rows")
+
+    data = np.array(rows, dtype=float)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: {scale} is not monotonic")
+    return Table(path, names, data)
+
+
+# -----------------------------------------------------------------------------
+#  Time windows
+# -----------------------------------------------------------------------------
+
+class Window:
+
+    def __init__(self, table, start, stop, minimum):
+        time = table.scale
+        if time[0] > start + TIME_TOLERANCE or time[-1] < stop - TIME_TOLERANCE:
+            raise MeasureError(
+                f"{table.path}: time runs {time[0]:.6g} to {time[-1]:.6g} s, "
+                f"window needs {start:.6g} to {stop:.6g} s")
+        inside = int(np.count_nonzero((time >= start) & (time <= stop)))
+        if inside < minimum:
+            raise MeasureError(
+                f"{table.path}: {inside} samples in the window, at least {minimum} needed")
+        self.table = table
+        self.time = time
+        self.start = start
+        self.stop = stop
+        self.interior = (time > start) & (time < stop)
+
+    def piece(self, values):
+        ends = np.interp([self.start, self.stop], self.time, values)
+        times = np.concatenate(([self.start], self.time[self.interior], [self.stop]))
+        samples = np.concatenate(([ends[0]], values[self.interior], [ends[1]]))
+        return times, samples
+
+    def mean(self, values):
+        times, samples = self.piece(values)
+        area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
+        return float(area / (self.stop - self.start))
+
+    def peak(self, values):
+        return float(np.max(np.abs(self.piece(values)[1])))
+
+    def least(self, values):
+        return float(np.min(self.piece(values)[1]))
+
+    def spread(self, values):
+        samples = self.piece(values)[1]
+        return float(np.max(samples) - np.min(samples))
+
+    def fraction_above(self, values, level):
+        times, samples = self.piece(values)
+        before = samples[:-1] - level
+        after = samples[1:] - level
+        with np.errstate(divide="ignore", invalid="ignore"):
+            share = np.where((before > 0) & (after > 0), 1.0,
+                    np.where((before <= 0) & (after <= 0), 0.0,
+                    np.where(before > 0, before / (before - after),
+                                         after / (after - before))))
+        return float(np.sum(share * np.diff(times)) / (self.stop - self.start))
+
+    def edges(self, values, low, high):
+        times, samples = self.piece(values)
+        zones = np.where(samples < low, -1, np.where(samples > high, 1, 0))
+        rises, falls = [], []
+        outer = zones[0]
+        left_low = left_high = None
+
+        for k in range(1, len(samples)):
+            before, after = zones[k - 1], zones[k]
+            if before == after:
+                continue
+            t0, t1, x0, x1 = times[k - 1], times[k], samples[k - 1], samples[k]
+            if before == -1:
+                left_low = crossing(t0, t1, x0, x1, low)
+            if before == 1:
+                left_high = crossing(t0, t1, x0, x1, high)
+
+            # a swing counts only once it has crossed both levels
+            if after == 1:
+                if outer == -1 and left_low is not None:
+                    rises.append(crossing(t0, t1, x0, x1, high) - left_low)
+                outer = 1
+            if after == -1:
+                if outer == 1 and left_high is not None:
+                    falls.append(crossing(t0, t1, x0, x1, low) - left_high)
+                outer = -1
+        return rises, falls
+
+
+class CycleWindow(Window):
+
+    def __init__(self, table, first, last):
+        super().__init__(table, first * PERIOD, last * PERIOD,
+                         MIN_PER_CYCLE * (last - first))
+        self.count = POINTS_PER_CYCLE * (last - first)
+        self.grid = self.start + np.arange(self.count) * (self.stop - self.start) / self.count
+
+    def fundamental(self, values):
+        uniform = np.interp(self.grid, self.time, values)
+        kernel = np.exp(-2j * np.pi * F0 * self.grid)
+        return complex(2.0 / self.count * np.sum(uniform * kernel))
+
+
+def crossing(t0, t1, x0, x1, level):
+    if x1 == x0:
+        return t0
+    return t0 + (level - x0) / (x1 - x0) * (t1 - t0)
+
+
+# -----------------------------------------------------------------------------
+#  Helpers
+# -----------------------------------------------------------------------------
+
+def dbm(watts):
+    if watts <= 0:
+        raise MeasureError(f"power of {watts:.6g} W has no dBm value")
+    return 10.0 * math.log10(watts / 1e-3)
+
+
+def load_power(amplitude):
+    return abs(amplitude) ** 2 / (2.0 * LOAD_OHM)
+
+
+def phase_deg(value):
+    return math.degrees(math.atan2(value.imag, value.real))
+
+
+def circular_spread(degrees):
+    angles = np.sort(np.mod(np.asarray(degrees, dtype=float), 360.0))
+    gaps = np.diff(np.concatenate((angles, [angles[0] + 360.0])))
+    return float(360.0 - np.max(gaps))
+
+
+def stability_mu(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1.0 - np.abs(s11) ** 2) / denominator
+
+
+# -----------------------------------------------------------------------------
+#  Bench: drive
+# -----------------------------------------------------------------------------
+
+DRIVE_COLUMNS = ("vsrc vin vout vgbot vmid vdtop vgtop vgnd im1 ibot itop idd "
+                 "vbot vtop vdd").split()
+
+
+def drive(folder):
+    table = read_table(os.path.join(folder, "drive.dat"), "time", DRIVE_COLUMNS)
+    window = CycleWindow(table, *SETTLED_CYCLES)
+    figures = {}
+
+    # power and efficiency
+    pout = load_power(window.fundamental(table["vout"]))
+    pdrain = (window.mean(table["vbot"] * table["ibot"])
+              + window.mean(table["vtop"] * table["itop"]))
+    ppre = window.mean(table["vdd"] * table["idd"])
+    if pdrain <= 0:
+        raise MeasureError(
+            f"{table.path}: drain supplies deliver {pdrain * 1e3:.6g} mW, "
+            "ibot and itop must be the currents out of the supplies")
+    figures["pout_dbm"] = dbm(pout)
+    figures["pdrain_mw"] = pdrain * 1e3
+    figures["de_pct"] = 100.0 * pout / pdrain
+    figures["ppre_mw"] = ppre * 1e3
+    figures["ptotal_mw"] = (pdrain + ppre) * 1e3
+
+    # terminal voltages
+    vgnd, vgbot, vmid = table["vgnd"], table["vgbot"], table["vmid"]
+    vgtop, vdtop = table["vgtop"], table["vdtop"]
+    figures["vgs_bottom_v"] = window.peak(vgbot - vgnd)
+    figures["vgd_bottom_v"] = window.peak(vgbot - vmid)
+    figures["vds_bottom_v"] = window.peak(vmid - vgnd)
+    figures["vgs_top_v"] = window.peak(vgtop - vmid)
+    figures["vgd_top_v"] = window.peak(vgtop - vdtop)
+    figures["vds_top_v"] = window.peak(vdtop - vmid)
+    figures["vbulk_v"] = max(window.peak(vmid - vgnd), window.peak(vdtop - vgnd))
+
+    # losses
+    losses = 0.0
+    for name in table.starting("p_"):
+        loss = window.mean(table[name])
+        figures[f"loss_{name[2:]}_mw"] = loss * 1e3
+        losses += loss
+    figures["loss_rest_mw"] = (pdrain - pout - losses) * 1e3
+
+    # output switch current
+    figures["im1_mean_ma"] = window.mean(table["im1"]) * 1e3
+    figures["im1_peak_ma"] = window.peak(table["im1"]) * 1e3
+
+    # bottom gate
+    rail = window.mean(table["vdd"])
+    if rail <= 0:
+        raise MeasureError(f"{table.path}: vdd averages {rail:.6g} V")
+    rises, falls = window.edges(vgbot, 0.1 * rail, 0.9 * rail)
+    if not rises or not falls:
+        raise MeasureError(
+            f"{table.path}: vgbot has {len(rises)} rising and {len(falls)} "
+            "falling edges in the window")
+    figures["gbot_rise_ps"] = float(np.mean(rises)) * 1e12
+    figures["gbot_fall_ps"] = float(np.mean(falls)) * 1e12
+    figures["gbot_duty_pct"] = 100.0 * window.fraction_above(vgbot, 0.5 * rail)
+    return figures
+
+
+# -----------------------------------------------------------------------------
+#  Bench: amlin
+# -----------------------------------------------------------------------------
+
+AMLIN_COLUMNS = "vsrc vout vmid vgtop ibot itop vbot vtop".split()
+
+
+def amlin(folder):
+    figures = {}
+    relative, phases = [], []
+
+    for label, scale in AMLIN_POINTS:
+        path = os.path.join(folder, f"amlin_{label}.dat")
+        table = read_table(path, "time", AMLIN_COLUMNS)
+        window = CycleWindow(table, *SETTLED_CYCLES)
+        output = window.fundamental(table["vout"])
+        source = window.fundamental(table["vsrc"])
+        if abs(output) == 0 or abs(source) == 0:
+            raise MeasureError(f"{path}: vout or vsrc has no fundamental")
+
+        level = 20.0 * math.log10(abs(output) / scale)
+        relative.append(level)
+        phases.append(phase_deg(output / source))
+        figures[f"rel_db_{label}"] = level
+        figures[f"vgs_top_min_v_{label}"] = window.least(table["vgtop"] - table["vmid"])
+        figures[f"ibot_ma_{label}"] = window.mean(table["ibot"]) * 1e3
+        figures[f"itop_ma_{label}"] = window.mean(table["itop"]) * 1e3
+
+    figures["line_err_db"] = (max(relative) - min(relative)) / 2.0
+    figures["phase_deg"] = circular_spread(phases)
+    return figures
+
+
+# -----------------------------------------------------------------------------
+#  Bench: stability
+# -----------------------------------------------------------------------------
+
+SPARAMETER_COLUMNS = [f"{name}_{part}" for name in ("s11", "s12", "s21", "s22")
+                      for part in ("re", "im")]
+
+
+def stability(folder):
+    path = os.path.join(folder, "stability.dat")
+    table = read_table(path, "frequency", SPARAMETER_COLUMNS)
+    parameters = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"]
+                  for name in ("s11", "s12", "s21", "s22")}
+    mu = stability_mu(**parameters)
+    if not np.all(np.isfinite(mu)):
+        bad = table.scale[~np.isfinite(mu)][0]
+        raise MeasureError(f"{path}: mu is undefined at {bad:.6g} Hz")
+    worst = int(np.argmin(mu))
+    return {"mu_min": float(mu[worst]),
+            "f_mu_min_ghz": float(table.scale[worst]) / 1e9}
+
+
+# -----------------------------------------------------------------------------
+#  Bench: quiet
+# -----------------------------------------------------------------------------
+
+QUIET_NODES    = "vout vmid vdtop vgtop vgbot".split()
+QUIET_CURRENTS = "im1 ibot itop idd".split()
+
+
+def quiet(folder):
+    table = read_table(os.path.join(folder, "quiet.dat"), "time",
+                       QUIET_NODES + QUIET_CURRENTS + ["vbot", "vtop", "vdd"])
+    stop = float(table.scale[-1])
+    window = Window(table, stop - QUIET_SPAN, stop, MIN_QUIET_POINTS)
+    figures = {"osc_pp_mv": max(window.spread(table[name]) for name in QUIET_NODES) * 1e3}
+    for name in QUIET_CURRENTS:
+        figures[f"{name}_rest_ma"] = window.mean(table[name]) * 1e3
+    return figures
+
+
+# -----------------------------------------------------------------------------
+#  Bench: function
+# -----------------------------------------------------------------------------
+
+def function(folder):
+    table = read_table(os.path.join(folder, "function.dat"), "time",
+                       ["vsrc", "vout", "vbot", "vtop"])
+    before = abs(CycleWindow(table, *SETTLED_CYCLES).fundamental(table["vout"]))
+    after = abs(CycleWindow(table, *STEPPED_CYCLES).fundamental(table["vout"]))
+    if before == 0 or after == 0:
+        raise MeasureError(f"{table.path}: vout has no fundamental")
+    return {"step_db": 20.0 * math.log10(after / before)}
+
+
+BENCHES = {
+    "drive":     drive,
+    "amlin":     amlin,
+    "stability": stability,
+    "quiet":     quiet,
+    "function":  function,
+}

@@ -1,0 +1,106 @@
+=====================================
+Design failures and their fixes
+=====================================
+
+Each note gives what failed, the cause and the fix. Figures are from the
+schematic, in the run named with each note.
+
+1 Predriver
+===========
+
+1.1 Chain stalled at the slow corner
+------------------------------------
+At ss, 85 C and 1.14 V the first inverter swallowed pulses. The R-C
+termination halves the source, so the pad swings only 0.27 to 0.93 V, and a
+small first stage (2 and 4.5 um) driving a fanout of four was slower than half
+a period. The first stage was widened to 27 and 100 um with a fanout of 0.4
+into the second (predriver scratch bench, three corners).
+
+1.2 Duty cycle at the slow corner
+---------------------------------
+The bottom gate's duty cycle was 57 to 59 % at ss. The weak first PMOS at the
+low rail gave a slow rising edge, and the skew grew through every stage. The
+first stage now has Wp/Wn of 3.7 and the later ones about 2, which holds the
+duty cycle between 47 and 52 % over the corners (predriver scratch bench).
+
+1.3 Rail resonance
+------------------
+The 1 nH bond wire and the rail decoupling peaked at 16.7 ohm. The smallest
+practical rppd (10 by 0.5 um) is 20 ohm, far above sqrt(L/C) of about 3 ohm.
+Six in parallel give 3.3 ohm in series with a 203 pF bank, and the peak is
+now 4.2 ohm (predriver AC scratch bench).
+
+1.4 Latch at the switching threshold
+------------------------------------
+The stability bench could not bias the bottom gate near half the rail. The
+four inverters share vdd12, and the 0.1 ohm of the bond wire carries the
+crowbar current of the later stages back into the first stage's threshold.
+The loop gain exceeds one at DC, so the chain latches with more than 0.1 mV
+of hysteresis at the pad, and a bisection on the pad level left gbot at a
+rail (584 mV from half the rail at tt). The circuit was left as it is,
+because the latch only acts at DC. The stability bench now holds gbot at half
+the rail with a DC servo on the pad that is open at every frequency of the
+sweep (stability bench, all corners, gbot within 4 mV).
+
+2 Load networks
+===============
+
+2.1 Capacitor corners
+---------------------
+Tuned at tt alone, the first match put the branch impedances at or past 5 %
+with cap_cmim at +-10 %, because the top branch's series capacitor cancels
+most of a large inductor. The element values were searched at all three
+capacitor corners at once (network bench, plain ngspice).
+
+2.2 Damping resistor in the decoupling
+--------------------------------------
+A damping resistor in series with the whole supply decoupling would carry
+the feed's carrier current of about 45 mA and burn several percent of the
+output. The decoupling was split into a plain capacitor that carries the
+carrier current and a separate rppd and capacitor branch that damps the bond
+wire (network bench).
+
+2.3 Feed detuned by the decoupling
+----------------------------------
+vbot with its bond wire shows -j1.55 ohm at the carrier, which cut the
+effective bottom feed by 13 %. The feed inductors were raised by 0.1 nH
+(bottom) and 0.2 nH (top).
+
+2.4 Output power short at 95 % supplies
+---------------------------------------
+With loads of 16 and 150 ohm the drive bench gave 7.97 dBm at tt and 7.78 dBm
+at slow_hot, with both drain supplies at 95 %, against 8 dBm. The lossless
+draw of those loads is 12.4 mW, and inductors, switches and matches took
+about 45 % of it. The loads were lowered to 11 and 103 ohm, which gives
+8.51 dBm at slow_hot and 53 % drain efficiency at tt. The price is a steeper
+bottom match, whose branch impedances now move about 8 % with cap_cmim at
++-10 %, against 5 % before (drive and network benches).
+
+2.5 Top switch stress at the fast corner
+----------------------------------------
+With the first shunt trims the top switch saw 1.45 V drain to source at
+fast_cold with both supplies at 105 %. The intermediate node fell while the
+top drain was still near its peak. The trims were set by transistor drive
+runs at ss 95 % and ff 105 % to 3.2 pF (mid) and 0.3 pF (top drain), which
+brings the peak to 1.23 V (drive bench, fast_cold).
+
+3 Output stage
+==============
+
+3.1 Oscillation with the output open
+------------------------------------
+The quiet bench showed a growing 2.42 GHz swing of 789 mV at the output
+with no drive. At rest M2 conducts from vtop into vbot, and as a common-gate
+stage it closes a loop through M_A and M_B, the loop named in section 3.4 of
+the multi-output stacked class-E paper. A 50 ohm rppd in series with Cg puts
+loss in the top gate. The swing late in the run is now under 0.11 mV at
+every corner, at a cost of about 0.3 dB of output power (quiet bench).
+
+4 Benches
+=========
+
+4.1 Supply sweep files
+----------------------
+The first supply sweep wrote no data, because ngspice read
+amlin_$percent.dat as a variable named percent.dat. The file name now takes
+the variable in braces (amlin bench).
