@@ -25,7 +25,7 @@ xp1      a1    in    vdd12 vdd12 sg13_lv_pmos  w=100u  l=0.13u  ng=10  $ Wp/Wn 3
 xn2      a2    a1    vss   vss   sg13_lv_nmos  w=15u   l=0.13u  ng=2   $ drives 0.4 pF of stage 3
 xp2      a2    a1    vdd12 vdd12 sg13_lv_pmos  w=32u   l=0.13u  ng=4   $ Wp/Wn 2.1
 
-xn3      drv   a2    vss   vss   sg13_lv_nmos  w=75u   l=0.13u  ng=8   $ fanout 3.3 into 1.2 pF of the last inverter
+xn3      drv   a2    vss   vss   sg13_lv_nmos  w=75u   l=0.13u  ng=8   $ fanout 3.6 into 1.4 pF of the last inverter
 xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=150u  l=0.13u  ng=15  $ Wp/Wn 2.0
 
 * -----------------------------------------------------------------------------
