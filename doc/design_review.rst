@@ -95,7 +95,8 @@ is still on the pending list (signoff/pending).
      - M_A and M_B are designed for equal insertion phase, with the pad
        capacitance inside the match.
      - network bench: each branch impedance within 5 % and 5 degrees of its
-       design value at every corner (project rows network_*).
+       design value (11 and 103 ohm) at nominal capacitors (project rows
+       network_*). The drive rows judge the corners.
    * - R8
      - With the input at rest M1 is off, but M2 conducts from vtop into vbot,
        about 35 mA, which a supply modulator may not sink.
@@ -131,9 +132,10 @@ is still on the pending list (signoff/pending).
        near 1e4 a 1 mV sweep jumps from rail to rail, so the S-parameter point
        can leave M1 fully on or off, where mu exceeds 1 trivially.
      - serious
-     - The input level is found by bisection until the bottom gate sits at
-       half the rail. The bench prints the gate's offset, and a project row
-       holds it within 50 mV.
+     - A DC servo in the bench sets the pad level that puts the bottom gate
+       at half the rail, because the chain also latches through its rail at
+       the threshold (failure note 1.4). The bench prints the gate's offset,
+       and a project row holds it within 50 mV.
      - stability bench (project row stability_bias).
    * - S4
      - The plan sized M1's metal for 40 mA DC and 110 mA peak, while the
