@@ -72,7 +72,7 @@ With loads of 16 and 150 ohm the drive bench gave 7.97 dBm at tt and 7.78 dBm
 at slow_hot, with both drain supplies at 95 %, against 8 dBm. The lossless
 draw of those loads is 12.4 mW, and inductors, switches and matches took
 about 45 % of it. The loads were lowered to 11 and 103 ohm, which gives
-8.51 dBm at slow_hot and 53 % drain efficiency at tt. The price is a steeper
+8.56 dBm at slow_hot and 53.4 % drain efficiency at tt. The price is a steeper
 bottom match, whose branch impedances now move about 8 % with cap_cmim at
 +-10 %, against 5 % before (drive and network benches).
 

@@ -33,9 +33,11 @@ xlft   dtop  vtop  pa_inductor l=5.2n               $ 1/((1.412 w0)^2 C2) = 5.0 
 
 * Class-E shunt trims
 * Both were set by transistor-level drive runs at ss 95 % and ff 105 %, which
-* traded output power against the top switch's drain-source peak.
-xctrim_mid   mid   vss  cap_cmim w=46.19u l=46.19u   $ 3.2 pF, C1 less about 0.9 pF of switch
-xctrim_dtop  dtop  vss  cap_cmim w=14.14u l=14.14u   $ 0.30 pF, C2 less about 0.14 pF of M2
+* traded output power against the top switch's drain-source peak. With the
+* switches' own drain capacitance each node carries more than C1 or C2, so the
+* drains peak near 2.9 times their supply instead of 3.65 times.
+xctrim_mid   mid   vss  cap_cmim w=46.19u l=46.19u   $ 3.2 pF, node near 5 pF with M1 and M2
+xctrim_dtop  dtop  vss  cap_cmim w=14.14u l=14.14u   $ 0.30 pF, node near 0.6 pF with M2
 
 * M_A, bottom path (T section)
 * The series inductor doubles as the series resonator, so the branch is

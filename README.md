@@ -72,7 +72,7 @@ make test    # what CI runs: own tests, signoff run, pending list
 
 One drive run at the typical corner takes 5.3 s of CPU in ngspice on one
 thread. `signoff run signoff/pa.toml` takes 42 s of wall time on this
-machine's 8 cores. A whole `.ci/run` on a clean clone took WALLTIME.
+machine's 8 cores. A whole `.ci/run` on a clean clone took 73 s of wall time on this machine.
 
 ## Layout of the repository
 
