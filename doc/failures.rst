@@ -42,6 +42,16 @@ because the latch only acts at DC. The stability bench now holds gbot at half
 the rail with a DC servo on the pad that is open at every frequency of the
 sweep (stability bench, all corners, gbot within 4 mV).
 
+1.5 Bottom gate lifted while the drain rises (open)
+---------------------------------------------------
+The last inverter should hold M1's gate within 50 mV of either rail while
+the drain swings. At slow_hot with 105 % supplies the gate still reads up to
+127 mV while the drain passes 0.6 V, against 43 mV at tt and 36 mV at
+fast_cold. The drain starts to rise while the falling edge's tail is still
+settling, and M1's gate-drain capacitance couples the rise into the gate. No
+fix is in yet. The stress rows hold at every corner, with 66 mV of margin on
+M1's gate-drain voltage (drive bench).
+
 2 Load networks
 ===============
 
