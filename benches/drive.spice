@@ -36,6 +36,7 @@ rload   out    0       50
 .tran 1p 16.66667n 0 2p
 
 .control
+save all @r.xpa.rwgnd[i]
 run
 
 * inductor power, taken before vbot and vtop are renamed below
@@ -53,8 +54,8 @@ let vmid  = v(xpa.mid)
 let vdtop = v(xpa.dtop)
 let vgtop = v(xpa.gtop)
 let vgnd  = v(xpa.vssc)
-* rwgnd in pa_top is 0.05 ohm
-let im1   = v(xpa.vssc)/0.05
+* current in the switch ground wire of pa_top
+let im1   = @r.xpa.rwgnd[i]
 let ibot  = -i(vbotsrc)
 let itop  = -i(vtopsrc)
 let idd   = -i(vddsrc)

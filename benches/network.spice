@@ -67,9 +67,6 @@ echo "za3_im_ohm = $&za3_im"
 echo "zb3_re_ohm = $&zb3_re"
 echo "zb3_im_ohm = $&zb3_im"
 
-* Inductor loss at the carrier as a share of the output power. The drive
-* holds the design ratio, so the shares hold at any amplitude. DC loss in
-* the feed inductors is not included.
 .endc
 
 .end

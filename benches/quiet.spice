@@ -33,14 +33,15 @@ xpa     in     out     vdd12   vbot   vtop   0   pa_top
 .tran 2p 40n 0 5p uic
 
 .control
+save all @r.xpa.rwgnd[i]
 run
 let vout  = v(out)
 let vmid  = v(xpa.mid)
 let vdtop = v(xpa.dtop)
 let vgtop = v(xpa.gtop)
 let vgbot = v(xpa.gbot)
-* rwgnd in pa_top is 0.05 ohm
-let im1   = v(xpa.vssc)/0.05
+* current in the switch ground wire of pa_top
+let im1   = @r.xpa.rwgnd[i]
 let ibot  = -i(vbotsrc)
 let itop  = -i(vtopsrc)
 let idd   = -i(vddsrc)

@@ -67,16 +67,15 @@ xla2   out   vss   pa_inductor l=30.14n              $ -1/(w0 L) = -(B_A + B_B +
 * Each supply arrives through about 1 nH of bond wire. The plain cap carries
 * the carrier current of the feed inductor, and the rppd-C branch damps the
 * bond-wire resonance to a peak near 10 ohm. The bottom damping resistor is
-* set at twice sqrt(L/C), which halves the carrier current it burns (about
-* 1.3 % of the output, against 0.4 % on vtop).
+* set at twice sqrt(L/C), which halves the carrier current it burns.
 
 * vbot
-xcdec_bot   vbot      vss  cap_cmim w=74u l=75u m=6      $ 50 pF, -j1.3 ohm at w0 against +j11.8 for xlfb
+xcdec_bot   vbot      vss  cap_cmim w=74u l=75u m=6      $ 50 pF, -j1.3 ohm at w0 against +j9.6 for xlfb
 xrdamp_bot  vbot      damp_bot  vss  rppd w=20u l=0.5u  $ 10 ohm, 2.2 sqrt(1 nH / 50 pF)
 xcdamp_bot  damp_bot  vss  cap_cmim w=74u l=75u m=6      $ 50 pF, damping branch
 
 * vtop
-xcdec_top   vtop      vss  cap_cmim w=66u l=67u m=3      $ 20 pF, -j3.3 ohm at w0 against +j110 for xlft
+xcdec_top   vtop      vss  cap_cmim w=66u l=67u m=3      $ 20 pF, -j3.3 ohm at w0 against +j78 for xlft
 xrdamp_top  vtop      damp_top  vss  rppd w=30u l=0.55u $ 7 ohm, sqrt(1 nH / 20 pF)
 xcdamp_top  damp_top  vss  cap_cmim w=73u l=73u m=5      $ 40 pF, damping branch
 
