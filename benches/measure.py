@@ -236,8 +236,8 @@ DRIVE_COLUMNS = ("vsrc vin vout vgbot vmid vdtop vgtop vgnd im1 ibot itop idd "
                  "vbot vtop vdd").split()
 
 
-def drive(folder):
-    table = read_table(os.path.join(folder, "drive.dat"), "time", DRIVE_COLUMNS)
+def drive(folder, file_name="drive.dat"):
+    table = read_table(os.path.join(folder, file_name), "time", DRIVE_COLUMNS)
     window = CycleWindow(table, *SETTLED_CYCLES)
     figures = {}
 
@@ -290,8 +290,14 @@ def drive(folder):
             "falling edges in the window")
     figures["gbot_rise_ps"] = float(np.mean(rises)) * 1e12
     figures["gbot_fall_ps"] = float(np.mean(falls)) * 1e12
+    figures["gbot_edge_ps"] = max(figures["gbot_rise_ps"], figures["gbot_fall_ps"])
     figures["gbot_duty_pct"] = 100.0 * window.fraction_above(vgbot, 0.5 * rail)
     return figures
+
+
+# The core bench writes the drive bench's columns around the drawn core alone.
+def core(folder):
+    return drive(folder, "core.dat")
 
 
 # -----------------------------------------------------------------------------
@@ -384,6 +390,7 @@ def function(folder):
 
 BENCHES = {
     "drive":     drive,
+    "core":      core,
     "amlin":     amlin,
     "stability": stability,
     "quiet":     quiet,

@@ -94,10 +94,11 @@ def drive_columns(times, **overrides):
     return columns
 
 
-def write_drive(folder, per_cycle=96, cycles=40, corners=(), **overrides):
+def write_drive(folder, per_cycle=96, cycles=40, corners=(), file_name="drive.dat",
+                **overrides):
     times = time_grid(cycles, per_cycle, corners)
     columns = drive_columns(times, **{name: make(times) for name, make in overrides.items()})
-    write_dat(os.path.join(folder, "drive.dat"), "time", columns, times)
+    write_dat(os.path.join(folder, file_name), "time", columns, times)
 
 
 def gate_trapezoid(rail, rise, high, fall):
@@ -199,19 +200,35 @@ def test_drive_bulk_from_intermediate_node(tmp_path):
     assert abs(figures["vbulk_v"] - 1.10) < 3e-3
 
 
-def test_drive_gate_edges_and_duty(tmp_path):
+@pytest.mark.parametrize("rise, fall", [(20e-12, 30e-12), (30e-12, 20e-12)])
+def test_drive_gate_edges_and_duty(tmp_path, rise, fall):
     rail = 1.1
-    make, corners = gate_trapezoid(rail, rise=20e-12, high=175e-12, fall=30e-12)
+    make, corners = gate_trapezoid(rail, rise=rise, high=175e-12, fall=fall)
     write_drive(tmp_path, corners=corners, vgbot=make,
                 vdd=lambda times: rail + 0 * times)
     result, figures = run_post("drive", tmp_path)
     assert result.returncode == 0, result.stderr
 
     # 10 to 90 % of a linear ramp is 80 % of it
-    assert abs(figures["gbot_rise_ps"] - 16.0) < 0.05
-    assert abs(figures["gbot_fall_ps"] - 24.0) < 0.05
+    assert abs(figures["gbot_rise_ps"] - 0.8e12 * rise) < 0.05
+    assert abs(figures["gbot_fall_ps"] - 0.8e12 * fall) < 0.05
+    assert abs(figures["gbot_edge_ps"] - 24.0) < 0.05
     # above half rail from mid-rise to mid-fall
-    assert abs(figures["gbot_duty_pct"] - 100 * 200e-12 / PERIOD) < 0.05
+    assert abs(figures["gbot_duty_pct"] - 100 * (175e-12 + (rise + fall) / 2) / PERIOD) < 0.05
+
+
+def test_core_reads_its_own_file(tmp_path):
+    write_drive(tmp_path, file_name="core.dat")
+    result, figures = run_post("core", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["pout_dbm"] - 10.0) < 0.02
+
+
+def test_core_refuses_drive_file(tmp_path):
+    write_drive(tmp_path)
+    result, _ = run_post("core", tmp_path)
+    assert_refused(result)
+    assert "core.dat" in result.stderr
 
 
 def test_drive_prints_every_figure_once(tmp_path):
@@ -223,7 +240,7 @@ def test_drive_prints_every_figure_once(tmp_path):
         "pout_dbm pdrain_mw de_pct ppre_mw ptotal_mw vgs_bottom_v vgd_bottom_v "
         "vds_bottom_v vgs_top_v vgd_top_v vds_top_v vbulk_v loss_lbot_mw "
         "loss_ltop_mw loss_rest_mw im1_mean_ma im1_peak_ma gbot_rise_ps "
-        "gbot_fall_ps gbot_duty_pct".split())
+        "gbot_fall_ps gbot_edge_ps gbot_duty_pct".split())
 
 
 # -----------------------------------------------------------------------------
