@@ -22,6 +22,11 @@ SETTLED_CYCLES   = (30, 40)
 STEPPED_CYCLES   = (90, 100)
 AMLIN_POINTS     = (("25", 0.25), ("50", 0.50), ("75", 0.75), ("100", 1.00))
 
+# M2 counts as turned on where its Vgs rises through the tt threshold of
+# sg13_lv_nmos. A rise counts only from below and to above the band.
+TOP_ON_VGS       = 0.40
+TURN_ON_BAND     = 0.05
+
 # Window ends may sit a rounding error past the last printed time point.
 TIME_TOLERANCE   = 1e-6 * PERIOD
 
@@ -176,6 +181,23 @@ class Window:
                 outer = -1
         return rises, falls
 
+    def rising_values(self, trigger, level, band, values):
+        times, samples = self.piece(trigger)
+        kept = []
+        armed = False
+        pending = None
+        for k in range(1, len(samples)):
+            if samples[k - 1] < level - band:
+                armed, pending = True, None
+            if armed and pending is None and samples[k - 1] < level <= samples[k]:
+                pending = crossing(times[k - 1], times[k], samples[k - 1], samples[k], level)
+
+            # a rise counts once it has gone on above the band
+            if pending is not None and samples[k] > level + band:
+                kept.append(pending)
+                armed, pending = False, None
+        return [float(np.interp(at, self.time, values)) for at in kept]
+
 
 class CycleWindow(Window):
 
@@ -292,6 +314,17 @@ def drive(folder, file_name="drive.dat"):
     figures["gbot_fall_ps"] = float(np.mean(falls)) * 1e12
     figures["gbot_edge_ps"] = max(figures["gbot_rise_ps"], figures["gbot_fall_ps"])
     figures["gbot_duty_pct"] = 100.0 * window.fraction_above(vgbot, 0.5 * rail)
+
+    # drain-source voltage of each switch at its turn-on
+    bottom = window.rising_values(vgbot - vgnd, 0.5 * rail, TURN_ON_BAND * rail,
+                                  vmid - vgnd)
+    if not bottom:
+        raise MeasureError(f"{table.path}: vgbot never rises through half the rail")
+    figures["vds_on_bottom_v"] = float(np.mean(bottom))
+    top = window.rising_values(vgtop - vmid, TOP_ON_VGS, TURN_ON_BAND, vdtop - vmid)
+    figures["top_turn_ons"] = float(len(top))
+    if top:
+        figures["vds_on_top_v"] = float(np.mean(top))
     return figures
 
 

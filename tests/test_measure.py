@@ -217,6 +217,53 @@ def test_drive_gate_edges_and_duty(tmp_path, rise, fall):
     assert abs(figures["gbot_duty_pct"] - 100 * (175e-12 + (rise + fall) / 2) / PERIOD) < 0.05
 
 
+def test_drive_switch_voltage_at_turn_on(tmp_path):
+    # M1's gate rises through half the rail where sin < 0, so vmid - vgnd is
+    # 0.40 + 0.70 sqrt(1 - 1/144) there and 0.40 - 0.6976 on the falling edge
+    # M2's Vgs rises through 0.40 V at angle 0, where vdtop - vmid is
+    # -0.10 - 0.45 (at angle pi it would be 2.30 - 0.45)
+    def angle(times):
+        return 2 * np.pi * F0 * times
+    write_drive(tmp_path, per_cycle=256,
+                vmid=lambda times: 0.45 - 0.70 * np.sin(angle(times)),
+                vgtop=lambda times: 0.85 - 0.70 * np.sin(angle(times))
+                + 0.30 * np.sin(angle(times)))
+    result, figures = run_post("drive", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    assert abs(figures["vds_on_bottom_v"] - (0.40 + 0.70 * math.sqrt(1 - 1 / 144))) < 3e-3
+    assert abs(figures["vds_on_top_v"] - (-0.55)) < 3e-3
+    # the rise at the window's first instant has no low side, so 9 of 10
+    assert figures["top_turn_ons"] == 9
+
+
+def test_drive_top_switch_that_never_turns_off(tmp_path):
+    write_drive(tmp_path, vgtop=lambda times: 1.5 + 0 * times)
+    result, figures = run_post("drive", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["top_turn_ons"] == 0
+    assert "vds_on_top_v" not in figures
+
+
+def test_drive_ringing_gate_counts_once(tmp_path):
+    rail = 1.1
+    make, corners = gate_trapezoid(rail, rise=20e-12, high=175e-12, fall=30e-12)
+    write_drive(tmp_path, corners=corners, vgbot=make,
+                vdd=lambda times: rail + 0 * times)
+    result, figures = run_post("drive", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the 85 % dip on the plateau stays above the band, so no extra turn-on
+    # vmid is 0.45 - 0.70 cos at mid-rise, 10 ps into each cycle
+    expected = 0.45 - 0.70 * math.cos(2 * np.pi * F0 * 10e-12) - 0.05
+    assert abs(figures["vds_on_bottom_v"] - expected) < 3e-3
+
+
+def test_drive_refuses_gate_with_no_rise(tmp_path):
+    write_drive(tmp_path, vgbot=lambda times: 0.0 * times)
+    result, _ = run_post("drive", tmp_path)
+    assert_refused(result)
+
+
 def test_core_reads_its_own_file(tmp_path):
     write_drive(tmp_path, file_name="core.dat")
     result, figures = run_post("core", tmp_path)
@@ -240,7 +287,8 @@ def test_drive_prints_every_figure_once(tmp_path):
         "pout_dbm pdrain_mw de_pct ppre_mw ptotal_mw vgs_bottom_v vgd_bottom_v "
         "vds_bottom_v vgs_top_v vgd_top_v vds_top_v vbulk_v loss_lbot_mw "
         "loss_ltop_mw loss_rest_mw im1_mean_ma im1_peak_ma gbot_rise_ps "
-        "gbot_fall_ps gbot_edge_ps gbot_duty_pct".split())
+        "gbot_fall_ps gbot_edge_ps gbot_duty_pct vds_on_bottom_v top_turn_ons "
+        "vds_on_top_v".split())
 
 
 # -----------------------------------------------------------------------------
