@@ -76,16 +76,20 @@ is still on the pending list (signoff/pending).
      - serious
      - The input is DC-coupled through an R-C termination that passes no DC,
        the inverter count to M1's gate is even and the input rests low, so M1
-       rests off. The stability bench finds its own bias.
-     - quiet bench (rest currents) and stability bench (bias by bisection).
+       rests off. The stability bench holds M1's gate at half the rail with a
+       DC servo on the pad, because a bisection on the pad level latches
+       (failure note 1.4).
+     - quiet bench (rest currents), and the stability bench's printed gate
+       offset under the project row stability_bias.
    * - R6
      - Cg placed from the top gate to the intermediate node makes the gate
        follow by 0.9, so M2 never turns off, every stress row passes and the
        planted Cg fault could never be caught.
      - serious
-     - Cg runs from the top gate to ground. The planted fault is Cg four
-       times too large, which drops the follow fraction to about 0.09.
-     - Netlist (pa_core). The fault entry is not built yet.
+     - Cg runs from the top gate to ground. The planted fault first chosen,
+       Cg four times too large, could not fail a row (see L1), and was
+       replaced by Cg's return tied to the intermediate node.
+     - Netlist (pa_core), and the fault of row L1.
    * - R7
      - L-sections from 17.5 to 100 ohm and from 70 to 100 ohm shift about
        -65 and -33 degrees. Driven in phase, the branches then present
