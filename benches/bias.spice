@@ -1,0 +1,86 @@
+bias : top gate level and settling after a 5 % rail step
+* =============================================================================
+*  bias.spice : top gate bias into the core at rest
+* =============================================================================
+
+.param t_step = 2n
+.param t_stop = 42n
+
+* -----------------------------------------------------------------------------
+*  Source at rest through 50 ohm
+* -----------------------------------------------------------------------------
+* A pad at 0 V holds drv high through the predriver, so the last inverter
+* keeps M1 off as it is in pa_top with no drive.
+vsrc    src    0       0
+rsrc    src    in      50
+
+* -----------------------------------------------------------------------------
+*  Supplies through bond wires, rail steps up 5 %
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       pwl(0 {vdd} {t_step} {vdd} {t_step + 100p} {1.05*vdd})
+rdd     vdd_s  vdd_b   0.1
+ldd     vdd_b  vdd12   1n
+vbotsrc vbot_s 0       {vbot}
+rbot    vbot_s vbot_b  0.1
+lbot    vbot_b mid     1n
+vtopsrc vtop_s 0       {vtop}
+rtop    vtop_s vtop_b  0.1
+ltop    vtop_b dtop    1n
+
+* -----------------------------------------------------------------------------
+*  Bias, core and predriver on one rail
+* -----------------------------------------------------------------------------
+xbias   gtop   vdd12   0                                pa_bias
+xcore   drv    gbot    mid     dtop  gtop  vdd12  0     pa_core
+xpre    in     drv     vdd12   0                        pa_predriver
+
+cpadin  in     0       100f      $ pad estimate placed by pa_top
+cwdrv   drv    0       15f       $ wire load estimates of pa_top
+cwgbot  gbot   0       30f
+cwgtop  gtop   0       15f
+
+.tran 10p {t_stop} 0 10p
+
+.control
+save v(gtop) v(vdd_s) v(gbot)
+run
+
+let t_step = 2n
+let t_stop = 42n
+let rail   = v(vdd_s)[0]
+
+* level before the step
+meas tran gtop_before avg v(gtop) from=1n to=$&t_step
+meas tran gbot_before max v(gbot) from=1n to=$&t_step
+
+* new level over the last 2 ns
+let t_tail = t_stop - 2n
+meas tran gtop_after avg v(gtop) from=$&t_tail to=$&t_stop
+
+* last sample outside 1 % of the new level
+let band    = 0.01*gtop_after
+let outside = abs(v(gtop) - gtop_after) gt band
+let t_last  = vecmax(time*outside)
+let settle  = 1e9*(t_last - t_step)
+
+* An undefined vector is an ngspice error, which voids the run. A top gate
+* that never left the band, or never came back inside it, has no settling
+* time.
+if t_last < t_step
+  echo "bias: gtop stayed within 1 % of its new level"
+  let void = no_such_vector
+end
+if t_last > t_tail
+  echo "bias: gtop is still outside 1 % of its new level in the last 2 ns"
+  let void = no_such_vector
+end
+
+let gtop_frac = gtop_before/rail
+echo "gtop_v = $&gtop_before"
+echo "gtop_frac = $&gtop_frac"
+echo "gtop_step_v = $&gtop_after"
+echo "gtop_settle_ns = $&settle"
+echo "gbot_rest_v = $&gbot_before"
+.endc
+
+.end
