@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pa.toml
 
-.PHONY: all tables sim unit signoff pending test clean
+.PHONY: all tables sim crossings unit signoff pending test clean
 
 all: test
 
@@ -20,6 +20,10 @@ tables:
 # -----------------------------------------------------------------------------
 sim:
 	signoff sim $(CONFIG) drive --corner tt
+
+# block benches at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # -----------------------------------------------------------------------------
 #  CI

@@ -64,6 +64,10 @@ make sim     # drive bench at the typical corner
 make test    # what CI runs: own tests, signoff run, pending list
 ```
 
+`make crossings` runs the predriver, bias, network and drive benches once at
+each of four crossings of the specification's ranges, outside CI, and writes
+`doc/crossings.rst`.
+
 `make tables` writes the device tables used for sizing into `build/tables/`.
 `.ci/run` installs the Python packages of `requirements.txt` into
 `build/venv` and then runs `make test`.
@@ -79,8 +83,8 @@ machine's 8 cores. A whole `.ci/run` on a clean clone took 73 s of wall time on 
 | Folder | Contents |
 |---|---|
 | pa/ | one subcircuit a file: pa_predriver, pa_core, pa_bias, pa_network, and pa_top above them |
-| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, network) and the measurement code |
+| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, network, predriver, bias), the measurement code, and the crossings configuration and script |
 | tables/ | device sweeps for gm/ID, on-resistance and capacitance |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | tests of the measurement and table code, with their inputs in tests/cases/ |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes and the crossings results |
