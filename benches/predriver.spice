@@ -44,11 +44,11 @@ cwdrv   drv    0       15f       $ wire load estimates of pa_top
 cwgbot  gbot   0       30f
 cwgtop  gtop   0       15f
 
-* 20 settling cycles, then 6 measured
+* 20 settling cycles, then 5 measured and one spare
 .tran 1p 10.83333n 0 2p
 
 .control
-save v(in) v(gbot) v(mid) v(vdd_s) i(vddsrc) i(vipre) i(vicore)
+save v(gbot) v(mid) v(vdd_s) i(vddsrc) i(vipre) i(vicore)
 run
 
 let rail  = v(vdd_s)[0]
@@ -66,6 +66,7 @@ let early = t_rise_1 - quart
 meas tran t_rise_6 when v(gbot)=$&half rise=6 td=$&start
 let span = t_rise_6 - t_rise_1
 let cycles = span/416.6667p
+
 * An undefined vector is an ngspice error, which voids the run.
 if abs(cycles - 5) > 0.05
   echo "predriver: gbot has $&cycles cycles where 5 were expected"
