@@ -42,6 +42,22 @@ because the latch only acts at DC. The stability bench now holds gbot at half
 the rail with a DC servo on the pad that is open at every frequency of the
 sweep (stability bench, all corners, gbot within 4 mV).
 
+1.6 Duty cycle and edge of the bottom gate
+------------------------------------------
+The project rows on the bottom gate's duty cycle (47 to 53 %) and edge (70
+ps) failed, with 53.2 % at slow_cold and a 70.4 ps rise at ss, 85 C with
+bcs passives. The pad swings about 0.3 to 0.9 V whatever the rail, so the
+first inverter's NMOS overdrive is fixed while its PMOS overdrive follows
+the rail. At fast_cold the first stage rose in 15.8 ps against a 31.4 ps
+fall, and its threshold sat 0.09 V higher than at ss. No first-stage size
+removes that, so the later stages were set to skew by an amount that grows
+with the corner's delay (stage 2 at 29 and 41 um, stage 3 at 210 and 245
+um, stage 1 at 39 and 82 um). The duty cycle now lies between 48.1 and
+52.4 % and the edge under 64 ps at the four corners and the four crossings.
+The sharper drv edge costs 2.1 mW of predriver power at tt and lifts M1's
+peak Vgs at fast_cold 105 % by 7 mV, to 1.290 V (drive bench, schematic,
+ten size sets).
+
 1.5 Bottom gate lifted while the drain rises (open)
 ---------------------------------------------------
 The last inverter should hold M1's gate within 50 mV of either rail while
@@ -105,6 +121,23 @@ stage it closes a loop through M_A and M_B, the loop named in section 3.4 of
 the multi-output stacked class-E paper. A 50 ohm rppd in series with Cg puts
 loss in the top gate. The swing late in the run is now under 0.11 mV at
 every corner, at a cost of about 0.3 dB of output power (quiet bench).
+
+3.2 Top switch turned on hard (open)
+------------------------------------
+At tt with nominal supplies M2 turns on with 0.98 V across it, out of a
+1.03 V peak. The intermediate node falls back on its own class-E swing about
+100 degrees after M1 turns off, and the top gate follows it by only about
+0.4, so M2's gate-source voltage recovers while the top drain is still near
+its peak. Twenty-three settings of the two shunt trims, both feeds, M_B's
+series pair, Cg and its rppd were run on the schematic (drive at all four
+corners, amlin at slow_cold). A smaller top trim with a larger mid trim
+(0.20 and 4.1 pF) brings the turn-on voltage down to 0.41 V and raises the
+drain efficiency at tt from 53.4 to 54.7 %, but lowers the output power at
+slow_hot 95 % from 8.56 to 8.44 dBm and raises the top switch's
+drain-source peak at fast_cold 105 % from 1.24 to 1.27 V. Every milder
+setting also cost margin on output power, the amplitude line or the phase
+sweep, so the values were left as they are. The attempt on the extracted
+core is in note 3.3.
 
 4 Benches
 =========

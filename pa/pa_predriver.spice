@@ -15,18 +15,20 @@ xcterm   term  vss         cap_cmim  w=52u  l=52u   m=2     $ 8.1 pF, 8 ohm at 2
 * -----------------------------------------------------------------------------
 *  Inverter taper
 * -----------------------------------------------------------------------------
-* The first stage sees only 0.27 to 0.93 V at the pad, so its PMOS has the
-* least overdrive at the slow corner. It is sized wide against a light load
-* to keep its edges short, because a slow first edge skews the duty cycle
-* of every later stage.
-xn1      a1    in    vss   vss   sg13_lv_nmos  w=27u   l=0.13u  ng=3   $ 0.21 pF input, fanout 0.4 into stage 2
-xp1      a1    in    vdd12 vdd12 sg13_lv_pmos  w=100u  l=0.13u  ng=10  $ Wp/Wn 3.7 centres duty at ss and ff
+* The first stage sees only 0.27 to 0.93 V at the pad, so its NMOS overdrive
+* is fixed by the pad while its PMOS overdrive follows the rail. Its rising
+* edge is therefore early at the high rail, and the duty cycle falls from the
+* slow corners to fast_cold. The later stages are set so that their skew,
+* which grows with the corner's delay, pulls the slow corners down by more
+* than the fast ones.
+xn1      a1    in    vss   vss   sg13_lv_nmos  w=39u   l=0.13u  ng=4   $ threshold lowered, centres duty between ss and ff
+xp1      a1    in    vdd12 vdd12 sg13_lv_pmos  w=82u   l=0.13u  ng=9   $ Wp/Wn 2.1, fanout 0.6 into stage 2
 
-xn2      a2    a1    vss   vss   sg13_lv_nmos  w=15u   l=0.13u  ng=2   $ drives 0.4 pF of stage 3
-xp2      a2    a1    vdd12 vdd12 sg13_lv_pmos  w=32u   l=0.13u  ng=4   $ Wp/Wn 2.1
+xn2      a2    a1    vss   vss   sg13_lv_nmos  w=29u   l=0.13u  ng=3   $ fanout 6.6 into stage 3
+xp2      a2    a1    vdd12 vdd12 sg13_lv_pmos  w=41u   l=0.13u  ng=5   $ Wp/Wn 1.4, late a2 rise holds the slow corners down
 
-xn3      drv   a2    vss   vss   sg13_lv_nmos  w=75u   l=0.13u  ng=8   $ fanout 3.6 into 1.4 pF of the last inverter
-xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=150u  l=0.13u  ng=15  $ Wp/Wn 2.0
+xn3      drv   a2    vss   vss   sg13_lv_nmos  w=210u  l=0.13u  ng=21  $ fast drv fall sets the 64 ps gbot rise at ss 85 C
+xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=245u  l=0.13u  ng=25  $ Wp/Wn 1.2, fanout 1.8 into the last inverter
 
 * -----------------------------------------------------------------------------
 *  Rail decoupling
