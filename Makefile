@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pa.toml
 
-.PHONY: all tables sim unit signoff pending test clean
+.PHONY: all tables layout layout-plot sim unit signoff pending test clean
 
 all: test
 
@@ -14,6 +14,17 @@ all: test
 # -----------------------------------------------------------------------------
 tables:
 	$(PYTHON) tables/mos_tables.py
+
+# -----------------------------------------------------------------------------
+#  Layout
+# -----------------------------------------------------------------------------
+# KLAYOUT_HOME under build/ keeps KLayout from writing into an empty HOME.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+               KLAYOUT_HOME=$(CURDIR)/build/klayout
+
+layout:
+	mkdir -p build/gds build/klayout
+	$(KLAYOUT_ENV) klayout -zz -r layout/pa_core.py
 
 # -----------------------------------------------------------------------------
 #  Benches

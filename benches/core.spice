@@ -1,0 +1,75 @@
+core : drawn core driven by the predriver into the load networks
+* =============================================================================
+*  core.spice : drawn core, saturated drive, 50 ohm load
+* =============================================================================
+
+.include pa/pa_predriver.spice
+.include pa/pa_bias.spice
+.include pa/pa_network.spice
+.include pa/pa_top.spice
+
+.param period = 416.6667p
+
+* -----------------------------------------------------------------------------
+*  Source, 50 ohm and 30 ps edges
+* -----------------------------------------------------------------------------
+vsrc    src    0       pulse(0 1.2 0 30p 30p {period/2 - 30p} {period})
+rsrc    src    in      50
+
+* -----------------------------------------------------------------------------
+*  Supplies through bond wires
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       {vdd}
+rdd     vdd_s  vdd_b   0.1
+ldd     vdd_b  vdd12   1n
+vbotsrc vbot_s 0       {vbot}
+rbot    vbot_s vbot_b  0.1
+lbot    vbot_b vbot    1n
+vtopsrc vtop_s 0       {vtop}
+rtop    vtop_s vtop_b  0.1
+ltop    vtop_b vtop    1n
+
+* -----------------------------------------------------------------------------
+*  Amplifier and load
+* -----------------------------------------------------------------------------
+xpa     in     out     vdd12   vbot   vtop   0   pa_top
+rload   out    0       50
+
+* 30 settling cycles, then 10 measured
+.tran 1p 16.66667n 0 2p
+
+.control
+save all @r.xpa.rwgnd[i]
+run
+
+* inductor power, taken before vbot and vtop are renamed below
+let p_lfb = (v(xpa.midn) - v(vbot)) * i(l.xpa.xnet.xlfb.l1)
+let p_lft = (v(xpa.dtopn) - v(vtop)) * i(l.xpa.xnet.xlft.l1)
+let p_la1 = (v(xpa.midn) - v(xpa.xnet.na)) * i(l.xpa.xnet.xla1.l1)
+let p_lb1 = (v(xpa.dtopn) - v(xpa.xnet.nb)) * i(l.xpa.xnet.xlb1.l1)
+let p_la2 = v(out) * i(l.xpa.xnet.xla2.l1)
+
+let vsrc  = v(src)
+let vin   = v(in)
+let vout  = v(out)
+let vgbot = v(xpa.gbot)
+let vmid  = v(xpa.mid)
+let vdtop = v(xpa.dtop)
+let vgtop = v(xpa.gtop)
+let vgnd  = v(xpa.vssc)
+* current in the switch ground wire of pa_top
+let im1   = @r.xpa.rwgnd[i]
+let ibot  = -i(vbotsrc)
+let itop  = -i(vtopsrc)
+let idd   = -i(vddsrc)
+let vbot  = v(vbot_s)
+let vtop  = v(vtop_s)
+let vdd   = v(vdd_s)
+
+set wr_singlescale
+set wr_vecnames
+wrdata core.dat vsrc vin vout vgbot vmid vdtop vgtop vgnd im1 ibot itop idd vbot vtop vdd
++ p_lfb p_lft p_la1 p_lb1 p_la2
+.endc
+
+.end

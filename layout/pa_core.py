@@ -1,0 +1,317 @@
+# =============================================================================
+#  pa_core.py : layout of the switch pair and last inverter
+# =============================================================================
+#
+# Run as: klayout -zz -r layout/pa_core.py  (KLAYOUT_PATH at the kit's klayout)
+#
+# Coordinates are in um. Every finger array is drawn the same way: the
+# PCell's contact columns are widened and doubled on Metal2, the source half
+# (lower) and drain half (upper) of the array each get a Metal3 to Metal5
+# stripe, and gate poly is strapped above and below the array by a Metal1 to
+# Metal4 bar. TopMetal1 and TopMetal2 bands above the stripes form the
+# switch ground, the intermediate node and the top drain.
+#
+# Current densities are from the SG13G2 Process Specification, section 2.15
+# (Maximum Current Densities, 11 years at 105 C, electromigration). They
+# bound the time-averaged current, so the mean M1 current of the drive bench
+# (53 mA at 105 % supplies, fast_cold) is held to them everywhere, and the
+# peak (187 mA) is held to them on the bands too.
+#
+#   per finger         53 mA / 180 = 0.29 mA mean, 187 mA / 180 = 1.04 mA peak
+#   column (2 fingers) 0.59 mA mean, 2.08 mA peak
+#   contacts           29 per column x 0.3 mA    =  8.7 mA
+#   Via1               24 per column x 0.4 mA    =  9.6 mA
+#   Via2               12 per column x 0.4 mA    =  4.8 mA
+#   column metal       half the column current, 0.29 mA mean, against
+#                      Metal1 0.26 um 0.36 mA + Metal2 0.26 um 0.6 mA = 0.96 mA
+#   TopVia1            436 per M1 stripe x 1.4 mA = 610 mA
+#   ground band        TopMetal1 8.7 um x 15 + TopMetal2 6.5 um x 16 = 234 mA
+#   intermediate band  TopMetal1 6.7 um x 15 + TopMetal2 5.5 um x 16 = 188 mA
+#
+# Series resistance of the straps uses the typical sheet and via resistances
+# of the SG13G2 Process Specification, sections 2.13 (Metal1 110, Metal2 to
+# Metal5 88, TopMetal1 18, TopMetal2 11 mohm/sq) and 2.14 (Via1 to Via4 9,
+# TopVia1 2.2, TopVia2 1.1 ohm). Current enters each band evenly along the
+# array, so a band that is fed from one end counts a third of its end-to-end
+# resistance, and one fed from its middle a twelfth.
+#
+#   rwmid  column halves   0.94 ohm / 3 / 90 drain columns           3.5 mohm
+#          Via2 to TopVia1 9/1080 + 9/2100 + 9/2100 + 2.2/436        22.0 mohm
+#          band to the port (right end) 13.8 sq x 6.8 mohm / 3       31.3 mohm
+#          total                                                     56.8 mohm
+#   rwgnd  column halves and vias as rwmid (91 source columns)       25.3 mohm
+#          band to the port (middle) 10.6 sq x 6.8 mohm / 12          6.0 mohm
+#          total                                                     31.3 mohm
+#   rwdtop column halves   0.94 ohm / 3 / 18 drain columns           17.4 mohm
+#          Via2 to TopVia1 9/216 + 9/390 + 9/390 + 2.2/88            112.2 mohm
+#          band to the port (top edge), 0.4 sq x 6.8 mohm              2.7 mohm
+#          total                                                     132.3 mohm
+
+import pya
+
+output = globals().get("output", "build/gds/pa_core.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pa_core")
+
+# -----------------------------------------------------------------------------
+#  Layers
+# -----------------------------------------------------------------------------
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# cut size, space across an array, space along it, enclosure by the metal
+CUT = {
+    "Cont":    (0.16, 0.20, 0.20, 0.07),
+    "Via1":    (0.19, 0.29, 0.22, 0.05),
+    "Via2":    (0.19, 0.29, 0.22, 0.05),
+    "Via3":    (0.19, 0.29, 0.22, 0.05),
+    "Via4":    (0.19, 0.29, 0.22, 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, 0.42),
+    "TopVia2": (0.90, 1.06, 1.06, 0.50),
+}
+
+PITCH = 0.51          # finger pitch of the nmos and pmos PCells at l = 0.13u
+FINGER = 10.0         # finger width
+HALF = 4.89           # source stripe top; the drain stripe starts at 5.11
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(x0, y0, x1, y1))
+
+
+def cuts(name, x0, y0, x1, y1):
+    # centred grid of cuts inside a box that already holds the enclosure
+    size, space_x, space_y, _ = CUT[name]
+    columns = int((x1 - x0 + space_x) / (size + space_x) + 1e-6)
+    rows = int((y1 - y0 + space_y) / (size + space_y) + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"{name} does not fit in {x0} {y0} {x1} {y1}")
+    left = x0 + (x1 - x0 - columns * size - (columns - 1) * space_x) / 2
+    bottom = y0 + (y1 - y0 - rows * size - (rows - 1) * space_y) / 2
+    left, bottom = round(left / 0.005) * 0.005, round(bottom / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space_x)
+            y = bottom + j * (size + space_y)
+            box(name, x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(x0, y0, x1, y1, low, high, vias_in=None):
+    # metal on every level from low to high, cuts between, all in one box
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        box(METALS[level], x0, y0, x1, y1)
+    for level in range(first, last):
+        via = VIAS[level]
+        margin = CUT[via][3]
+        cuts(via, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+
+def label(name, metal, x0, y0, x1, y1):
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x0, y0, x1, y1))
+    top.shapes(layout.layer(number, 25)).insert(
+        pya.DText(name, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+
+
+def pcell(name, x, y, **parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no {name}")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+# -----------------------------------------------------------------------------
+#  Finger array
+# -----------------------------------------------------------------------------
+def array(kind, x0, y0, devices, fingers):
+    """Place `devices` PCells of `fingers` fingers each, abutted on a shared
+    source column, and draw columns, stripes and the gate poly bars."""
+    for index in range(devices):
+        pcell(kind, x0 + index * fingers * PITCH, y0,
+              w=f"{fingers * FINGER:g}u", l="0.13u", ng=str(fingers))
+    count = devices * fingers
+    x1 = x0 + count * PITCH + 0.30
+
+    # Contact columns, widened from 0.16 to 0.26 um and doubled on Metal2
+    for k in range(count + 1):
+        left = x0 + 0.02 + k * PITCH
+        box("Metal1", left, y0, left + 0.26, y0 + FINGER)
+        box("Metal2", left, y0, left + 0.26, y0 + FINGER)
+        cuts("Via1", left + 0.035, y0 + 0.10, left + 0.225, y0 + FINGER - 0.10)
+        if k % 2 == 0:
+            cuts("Via2", left + 0.035, y0 + 0.10, left + 0.225, y0 + HALF - 0.05)
+        else:
+            cuts("Via2", left + 0.035, y0 + 10.0 - HALF + 0.05, left + 0.225, y0 + FINGER - 0.10)
+
+    # Source and drain stripes
+    for low, high in ((y0, y0 + HALF), (y0 + 10.0 - HALF, y0 + FINGER)):
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(metal, x0, low, x1, high)
+        cuts("Via3", x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
+        cuts("Via4", x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
+
+    # Gate poly bars, contacted in two rows
+    poly0, poly1 = x0 + 0.34, x0 + 0.34 + (count - 1) * PITCH + 0.13
+    for bottom, top_ in ((y0 + 10.18, y0 + 11.25), (y0 - 1.25, y0 - 0.18)):
+        box("GatPoly", poly0, bottom, poly1, top_)
+    cuts("Cont", poly0 + 0.07, y0 + 10.40, poly1 - 0.07, y0 + 10.96)
+    cuts("Cont", poly0 + 0.07, y0 - 0.96, poly1 - 0.07, y0 - 0.40)
+    return x1
+
+
+def gate_bars(x0, x1, y0):
+    # Metal1 to Metal4 over both poly bars of an array at y0
+    for bottom in (y0 + 10.25, y0 - 1.25):
+        stack(x0, bottom, x1, bottom + 1.0, "Metal1", "Metal4")
+
+
+def gate_bus(x0, x1, y0, high):
+    # vertical bus joining both gate bars; its cuts stay clear of the bars' own
+    for level in range(METALS.index(high) + 1):
+        box(METALS[level], x0, y0 - 1.25, x1, y0 + 11.25)
+    for via in VIAS[:METALS.index(high)]:
+        cuts(via, x0 + 0.05, y0 - 0.13, x1 - 0.05, y0 + 10.13)
+
+
+def topvia_rows(x0, x1, y0, side):
+    # TopVia1 over the source (lower) or drain (upper) stripe of an array
+    if side == "source":
+        return cuts("TopVia1", x0 + 0.50, y0 + 0.10, x1 - 0.50, y0 + 3.76)
+    return cuts("TopVia1", x0 + 0.50, y0 + 6.24, x1 - 0.50, y0 + FINGER - 0.10)
+
+
+def tie(kind, x0, x1, y0):
+    # ptap1 or ntap1 below an array's lower gate bar, stacked to Metal5
+    pcell(kind, x0, y0 - 2.5, w=f"{x1 - x0:.2f}u", l="1u")
+    stack(x0 + 0.08, y0 - 2.34, x1 - 0.08, y0 - 1.66, "Metal2", "Metal5")
+    cuts("Via1", x0 + 0.13, y0 - 2.29, x1 - 0.13, y0 - 1.71)
+    cuts("TopVia1", x0 + 0.50, y0 - 2.21, x1 - 0.50, y0 - 1.79)
+
+
+# -----------------------------------------------------------------------------
+#  Floorplan
+# -----------------------------------------------------------------------------
+Y_ROW = 0.0                        # inverter and M1 share one row
+X_PMOS = 0.0
+X_NMOS = X_PMOS + 56 * PITCH + 0.30 + 3.0
+X_GBOT = X_NMOS + 25 * PITCH + 0.30 + 0.5
+X_M1 = X_GBOT + 2.5
+M1_END = X_M1 + 180 * PITCH + 0.30
+M1_MID = (X_M1 + M1_END) / 2
+X_M2 = round((M1_MID - (36 * PITCH + 0.30) / 2) / 0.01) * 0.01
+Y_M2 = Y_ROW + 13.5
+M2_END = X_M2 + 36 * PITCH + 0.30
+X_GTOP = M2_END + 2.5
+X_CG = X_GTOP + 5.0
+Y_CG = 15.0
+CG = 31.6
+X_RG = M1_END + 3.0
+Y_RG = 2.0
+
+# -----------------------------------------------------------------------------
+#  Last inverter
+# -----------------------------------------------------------------------------
+# MP1 as two 28-finger PCells, MN1 as one 25-finger PCell
+pmos_end = array("pmos", X_PMOS, Y_ROW, 2, 28)
+nmos_end = array("nmos", X_NMOS, Y_ROW, 1, 25)
+box("NWell", X_PMOS - 0.31, Y_ROW - 2.74, pmos_end + 0.31, Y_ROW + FINGER + 0.31)
+gate_bars(X_PMOS - 2.5, nmos_end, Y_ROW)
+gate_bus(X_PMOS - 2.5, X_PMOS - 0.5, Y_ROW, "Metal4")
+label("drv", "Metal2", X_PMOS - 2.5, Y_ROW + 4.0, X_PMOS - 0.5, Y_ROW + 6.0)
+tie("ntap1", X_PMOS, pmos_end, Y_ROW)
+tie("ptap1", X_NMOS, M1_END, Y_ROW)
+topvia_rows(X_PMOS, pmos_end, Y_ROW, "source")
+topvia_rows(X_NMOS, nmos_end, Y_ROW, "source")
+
+# Drain stripes of both devices run on into the bottom gate bus
+for metal in ("Metal3", "Metal4", "Metal5"):
+    box(metal, pmos_end, Y_ROW + 10.0 - HALF, X_GBOT, Y_ROW + FINGER)
+cuts("Via3", pmos_end, Y_ROW + 5.16, X_NMOS, Y_ROW + 9.95)
+cuts("Via4", pmos_end, Y_ROW + 5.16, X_NMOS, Y_ROW + 9.95)
+
+# -----------------------------------------------------------------------------
+#  Bottom switch M1 and its gate bus
+# -----------------------------------------------------------------------------
+# Six 30-finger PCells share their outer source columns, so every finger
+# sees the same column, stripe and band.
+array("nmos", X_M1, Y_ROW, 6, 30)
+gate_bars(X_GBOT, M1_END, Y_ROW)
+gate_bus(X_GBOT, X_GBOT + 2.0, Y_ROW, "Metal5")
+label("gbot", "Metal2", X_GBOT, Y_ROW + 1.0, X_GBOT + 2.0, Y_ROW + 3.0)
+topvia_rows(X_M1, M1_END, Y_ROW, "source")
+topvia_rows(X_M1, M1_END, Y_ROW, "drain")
+
+# -----------------------------------------------------------------------------
+#  Top switch M2
+# -----------------------------------------------------------------------------
+array("nmos", X_M2, Y_M2, 1, 36)
+gate_bars(X_M2, X_GTOP + 2.0, Y_M2)
+gate_bus(X_GTOP, X_GTOP + 2.0, Y_M2, "Metal4")
+topvia_rows(X_M2, M2_END, Y_M2, "source")
+topvia_rows(X_M2, M2_END, Y_M2, "drain")
+
+# -----------------------------------------------------------------------------
+#  Cg and its series rppd
+# -----------------------------------------------------------------------------
+pcell("cmim", X_CG, Y_CG, w=f"{CG}u", l=f"{CG}u")
+
+# gtop: gate bus up to TopMetal1, across to the top plate
+stack(X_GTOP, Y_M2 + 4.0, X_GTOP + 2.0, Y_M2 + 7.0, "Metal4", "TopMetal1")
+box("TopMetal1", X_GTOP, Y_M2 + 4.0, X_CG + 2.0, Y_M2 + 7.0)
+label("gtop", "TopMetal1", X_GTOP, Y_M2 + 4.0, X_GTOP + 2.0, Y_M2 + 7.0)
+
+pcell("rppd", X_RG, Y_RG, w="4u", l="0.5u")
+
+# gcap: bottom plate (Metal5) out to the right, down to the upper head
+box("Metal5", X_CG + CG, Y_CG - 0.6, X_RG + 4.0, Y_CG + 2.0)
+stack(X_RG + 2.6, Y_CG - 0.6, X_RG + 4.0, Y_CG + 2.0, "Metal3", "Metal5")
+box("Metal3", X_RG + 2.6, Y_RG + 0.57, X_RG + 4.0, Y_CG)
+stack(X_RG + 2.6, Y_RG + 0.57, X_RG + 3.98, Y_RG + 0.93, "Metal1", "Metal3")
+
+# Return to ground: lower head down to the ground band
+stack(X_RG + 0.02, Y_RG - 0.43, X_RG + 1.4, Y_RG - 0.07, "Metal1", "Metal2")
+box("Metal2", X_RG + 0.02, Y_ROW - 3.0, X_RG + 1.4, Y_RG - 0.07)
+stack(X_RG + 0.02, Y_ROW - 3.0, X_RG + 2.6, Y_ROW - 1.0, "Metal2", "TopMetal1")
+
+# -----------------------------------------------------------------------------
+#  Bands
+# -----------------------------------------------------------------------------
+# TopMetal1 bands over the stripes; TopMetal2 runs 5 um apart because the
+# bands are over 5 um wide and run in parallel for more than 50 um (TM2.bR).
+box("TopMetal1", X_PMOS - 0.5, Y_ROW - 4.5, pmos_end, Y_ROW + 4.18)
+label("vdd12", "TopMetal1", X_PMOS - 0.5, Y_ROW - 4.5, pmos_end, Y_ROW - 2.5)
+
+box("TopMetal1", X_NMOS, Y_ROW - 4.5, X_RG + 4.0, Y_ROW + 4.18)
+box("TopMetal2", X_NMOS, Y_ROW - 4.5, X_RG + 4.0, Y_ROW + 2.0)
+cuts("TopVia2", X_NMOS + 0.5, Y_ROW - 4.0, X_RG + 3.5, Y_ROW + 1.5)
+label("vss", "TopMetal2", M1_MID - 5.0, Y_ROW - 4.5, M1_MID + 5.0, Y_ROW - 2.5)
+
+box("TopMetal1", X_M1, Y_ROW + 5.82, M1_END, Y_ROW + 12.5)
+box("TopMetal1", X_M2 - 0.5, Y_ROW + 12.5, M2_END + 0.5, Y_M2 + 4.18)
+box("TopMetal2", X_M1, Y_ROW + 7.0, M1_END, Y_ROW + 12.5)
+box("TopMetal2", X_M2 - 0.5, Y_ROW + 12.5, M2_END + 0.5, Y_M2 + 2.3)
+cuts("TopVia2", X_M1 + 0.5, Y_ROW + 7.5, M1_END - 0.5, Y_ROW + 12.0)
+label("mid", "TopMetal2", M1_END - 4.0, Y_ROW + 7.0, M1_END, Y_ROW + 12.5)
+
+box("TopMetal1", X_M2 - 0.5, Y_M2 + 5.82, M2_END + 0.5, Y_M2 + 14.25)
+box("TopMetal2", X_M2 - 0.5, Y_M2 + 5.82, M2_END + 0.5, Y_M2 + 14.25)
+cuts("TopVia2", X_M2, Y_M2 + 6.32, M2_END, Y_M2 + 13.75)
+label("dtop", "TopMetal2", X_M2 - 0.5, Y_M2 + 12.25, M2_END + 0.5, Y_M2 + 14.25)
+
+layout.write(output)
+print(f"pa_core: {output}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
