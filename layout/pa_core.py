@@ -84,7 +84,8 @@ CUT = {
 
 PITCH = 0.51          # finger pitch of the nmos and pmos PCells at l = 0.13u
 FINGER = 10.0         # finger width
-HALF = 4.89           # source stripe top; the drain stripe starts at 5.11
+HALF = 4.89           # switch source stripe top; the drain stripe starts at 5.11
+SPLIT = 4.0           # inverter stripes, kept 2 um apart for less gate load
 
 
 def box(name, x0, y0, x1, y1):
@@ -138,7 +139,7 @@ def pcell(name, x, y, **parameters):
 # -----------------------------------------------------------------------------
 #  Finger array
 # -----------------------------------------------------------------------------
-def array(kind, x0, y0, devices, fingers):
+def array(kind, x0, y0, devices, fingers, half=HALF):
     """Place `devices` PCells of `fingers` fingers each, abutted on a shared
     source column, and draw columns, stripes and the gate poly bars."""
     for index in range(devices):
@@ -147,19 +148,17 @@ def array(kind, x0, y0, devices, fingers):
     count = devices * fingers
     x1 = x0 + count * PITCH + 0.30
 
-    # Contact columns, widened from 0.16 to 0.26 um and doubled on Metal2
+    # Contact columns, widened to hold Via1, and Metal2 over each column's own half
     for k in range(count + 1):
-        left = x0 + 0.02 + k * PITCH
-        box("Metal1", left, y0, left + 0.26, y0 + FINGER)
-        box("Metal2", left, y0, left + 0.26, y0 + FINGER)
-        cuts("Via1", left + 0.035, y0 + 0.10, left + 0.225, y0 + FINGER - 0.10)
-        if k % 2 == 0:
-            cuts("Via2", left + 0.035, y0 + 0.10, left + 0.225, y0 + HALF - 0.05)
-        else:
-            cuts("Via2", left + 0.035, y0 + 10.0 - HALF + 0.05, left + 0.225, y0 + FINGER - 0.10)
+        left = x0 + 0.045 + k * PITCH
+        low, high = (y0, y0 + half) if k % 2 == 0 else (y0 + 10.0 - half, y0 + FINGER)
+        box("Metal1", left, y0, left + 0.21, y0 + FINGER)
+        box("Metal2", left, low, left + 0.21, high)
+        cuts("Via1", left + 0.01, max(low, y0 + 0.05) + 0.05, left + 0.20, min(high, y0 + 9.95) - 0.05)
+        cuts("Via2", left + 0.01, max(low, y0 + 0.05) + 0.05, left + 0.20, min(high, y0 + 9.95) - 0.05)
 
     # Source and drain stripes
-    for low, high in ((y0, y0 + HALF), (y0 + 10.0 - HALF, y0 + FINGER)):
+    for low, high in ((y0, y0 + half), (y0 + 10.0 - half, y0 + FINGER)):
         for metal in ("Metal3", "Metal4", "Metal5"):
             box(metal, x0, low, x1, high)
         cuts("Via3", x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
@@ -175,9 +174,11 @@ def array(kind, x0, y0, devices, fingers):
 
 
 def gate_bars(x0, x1, y0):
-    # Metal1 to Metal4 over both poly bars of an array at y0
+    # Metal1 and Metal2 over both poly bars of an array at y0. Metal3 and
+    # Metal4 are left off because they raised the bottom gate load by 90 fF
+    # against the stripes beside them.
     for bottom in (y0 + 10.25, y0 - 1.25):
-        stack(x0, bottom, x1, bottom + 1.0, "Metal1", "Metal4")
+        stack(x0, bottom, x1, bottom + 1.0, "Metal1", "Metal2")
 
 
 def gate_bus(x0, x1, y0, high):
@@ -227,8 +228,8 @@ Y_RG = 2.0
 #  Last inverter
 # -----------------------------------------------------------------------------
 # MP1 as two 28-finger PCells, MN1 as one 25-finger PCell
-pmos_end = array("pmos", X_PMOS, Y_ROW, 2, 28)
-nmos_end = array("nmos", X_NMOS, Y_ROW, 1, 25)
+pmos_end = array("pmos", X_PMOS, Y_ROW, 2, 28, SPLIT)
+nmos_end = array("nmos", X_NMOS, Y_ROW, 1, 25, SPLIT)
 box("NWell", X_PMOS - 0.31, Y_ROW - 2.74, pmos_end + 0.31, Y_ROW + FINGER + 0.31)
 gate_bars(X_PMOS - 2.5, nmos_end, Y_ROW)
 gate_bus(X_PMOS - 2.5, X_PMOS - 0.5, Y_ROW, "Metal4")
@@ -240,9 +241,7 @@ topvia_rows(X_NMOS, nmos_end, Y_ROW, "source")
 
 # Drain stripes of both devices run on into the bottom gate bus
 for metal in ("Metal3", "Metal4", "Metal5"):
-    box(metal, pmos_end, Y_ROW + 10.0 - HALF, X_GBOT, Y_ROW + FINGER)
-cuts("Via3", pmos_end, Y_ROW + 5.16, X_NMOS, Y_ROW + 9.95)
-cuts("Via4", pmos_end, Y_ROW + 5.16, X_NMOS, Y_ROW + 9.95)
+    box(metal, pmos_end, Y_ROW + 10.0 - SPLIT, X_GBOT, Y_ROW + FINGER)
 
 # -----------------------------------------------------------------------------
 #  Bottom switch M1 and its gate bus
