@@ -5,47 +5,55 @@
 # Run as: klayout -zz -r layout/pa_core.py  (KLAYOUT_PATH at the kit's klayout)
 #
 # Coordinates are in um. Every finger array is drawn the same way: the
-# PCell's contact columns are widened and doubled on Metal2, the source half
-# (lower) and drain half (upper) of the array each get a Metal3 to Metal5
-# stripe, and gate poly is strapped above and below the array by a Metal1 to
-# Metal4 bar. TopMetal1 and TopMetal2 bands above the stripes form the
-# switch ground, the intermediate node and the top drain.
+# PCell's contact columns are widened to hold Via1 and get Metal2 over their
+# own half, the source half (lower) and drain half (upper) of the array each
+# get a Metal3 to Metal5 stripe, and gate poly is strapped above and below
+# the array by a Metal1 and Metal2 bar. TopMetal1 and TopMetal2 bands above
+# the stripes form the switch ground, the intermediate node and the top drain.
 #
 # Current densities are from the SG13G2 Process Specification, section 2.15
-# (Maximum Current Densities, 11 years at 105 C, electromigration). They
-# bound the time-averaged current, so the mean M1 current of the drive bench
-# (53 mA at 105 % supplies, fast_cold) is held to them everywhere, and the
-# peak (187 mA) is held to them on the bands too.
+# (Maximum Current Densities, 11 years at 105 C). They are electromigration
+# limits on the time-averaged current, so the mean M1 current of the drive
+# bench (53 mA at 105 % supplies, fast_cold) is held to them everywhere and
+# the peak (187 mA) is held to them on the bands as well.
 #
 #   per finger         53 mA / 180 = 0.29 mA mean, 187 mA / 180 = 1.04 mA peak
 #   column (2 fingers) 0.59 mA mean, 2.08 mA peak
-#   contacts           29 per column x 0.3 mA    =  8.7 mA
-#   Via1               24 per column x 0.4 mA    =  9.6 mA
-#   Via2               12 per column x 0.4 mA    =  4.8 mA
-#   column metal       half the column current, 0.29 mA mean, against
-#                      Metal1 0.26 um 0.36 mA + Metal2 0.26 um 0.6 mA = 0.96 mA
-#   TopVia1            436 per M1 stripe x 1.4 mA = 610 mA
-#   ground band        TopMetal1 8.7 um x 15 + TopMetal2 6.5 um x 16 = 234 mA
-#   intermediate band  TopMetal1 6.7 um x 15 + TopMetal2 5.5 um x 16 = 188 mA
+#   contacts           29 per column x 0.3 mA          = 8.7 mA
+#   Via1, Via2         12 per column x 0.4 mA          = 4.8 mA each
+#   column Metal1      0.21 um, half the column current = 0.29 mA of 0.36 mA
+#   Via3, Via4         2304 per M1 stripe x 0.4 mA     = 922 mA
+#   TopVia1            432 per M1 stripe x 1.4 mA      = 605 mA
+#   ground band        TopMetal1 8.68 um x 15 + TopMetal2 6.5 um x 16 = 234 mA
+#   intermediate band  TopMetal1 6.68 um x 15 + TopMetal2 5.5 um x 16 = 188 mA
 #
-# Series resistance of the straps uses the typical sheet and via resistances
-# of the SG13G2 Process Specification, sections 2.13 (Metal1 110, Metal2 to
-# Metal5 88, TopMetal1 18, TopMetal2 11 mohm/sq) and 2.14 (Via1 to Via4 9,
-# TopVia1 2.2, TopVia2 1.1 ohm). Current enters each band evenly along the
-# array, so a band that is fed from one end counts a third of its end-to-end
-# resistance, and one fed from its middle a twelfth.
+# Series resistance of the straps uses the typical values of the SG13G2
+# Process Specification, sections 2.13 (Metal1 110, Metal2 to Metal5 88,
+# TopMetal1 18, TopMetal2 11 mohm/sq) and 2.14 (Via1 to Via4 9, TopVia1 2.2,
+# TopVia2 1.1 ohm). A column is 0.25 ohm. Each band is TopMetal1 and
+# TopMetal2 side by side, with the TopVia2 array in series because the port
+# is on TopMetal2. Current enters a band evenly along the array, so a band
+# fed from one end counts a third of its end-to-end resistance.
 #
-#   rwmid  column halves   0.94 ohm / 3 / 90 drain columns           3.5 mohm
-#          Via2 to TopVia1 9/1080 + 9/2100 + 9/2100 + 2.2/436        22.0 mohm
-#          band to the port (right end) 13.8 sq x 6.8 mohm / 3       31.3 mohm
-#          total                                                     56.8 mohm
-#   rwgnd  column halves and vias as rwmid (91 source columns)       25.3 mohm
-#          band to the port (middle) 10.6 sq x 6.8 mohm / 12          6.0 mohm
-#          total                                                     31.3 mohm
-#   rwdtop column halves   0.94 ohm / 3 / 18 drain columns           17.4 mohm
-#          Via2 to TopVia1 9/216 + 9/390 + 9/390 + 2.2/88            112.2 mohm
-#          band to the port (top edge), 0.4 sq x 6.8 mohm              2.7 mohm
-#          total                                                     132.3 mohm
+#   rwmid   columns 0.25 / 90                            2.8 mohm
+#           Via1, Via2 9 / 1080 each                    16.7
+#           Via3, Via4 9 / 2304 each                     7.8
+#           TopVia1 2.2 / 432                            5.1
+#           band, 92.1 um / (6.68 / 0.018 + 5.5 / 0.011) / 3   35.2
+#           TopVia2 1.1 / 94                            11.7
+#           total                                       79 mohm
+#   rwgnd   columns to TopVia1 as rwmid (91 columns)    32.0 mohm
+#           band fed from its middle, two halves of 46 um,
+#           46 / (8.68 / 0.018 + 6.5 / 0.011) / 3 / 2     7.2
+#           TopVia2 1.1 / 174                            6.3
+#           total                                       46 mohm
+#   rwdtop  columns 0.25 / 18                           13.9 mohm
+#           Via1, Via2 9 / 216 each                     83.3
+#           Via3, Via4 9 / 468 each                     38.5
+#           TopVia1 2.2 / 84                            26.2
+#           band, 5.2 um up 19.7 um, 0.26 sq x 6.8 mohm   1.8
+#           TopVia2 1.1 / 40                            27.5
+#           total                                      191 mohm
 
 import pya
 
