@@ -26,6 +26,9 @@ layout:
 	mkdir -p build/gds build/klayout
 	$(KLAYOUT_ENV) klayout -zz -r layout/pa_core.py
 
+layout-plot: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py
+
 # -----------------------------------------------------------------------------
 #  Benches
 # -----------------------------------------------------------------------------
