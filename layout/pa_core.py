@@ -118,7 +118,7 @@ def cuts(name, x0, y0, x1, y1):
     return columns * rows
 
 
-def stack(x0, y0, x1, y1, low, high, vias_in=None):
+def stack(x0, y0, x1, y1, low, high):
     # metal on every level from low to high, cuts between, all in one box
     first, last = METALS.index(low), METALS.index(high)
     for level in range(first, last + 1):
