@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pa.toml
 
-.PHONY: all tables sim crossings unit signoff pending test clean
+.PHONY: all tables layout layout-plot sim crossings unit signoff pending test clean
 
 all: test
 
@@ -14,6 +14,27 @@ all: test
 # -----------------------------------------------------------------------------
 tables:
 	$(PYTHON) tables/mos_tables.py
+
+# -----------------------------------------------------------------------------
+#  Layout
+# -----------------------------------------------------------------------------
+# KLAYOUT_HOME under build/ keeps KLayout from writing into an empty HOME.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+               KLAYOUT_HOME=$(CURDIR)/build/klayout
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/gds build/klayout build/extract
+	$(KLAYOUT_ENV) klayout -zz -r layout/pa_core.py
+	cd build/extract && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	    $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	grep -q "^EXTRACTED" build/extract/extract.log
+	$(PYTHON) layout/ports.py pa/pa_core.spice build/extract/pa_core_flat.spice \
+	    build/extract/pa_core.spice
+
+layout-plot: layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py
 
 # -----------------------------------------------------------------------------
 #  Benches

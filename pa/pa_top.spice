@@ -20,15 +20,19 @@ cpadin   in    vss   100f
 cpadout  out   vss   100f
 
 * -----------------------------------------------------------------------------
-*  Core wire loads (estimates, dropped once the core is extracted)
+*  Wires outside the drawn core
 * -----------------------------------------------------------------------------
+* The extraction holds the core's own wire capacitance. These are the routes
+* between the blocks, estimated as 10 um wide TopMetal2 at 0.011 ohm a square.
 cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
-cwgbot   gbot  vss   30f      $ gate bus along 180 fingers
-cwgtop   gtop  vss   15f      $ gate bus along 36 fingers
-cwmid    mid   vss   50f      $ strap between the switches and route out
-cwdtop   dtop  vss   40f      $ top drain bus and route out
-rwmid    mid   midn  0.05     $ two squares of thick top metal
-rwdtop   dtop  dtopn 0.05     $ two squares of thick top metal
-rwgnd    vssc  vss   0.05     $ switch source bus to the ground pad
+cwgtop   gtop  vss   5f       $ bias divider to the top gate, 40 um
+cwmid    mid   vss   20f      $ core to Lfb and M_A, 100 um
+cwdtop   dtop  vss   20f      $ core to Lft and M_B, 100 um
+
+* Series resistance is the drawn strap's (layout script) plus 10 squares of
+* route, 0.011 ohm.
+rwmid    mid   midn  0.090    $ strap 0.079 ohm
+rwdtop   dtop  dtopn 0.202    $ strap 0.191 ohm
+rwgnd    vssc  vss   0.057    $ strap 0.046 ohm
 
 .ends pa_top
