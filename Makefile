@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pa.toml
+CORE   := signoff/pa_core.toml
 
 .PHONY: all tables layout layout-plot sim crossings unit signoff pending test clean
 
@@ -39,11 +40,11 @@ layout-plot: layout
 # -----------------------------------------------------------------------------
 #  Benches
 # -----------------------------------------------------------------------------
-sim:
+sim: layout
 	signoff sim $(CONFIG) drive --corner tt
 
 # block benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # -----------------------------------------------------------------------------
@@ -52,7 +53,8 @@ crossings:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 pending:

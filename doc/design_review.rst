@@ -9,7 +9,9 @@ The plan of the driver was read against the specification by reviewers who
 had no part in it. Each finding below is a concrete failing case worked by
 hand, with no simulation. Every finding was fixed in the plan before the first
 circuit was written. No limit of the specification was eased. A second reading
-of the plan added cases S1 to S5.
+of the plan added cases S1 to S5. A review of the first schematic landing,
+which read its netlists, benches and drive waveforms with short scratch runs,
+added L1 to L5, and a review of the verification plan added V1 to V4.
 
 2 Findings
 ==========
@@ -116,21 +118,19 @@ is still on the pending list (signoff/pending).
        row passes, and a circuit fault patched into the schematic would not
        reach the extracted netlist.
      - serious
-     - Once pa_core is drawn it gets its layout key in signoff/pa.toml, so
-       every transistor bench of that configuration loads the extracted core
-       and fails without it. Circuit faults then patch the layout script's
-       parameters as well.
-     - Not built yet (the drawn core is on the pending list with this rule).
+     - pa_core has its layout key in signoff/pa.toml, so every transistor
+       bench of that configuration loads the extracted core and fails
+       without it. Circuit faults patch the layout script as well.
+     - signoff run of signoff/pa.toml, and the layout fault of row V2.
    * - S2
      - Capacitance-only extraction drops wiring resistance. About 0.2 ohm of
        thin metal in M1's source and drain takes 1.5 mW, near 7 % of the
        drain power, and no row would show it.
      - serious
-     - pa_top carries series resistance estimates on the intermediate node,
-       the top drain and the switch ground. Once drawn, these are recomputed
-       from the drawn metal and vias.
-     - drive bench (the estimates are in every transistor bench). The values
-       from drawn metal are not built yet.
+     - pa_top carries the series resistance of the intermediate node, the
+       top drain and the switch ground, computed from the drawn squares and
+       vias (0.079, 0.191 and 0.046 ohm) plus an estimate of the routes.
+     - every transistor bench, through pa_top.
    * - S3
      - The stability bench sets its bias from a DC sweep. With a chain gain
        near 1e4 a 1 mV sweep jumps from rail to rail, so the S-parameter point
@@ -148,7 +148,9 @@ is still on the pending list (signoff/pending).
      - The drive bench prints the mean and peak current in M1's source path.
        The layout will size metal, contacts and vias for the largest values
        over the corners at 105 % supplies.
-     - drive bench (im1_mean_ma, im1_peak_ma). The layout is not built yet.
+     - drive bench (im1_mean_ma, im1_peak_ma), and the current-density
+       arithmetic in the layout script, which sizes the drawn metal for
+       53 mA mean and 187 mA peak.
    * - S5
      - A signed model error passes however far the model reads below the
        transistors, because the row has only a maximum.
@@ -157,3 +159,81 @@ is still on the pending list (signoff/pending).
        the transistors' saturated output power, tested with the model both
        above and below.
      - Not built yet (the model is on the pending list with this rule).
+   * - L1
+     - The drains peak near 2.9 times their supply, so the top gate needs
+       little following. With Cg four times too large vgd_top at fast_cold
+       105 % is 1.02 V, and no row fails, so that planted fault is never
+       caught.
+     - serious
+     - The planted slip is Cg's return tied to the intermediate node instead
+       of ground, in the schematic and the layout script.
+     - [[fault]] cg_return_to_mid in signoff/pa.toml, which must fail the
+       row pout.
+   * - L2
+     - Neither switch turns on at zero voltage. At tt M1 turns on with
+       0.26 V on the intermediate node and M2 with 0.93 V across it, so the
+       top stage is hard switched and a turn-on spike sets the switch metal.
+     - serious
+     - drive prints vds_on_bottom_v and vds_on_top_v. The metal is sized for
+       the peak current. Retunes of the top network toward zero-voltage
+       turn-on were run on the schematic and on the extracted core, and each
+       cost margin elsewhere, so they were not kept (failure notes 3.2 and
+       3.3).
+     - drive bench at every corner.
+   * - L3
+     - The phase sweep (19.2 deg), pout at a passive crossing (8.28 dBm) and
+       the stress pairs (1.28 V) had thin margins on the schematic, and the
+       drawn core adds capacitance on every switch node.
+     - serious
+     - Every row is closed again on the extracted core, the crossings are run
+       on it, and the README gives each row's margin.
+     - signoff run of signoff/pa.toml, and make crossings (doc/crossings.rst).
+   * - L4
+     - At tt the predriver takes more power than the drain supplies, so
+       output over total DC power is near 25 %. No row fails.
+     - minor
+     - Both powers are printed. A smaller M1 after a zero-voltage retune is
+       the lever, and no such retune was kept.
+     - drive bench (ppre_mw, pdrain_mw).
+   * - L5
+     - The predriver and the bias divider had no benches of their own, so the
+       crossings could not run them.
+     - minor
+     - A predriver bench loaded by the last inverter and M1's gate, and a
+       bias bench for the top gate's level and settling. The gate's edge and
+       duty cycle are held by project rows on the drive bench, where the
+       drains swing.
+     - predriver and bias benches at the crossings, and the project rows
+       gbot_edge and gbot_duty.
+   * - V1
+     - A fault's copy keeps the clean GDS unless the fault rebuilds it, and
+       one dropped cut of an array leaves M2's source joined, so LVS still
+       matches.
+     - serious
+     - Every fault that patches the layout script rebuilds the layout with
+       make layout. The LVS fault removes every cut between M2's source and
+       the intermediate-node band.
+     - [[fault]] open_m2_source in signoff/pa_core.toml, which must fail lvs.
+   * - V2
+     - Both circuit faults patch the schematic too, so nothing showed that
+       the rows of signoff/pa.toml judge the extracted core.
+     - serious
+     - A layout slip that LVS cannot see, the gate bars stacked to Metal5,
+       adds about 170 fF on the bottom gate.
+     - [[fault]] gate_bars_metal5 in signoff/pa.toml, which must fail the
+       project row gbot_edge.
+   * - V3
+     - The model's M2 knee moves by four to six 2.5 % steps between corners,
+       which the saturated power row cannot see.
+     - serious
+     - M2's conduction is to be characterised at each corner with its source
+       raised, and a project row will hold the model's error at the four
+       amlin points.
+     - Not built yet (the model is on the pending list).
+   * - V4
+     - A clean signed model error near -0.4 dB would mask the predriver
+       fault's 0.8 dB loss at that corner.
+     - serious
+     - model_psat is to sit on a short bench of its own that prints the
+       signed error too, with the catching corner recorded.
+     - Not built yet (the model is on the pending list).

@@ -42,6 +42,16 @@ because the latch only acts at DC. The stability bench now holds gbot at half
 the rail with a DC servo on the pad that is open at every frequency of the
 sweep (stability bench, all corners, gbot within 4 mV).
 
+1.5 Bottom gate lifted while the drain rises (open)
+---------------------------------------------------
+The last inverter should hold M1's gate within 50 mV of either rail while
+the drain swings. At slow_hot with 105 % supplies the gate still reads up to
+127 mV while the drain passes 0.6 V, against 43 mV at tt and 36 mV at
+fast_cold. The drain starts to rise while the falling edge's tail is still
+settling, and M1's gate-drain capacitance couples the rise into the gate. No
+fix is in yet. The stress rows hold at every corner, with 66 mV of margin on
+M1's gate-drain voltage (drive bench).
+
 1.6 Duty cycle and edge of the bottom gate
 ------------------------------------------
 The project rows on the bottom gate's duty cycle (47 to 53 %) and edge (70
@@ -57,16 +67,6 @@ um, stage 1 at 39 and 82 um). The duty cycle now lies between 48.1 and
 The sharper drv edge costs 2.1 mW of predriver power at tt and lifts M1's
 peak Vgs at fast_cold 105 % by 7 mV, to 1.290 V (drive bench, schematic,
 ten size sets).
-
-1.5 Bottom gate lifted while the drain rises (open)
----------------------------------------------------
-The last inverter should hold M1's gate within 50 mV of either rail while
-the drain swings. At slow_hot with 105 % supplies the gate still reads up to
-127 mV while the drain passes 0.6 V, against 43 mV at tt and 36 mV at
-fast_cold. The drain starts to rise while the falling edge's tail is still
-settling, and M1's gate-drain capacitance couples the rise into the gate. No
-fix is in yet. The stress rows hold at every corner, with 66 mV of margin on
-M1's gate-drain voltage (drive bench).
 
 2 Load networks
 ===============
@@ -139,10 +139,46 @@ setting also cost margin on output power, the amplitude line or the phase
 sweep, so the values were left as they are. The attempt on the extracted
 core is in note 3.3.
 
-4 Benches
+3.3 Zero-voltage turn-on on the extracted core (open)
+----------------------------------------------------
+The best setting of note 3.2 (top trim 0.20 pF, mid trim 4.1 pF) was run
+again on the extracted core. At tt with nominal supplies M2's turn-on voltage
+falls from 0.93 to 0.52 V and the drain efficiency rises from 53.3 to
+54.3 %. The output power at slow_hot 95 % falls from 8.34 to 8.24 dBm, below
+the 8.3 dBm aim, and the top switch's drain-source peak at fast_cold 105 %
+rises from 1.16 to 1.19 V. The trims were left as they are (drive bench at
+tt, slow_hot and fast_cold).
+
+4 Layout
+========
+
+4.1 Gate load of the first cut
+------------------------------
+The first drawn core put 632 fF on the bottom gate and 718 fF from the
+intermediate node to ground, and the gate's edge grew to 80.8 ps at
+slow_hot. Metal2 ran over the whole length of every contact column and the
+gate bars were stacked from Metal1 to Metal4. Metal2 now covers only each
+column's own half and the gate bars stop at Metal2, which brings the two
+loads to 306 and 327 fF (core bench, extracted).
+
+4.2 Slow runs on the extracted core
+-----------------------------------
+Magic gives every finger its own device, 299 in all, and one drive run on
+that netlist took about 4 minutes of CPU against 5 s on the schematic. The
+project's extraction (make layout) merges parallel fingers into one device
+of ng fingers with the summed junction areas, as the schematic writes it.
+A first merge kept Magic's M multiplier, whose transient differed from the
+separate fingers (a 72 against 53 ps gate rise on a core alone), so M is no
+longer used. At tt with nominal supplies the merged netlist gives 9.20 dBm,
+53.8 % and a 53.9 ps gate rise, and Magic's separate fingers give 9.05 dBm,
+53.5 % and 52.3 ps (drive bench). Single-finger devices carry more gate and
+edge capacitance in the kit's model, so the separate fingers read slightly
+lower power.
+
+5 Benches
 =========
 
-4.1 Supply sweep files
+5.1 Supply sweep files
 ----------------------
 The first supply sweep wrote no data, because ngspice read
 amlin_$percent.dat as a variable named percent.dat. The file name now takes
