@@ -105,6 +105,18 @@ def rename(schematic, extracted):
     if not any(text[0] in "Xx" for text in body):
         raise PortError("extraction: no devices")
 
+    # A net that only capacitors reach leaves the operating point singular,
+    # so it gets a 1e15 ohm path to ground.
+    wired = set(order)
+    for text in body:
+        if text[0] in "Xx":
+            wired.update(field for field in text.split()[1:] if "=" not in field)
+    floating = sorted({net for text in body if text[0] in "Cc"
+                       for net in text.split()[1:3]} - wired)
+    if "vss" not in order and floating:
+        raise PortError("extraction: no vss port to hold floating nets")
+    body += [f"Rfloat{index} {net} vss 1e15" for index, net in enumerate(floating)]
+
     header = [f"* {CELL}, extracted by Magic with parallel fingers merged",
               f".subckt {CELL} {' '.join(order)}"]
     return header + body + [f".ends {CELL}"]

@@ -45,6 +45,10 @@ def test_ports_in_schematic_order_and_fingers_merged(tmp_path):
     assert "C16 drv vss 28.6595f" in lines
     assert not any("FLOATING" in line for line in lines)
 
+    # the net that only a capacitor reaches is held to ground, and no other
+    assert [line for line in lines if line.startswith("Rfloat")] == [
+        "Rfloat0 a_28602_400# vss 1e15"]
+
 
 @pytest.mark.parametrize("case", ["ports_garbled.spice", "ports_missing_port.spice",
                                   "ports_bad_count.spice", "no_such_file.spice"])
