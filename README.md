@@ -27,64 +27,90 @@ follows the two modulated drain supplies with no predistortion or trim.
 
 ## Results
 
-The table below gives the worst value of each row over the typical, slow hot,
-slow cold and fast cold corners. Every figure is from the schematic (the core
-is not drawn yet), from the run `signoff run signoff/pa.toml` on this
-machine. The drain supplies are 0.32 V and 0.64 V, scaled as each row states.
+The table below gives the worst value of each row over the five corners of
+signoff/pa.toml (typical, slow hot, slow cold, fast cold and slow hot with bcs
+passives). Every figure comes from the run `signoff run signoff/pa.toml` on
+this machine, with pa_core as its extracted layout (capacitance only) and the
+predriver, bias divider and load networks as schematics, which is how the
+design is built (only the core is drawn). signoff labels such rows "met on the
+schematic" because three of the four blocks are schematics. The drain
+supplies are 0.32 V and 0.64 V, scaled as each row states.
 
-| Row | Condition | Worst | Corner | Limit |
-|---|---|---|---|---|
-| Output power | both supplies at 95 % | 8.56 dBm | slow_hot | at least 8 dBm |
-| Drain efficiency | nominal supplies | 50.8 % | slow_hot | at least 30 % |
-| Drain efficiency, 10 mismatch samples | nominal supplies | 53.3 % | tt | at least 30 % |
-| Total DC power, predriver included | nominal supplies | 34.1 mW | tt | at most 50 mW |
-| Peak Vgs, Vgd, Vds of either switch | both supplies at 105 % | 1.28 V (M1 Vgs) | fast_cold | at most 1.32 V |
-| Peak drain or source to bulk | both supplies at 105 % | 2.06 V | fast_cold | at most 2.7 V |
-| Amplitude line, 25 to 100 % | four points | 0.11 dB | slow_hot | at most 1 dB |
-| Phase movement, 25 to 100 % | four points | 19.2 deg | slow_cold | at most 20 deg |
-| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.004 | all corners | above 1 |
-| Swing with no drive, output open | rails ramped from zero | 0.11 mV | slow_hot | at most 1 mV |
-| Output step, supplies 50 to 100 % | whole circuit | 5.91 to 6.20 dB | all corners | 4.02 to 8.02 dB |
-| Model rows | | not built | | |
+| Row | Condition | Worst | Corner | Limit | Margin |
+|---|---|---|---|---|---|
+| Output power | both supplies at 95 % | 8.13 dBm | slow_hot_bcs | at least 8 dBm | 0.13 dB |
+| Drain efficiency | nominal supplies | 50.6 % | slow_hot | at least 30 % | 20.6 points |
+| Drain efficiency, 10 mismatch samples | nominal supplies | 53.2 % | tt | at least 30 % | 23.2 points |
+| Total DC power, predriver included | nominal supplies | 37.2 mW | tt | at most 50 mW | 12.8 mW |
+| Peak Vgs of M1 | both supplies at 105 % | 1.288 V | fast_cold | at most 1.32 V | 32 mV |
+| Peak Vgd of M1 | both supplies at 105 % | 1.260 V | fast_cold | at most 1.32 V | 60 mV |
+| Peak Vds of M1 | both supplies at 105 % | 0.972 V | fast_cold | at most 1.32 V | 348 mV |
+| Peak Vgs of M2 | both supplies at 105 % | 0.823 V | fast_cold | at most 1.32 V | 497 mV |
+| Peak Vgd of M2 | both supplies at 105 % | 0.839 V | fast_cold | at most 1.32 V | 481 mV |
+| Peak Vgd of M2, 10 mismatch samples | both supplies at 105 % | 0.753 V | tt | at most 1.32 V | 567 mV |
+| Peak Vds of M2 | both supplies at 105 % | 1.162 V | fast_cold | at most 1.32 V | 158 mV |
+| Peak drain or source to bulk | both supplies at 105 % | 1.98 V | fast_cold | at most 2.7 V | 0.72 V |
+| Amplitude line, 25 to 100 % | four points | 0.098 dB | fast_cold | at most 1 dB | 0.90 dB |
+| Phase movement, 25 to 100 % | four points | 19.3 deg | slow_cold | at most 20 deg | 0.7 deg |
+| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0042 | slow_cold | above 1 | 0.0042 |
+| Swing with no drive, output open | rails ramped from zero | 0.12 mV | slow_hot | at most 1 mV | 0.88 mV |
+| Output step, supplies 50 to 100 % | whole circuit | 5.86 to 6.22 dB | all corners | 4.02 to 8.02 dB | 1.80 dB |
+| Bottom gate edge, 10 to 90 % (project row) | corner's supplies | 68.8 ps | slow_hot_bcs | at most 70 ps | 1.2 ps |
+| Bottom gate duty cycle (project row) | corner's supplies | 48.2 to 52.6 % | all corners | 47 to 53 % | 0.4 points |
+| Model rows | | not built | | | |
 
-At tt with nominal supplies the output is 9.27 dBm with 53.4 % drain
-efficiency, and the predriver takes 18.3 mW. The rows still open are listed in
-`signoff/pending`, which CI prints.
+At tt with nominal supplies the output is 9.14 dBm with 53.3 % drain
+efficiency, and the predriver takes 21.8 mW. The drawn core alone passes DRC,
+LVS and extraction in `signoff run signoff/pa_core.toml`, whose row holds the
+bottom gate's edge to 70 ps (68.1 ps worst, at slow_hot). The rows still open
+are listed in `signoff/pending`, which CI prints. The crossings of the
+specification's ranges are in doc/crossings.rst.
+
+The design aims beyond the limits are not all met. The phase movement is
+19.3 deg against an aim of 18 deg, and the output power at slow_hot_bcs is
+8.13 dBm against an aim of 8.3 dBm. Neither switch turns on at zero voltage
+(M2 turns on with 0.93 V across it at tt), and the retunes tried are recorded
+in doc/failures.rst.
 
 ## Tools and set-up
 
-The sign-off tool `signoff` is needed, with ngspice 45 and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN`
-means every failure is on the pending list.
+The sign-off tool `signoff` is needed, with ngspice 45, KLayout, Magic and
+the IHP SG13G2 kit under `$PDK_ROOT`. Only a `SIGNOFF PASS` verdict is signed
+off. `SIGNOFF OPEN` means every failure is on the pending list.
 
 Two commands set up and check the design:
 
 ```
-make sim     # drive bench at the typical corner
-make test    # what CI runs: own tests, signoff run, pending list
+make sim     # layout, then the drive bench at the typical corner
+make test    # what CI runs: own tests, layout, both signoff runs, pending list
 ```
 
-`make crossings` runs the predriver, bias, network and drive benches once at
-each of four crossings of the specification's ranges, outside CI, and writes
-`doc/crossings.rst`.
-
+`make layout` draws the core with layout/pa_core.py into build/gds/, and
+extracts it with layout/extract.tcl and layout/ports.py into build/extract/.
+The extraction is Magic's, with the parallel fingers of each device merged
+into one device of ng fingers, because the 299 separate fingers made every
+run about fifty times slower. `make layout-plot` redraws
+doc/pa_core_layout.png with layout/plot_layout.py, and `make crossings`
+rewrites doc/crossings.rst with benches/crossings.py (outside CI).
 `make tables` writes the device tables used for sizing into `build/tables/`.
 `.ci/run` installs the Python packages of `requirements.txt` into
 `build/venv` and then runs `make test`.
 
 ## Run times
 
-One drive run at the typical corner takes 5.3 s of CPU in ngspice on one
-thread. `signoff run signoff/pa.toml` takes 42 s of wall time on this
-machine's 8 cores. A whole `.ci/run` on a clean clone took 73 s of wall time on this machine.
+One drive run at the typical corner on the extracted core takes 3.3 s of CPU
+in ngspice on one thread. `signoff run signoff/pa_core.toml` and `signoff run
+signoff/pa.toml` together take 98 s of wall time on this machine's 8 cores.
+A whole `.ci/run` on a clean clone took CI_WALL of wall time on this machine.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | pa/ | one subcircuit a file: pa_predriver, pa_core, pa_bias, pa_network, and pa_top above them |
-| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, network, predriver, bias), the measurement code, and the crossings configuration and script |
+| layout/ | the core's KLayout script, its extraction and its plot |
+| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, core, network, predriver, bias), the measurement code, and the crossings configuration and script |
 | tables/ | device sweeps for gm/ID, on-resistance and capacitance |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurement and table code, with their inputs in tests/cases/ |
-| doc/ | design review, failure notes and the crossings results |
+| signoff/ | the locked limits, both configurations and the pending list |
+| tests/ | tests of the measurement, table, crossing and extraction code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, failure notes, the crossings results and the layout plot |
