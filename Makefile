@@ -20,13 +20,16 @@ tables:
 #  Layout
 # -----------------------------------------------------------------------------
 # KLAYOUT_HOME under build/ keeps KLayout from writing into an empty HOME.
+# The kit's PCell library writes and removes fixed file names in the temporary
+# folder, so two layout builds at once (planted faults) need folders of their own.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-               KLAYOUT_HOME=$(CURDIR)/build/klayout
+               KLAYOUT_HOME=$(CURDIR)/build/klayout \
+               TMPDIR=$(CURDIR)/build/klayout/tmp
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
-	mkdir -p build/gds build/klayout build/extract
+	mkdir -p build/gds build/klayout/tmp build/extract
 	$(KLAYOUT_ENV) klayout -zz -r layout/pa_core.py
 	cd build/extract && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
 	    $(CURDIR)/layout/extract.tcl > extract.log 2>&1
@@ -35,6 +38,7 @@ layout:
 	    build/extract/pa_core.spice
 
 layout-plot: layout
+	mkdir -p build/klayout/tmp
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py
 
 # -----------------------------------------------------------------------------

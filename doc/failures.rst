@@ -175,6 +175,15 @@ longer used. At tt with nominal supplies the merged netlist gives 9.20 dBm,
 edge capacitance in the kit's model, so the separate fingers read slightly
 lower power.
 
+4.3 Layout builds at once
+-------------------------
+A planted layout fault failed to build in CI, with KLayout missing
+/tmp/bondpad_code_pre.py. The kit's PCell library writes each preprocessed
+module under a fixed name in the temporary folder and removes it after
+loading, so two fault copies building their layouts at once removed each
+other's file. make layout now gives KLayout a temporary folder under build/
+(signoff run of signoff/pa.toml, faults).
+
 5 Benches
 =========
 
