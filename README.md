@@ -101,7 +101,8 @@ rewrites doc/crossings.rst with benches/crossings.py (outside CI).
 One drive run at the typical corner on the extracted core takes 3.3 s of CPU
 in ngspice on one thread. `signoff run signoff/pa_core.toml` and `signoff run
 signoff/pa.toml` together take 98 s of wall time on this machine's 8 cores.
-A whole `.ci/run` on a clean clone took CI_WALL of wall time on this machine.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 153 s of wall time
+on this machine.
 
 ## Layout of the repository
 
