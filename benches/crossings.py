@@ -41,6 +41,16 @@ class CrossingError(Exception):
 #  Run files
 # -----------------------------------------------------------------------------
 
+def finite(text, where, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CrossingError(f"{where}: {name} is not a number ({text})") from None
+    if not math.isfinite(value):
+        raise CrossingError(f"{where}: {name} is {text}")
+    return value
+
+
 def read_values(path):
     if not os.path.isfile(path):
         raise CrossingError(f"{path}: file not found")
@@ -56,12 +66,7 @@ def read_values(path):
             raise CrossingError(
                 f"{path}:{number}: {len(fields)} fields, header has {len(VALUES_HEADER)}")
         name, where, text, unit, netlist = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{path}:{number}: {name} is not a number ({text})") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{path}:{number}: {name} is {text}")
+        value = finite(text, f"{path}:{number}", name)
         if name in rows:
             raise CrossingError(f"{path}:{number}: row {name} appears twice")
         rows[name] = {"where": where, "value": value, "unit": unit, "netlist": netlist}
@@ -78,13 +83,7 @@ def read_figures(path, required):
             if not match or match.group(1) not in required:
                 continue
             name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise CrossingError(f"{path}:{number}: {name} is not a number ({text})") from None
-            if not math.isfinite(value):
-                raise CrossingError(f"{path}:{number}: {name} is {text}")
-            figures[name] = value
+            figures[name] = finite(text, f"{path}:{number}", name)
     missing = [name for name in required if name not in figures]
     if missing:
         raise CrossingError(f"{path}: no figure {' '.join(missing)}")
