@@ -35,9 +35,8 @@ xcore   drv    gbot    mid     dtop  gtop  vdd12  0     pa_core
 xpre    in     drv     vdd12   0                        pa_predriver
 
 cpadin  in     0       100f      $ pad estimate placed by pa_top
-cwdrv   drv    0       15f       $ wire load estimates of pa_top
-cwgbot  gbot   0       30f
-cwgtop  gtop   0       15f
+cwdrv   drv    0       15f       $ route estimates of pa_top outside the drawn core
+cwgtop  gtop   0       5f
 
 .tran 10p {t_stop} 0 10p
 

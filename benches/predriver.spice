@@ -40,9 +40,8 @@ xcore   drv    gbot    mid       dtop  gtop  vdd_core  0   pa_core
 xbias   gtop   vdd12   0                                   pa_bias
 
 cpadin  in     0       100f      $ pad estimate placed by pa_top
-cwdrv   drv    0       15f       $ wire load estimates of pa_top
-cwgbot  gbot   0       30f
-cwgtop  gtop   0       15f
+cwdrv   drv    0       15f       $ route estimates of pa_top outside the drawn core
+cwgtop  gtop   0       5f
 
 * 20 settling cycles, then 5 measured and one spare
 .tran 1p 10.83333n 0 2p
