@@ -7,8 +7,8 @@
 * -----------------------------------------------------------------------------
 *  Last inverter
 * -----------------------------------------------------------------------------
-XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=250u   l=0.13u  ng=25   $ 64 ps fall at ss against M1's Miller charge
-XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=560u   l=0.13u  ng=56   $ 70 ps rise into 3.6 pF of gate at ss 85 C
+XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=250u   l=0.13u  ng=25   $ 60 ps fall at ss 85 C against M1's Miller charge, extracted
+XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=560u   l=0.13u  ng=56   $ 68 ps rise into 3.6 pF of gate at ss 85 C, extracted
 
 * -----------------------------------------------------------------------------
 *  Switch pair

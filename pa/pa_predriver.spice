@@ -27,7 +27,7 @@ xp1      a1    in    vdd12 vdd12 sg13_lv_pmos  w=82u   l=0.13u  ng=9   $ Wp/Wn 2
 xn2      a2    a1    vss   vss   sg13_lv_nmos  w=29u   l=0.13u  ng=3   $ fanout 6.6 into stage 3
 xp2      a2    a1    vdd12 vdd12 sg13_lv_pmos  w=41u   l=0.13u  ng=5   $ Wp/Wn 1.4, late a2 rise holds the slow corners down
 
-xn3      drv   a2    vss   vss   sg13_lv_nmos  w=210u  l=0.13u  ng=21  $ fast drv fall sets the 64 ps gbot rise at ss 85 C
+xn3      drv   a2    vss   vss   sg13_lv_nmos  w=210u  l=0.13u  ng=21  $ fast drv fall sets the 68 ps gbot rise at ss 85 C, extracted
 xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=245u  l=0.13u  ng=25  $ Wp/Wn 1.2, fanout 1.8 into the last inverter
 
 * -----------------------------------------------------------------------------
