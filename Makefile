@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/pa.toml
 CORE   := signoff/pa_core.toml
 
-.PHONY: all tables layout layout-plot sim crossings unit signoff pending test clean
+.PHONY: all tables layout layout-plot plots sim crossings unit signoff pending test clean
 
 all: test
 
@@ -40,6 +40,13 @@ layout:
 layout-plot: layout
 	mkdir -p build/klayout/tmp
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py
+
+# -----------------------------------------------------------------------------
+#  Datasheet plots
+# -----------------------------------------------------------------------------
+# drawn from the last sign-off run in build/signoff/pa, which is not repeated here
+plots:
+	$(PYTHON) doc/plots.py
 
 # -----------------------------------------------------------------------------
 #  Benches

@@ -207,10 +207,13 @@ class CycleWindow(Window):
         self.count = POINTS_PER_CYCLE * (last - first)
         self.grid = self.start + np.arange(self.count) * (self.stop - self.start) / self.count
 
-    def fundamental(self, values):
+    def harmonic(self, values, order):
         uniform = np.interp(self.grid, self.time, values)
-        kernel = np.exp(-2j * np.pi * F0 * self.grid)
+        kernel = np.exp(-2j * np.pi * order * F0 * self.grid)
         return complex(2.0 / self.count * np.sum(uniform * kernel))
+
+    def fundamental(self, values):
+        return self.harmonic(values, 1)
 
 
 def crossing(t0, t1, x0, x1, level):
@@ -227,6 +230,14 @@ def dbm(watts):
     if watts <= 0:
         raise MeasureError(f"power of {watts:.6g} W has no dBm value")
     return 10.0 * math.log10(watts / 1e-3)
+
+
+def relative_db(amplitude, reference):
+    if abs(reference) == 0:
+        raise MeasureError("no fundamental to refer the harmonics to")
+    if abs(amplitude) == 0:
+        raise MeasureError("harmonic of exactly zero has no dBc value")
+    return 20.0 * math.log10(abs(amplitude) / abs(reference))
 
 
 def load_power(amplitude):
@@ -264,7 +275,8 @@ def drive(folder, file_name="drive.dat"):
     figures = {}
 
     # power and efficiency
-    pout = load_power(window.fundamental(table["vout"]))
+    output = window.fundamental(table["vout"])
+    pout = load_power(output)
     pdrain = (window.mean(table["vbot"] * table["ibot"])
               + window.mean(table["vtop"] * table["itop"]))
     ppre = window.mean(table["vdd"] * table["idd"])
@@ -277,6 +289,11 @@ def drive(folder, file_name="drive.dat"):
     figures["de_pct"] = 100.0 * pout / pdrain
     figures["ppre_mw"] = ppre * 1e3
     figures["ptotal_mw"] = (pdrain + ppre) * 1e3
+
+    # output harmonics
+    for order in (2, 3):
+        harmonic = window.harmonic(table["vout"], order)
+        figures[f"h{order}_dbc"] = relative_db(harmonic, output)
 
     # terminal voltages
     vgnd, vgbot, vmid = table["vgnd"], table["vgbot"], table["vmid"]

@@ -143,6 +143,26 @@ def test_fundamental_of_sine_starts_at_minus_90(tmp_path):
     assert abs(measure.phase_deg(value) - (-90.0)) < 0.1
 
 
+def test_harmonics_on_uneven_steps(tmp_path):
+    times = time_grid(12, 128, seed=9)
+    angle = 2 * np.pi * F0 * times
+    wave = (0.1 + 0.8 * np.cos(angle + math.radians(40))
+            + 0.08 * np.cos(2 * angle - math.radians(70))
+            + 0.02 * np.sin(3 * angle))
+    path = tmp_path / "harmonics.dat"
+    write_dat(path, "time", {"vout": wave}, times)
+
+    table = measure.read_table(str(path), "time", ["vout"])
+    window = measure.CycleWindow(table, 2, 10)
+    assert window.harmonic(table["vout"], 1) == window.fundamental(table["vout"])
+    second = window.harmonic(table["vout"], 2)
+    third = window.harmonic(table["vout"], 3)
+    assert abs(abs(second) - 0.08) < 1e-3
+    assert abs(measure.phase_deg(second) - (-70.0)) < 1.0
+    assert abs(abs(third) - 0.02) < 1e-3
+    assert abs(measure.phase_deg(third) - (-90.0)) < 2.0
+
+
 # -----------------------------------------------------------------------------
 #  Drive bench
 # -----------------------------------------------------------------------------
@@ -159,6 +179,37 @@ def test_drive_power_and_efficiency(tmp_path):
     assert abs(figures["de_pct"] - 100 * 10.0 / 16.9) < 0.1
     assert abs(figures["ppre_mw"] - 6.0) < 0.01
     assert abs(figures["ptotal_mw"] - 22.9) < 0.03
+
+
+# second above third, then third above second
+@pytest.mark.parametrize("second_dbc, third_dbc", [(-20.0, -32.0), (-41.0, -27.0)])
+def test_drive_output_harmonics(tmp_path, second_dbc, third_dbc):
+    def vout(times):
+        angle = 2 * np.pi * F0 * times
+        return (1.0 * np.cos(angle + math.radians(30))
+                + 10 ** (second_dbc / 20) * np.cos(2 * angle + math.radians(75))
+                + 10 ** (third_dbc / 20) * np.cos(3 * angle - math.radians(130)))
+    write_drive(tmp_path, per_cycle=128, vout=vout)
+    result, figures = run_post("drive", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    assert abs(figures["h2_dbc"] - second_dbc) < 0.2
+    assert abs(figures["h3_dbc"] - third_dbc) < 0.2
+    assert abs(figures["pout_dbm"] - 10.0) < 0.02
+
+
+def test_drive_silent_output_refused(tmp_path):
+    write_drive(tmp_path, vout=lambda times: 0.0 * times)
+    result, _ = run_post("drive", tmp_path)
+    assert_refused(result)
+
+
+def test_dbc_needs_a_fundamental():
+    assert abs(measure.relative_db(0.05, 0.5j) - (-20.0)) < 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.relative_db(0.05, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.relative_db(0.0, 0.5)
 
 
 def test_drive_losses_and_switch_current(tmp_path):
@@ -284,11 +335,11 @@ def test_drive_prints_every_figure_once(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert sorted(names) == sorted(
-        "pout_dbm pdrain_mw de_pct ppre_mw ptotal_mw vgs_bottom_v vgd_bottom_v "
-        "vds_bottom_v vgs_top_v vgd_top_v vds_top_v vbulk_v loss_lbot_mw "
-        "loss_ltop_mw loss_rest_mw im1_mean_ma im1_peak_ma gbot_rise_ps "
-        "gbot_fall_ps gbot_edge_ps gbot_duty_pct vds_on_bottom_v top_turn_ons "
-        "vds_on_top_v".split())
+        "pout_dbm pdrain_mw de_pct ppre_mw ptotal_mw h2_dbc h3_dbc vgs_bottom_v "
+        "vgd_bottom_v vds_bottom_v vgs_top_v vgd_top_v vds_top_v vbulk_v "
+        "loss_lbot_mw loss_ltop_mw loss_rest_mw im1_mean_ma im1_peak_ma "
+        "gbot_rise_ps gbot_fall_ps gbot_edge_ps gbot_duty_pct vds_on_bottom_v "
+        "top_turn_ons vds_on_top_v".split())
 
 
 # -----------------------------------------------------------------------------
