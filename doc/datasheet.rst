@@ -1,0 +1,624 @@
+=====================================================
+bridgestack, 2.4 GHz stacked class-E driver amplifier
+=====================================================
+
+1 Description and block diagram
+===============================
+
+bridgestack is a 2.4 GHz supply-modulated driver amplifier for the polar
+transmitter of a low-power radio on IHP SG13G2. Its output stage is a stack
+of two sg13_lv_nmos switches, M1 at the bottom and M2 on top, driven at the
+carrier by an inverter predriver. The output amplitude follows two modulated
+drain supplies, vbot and vtop, with no predistortion or trim.
+
+The two switches form a multi-output stacked class-E stage. In a common
+stacked class-E stage only the top drain has a load network, so the
+intermediate node stops charging once the upper device turns off and the two
+devices take unequal stress. Here each switch has its own class-E load
+network, with a DC-feed inductor to its own supply (Lfb to vbot at the
+intermediate node, Lft to vtop at the top drain) and a series resonator
+merged into its match. The matches M_A and M_B join both outputs at one 50
+ohm load. M2 is a common-gate switch whose gate is held at 0.75 of the rail
+by an rppd divider, and the capacitor Cg from the top gate to ground sets
+how far that gate follows the intermediate node.
+
+The four blocks and the nets between them are shown below.
+
+::
+
+    vdd12 ------+----------------------+--------------------+
+                |                      |                    |
+           +----+---------+      +-----+------------+   +---+-----+
+    in ----| pa_predriver |-drv->| pa_core          |<--| pa_bias |
+    (pad)  | R-C input    |      | last inverter    |   | rppd    |
+           | termination, |      | gbot -> M1       |   | divider |
+           | 3 inverters  |      | mid = M1 d, M2 s |   +---------+
+           +--------------+      | gtop -> M2, Cg   |      gtop
+                                 +---mid------dtop--+
+                                     |         |
+                              +------+---------+------------+
+               vbot --------->| pa_network                  |
+               vtop --------->| Lfb to vbot, M_A (T)        |---> out (pad)
+                              | Lft to vtop, M_B (series)   |     50 ohm
+                              +-----------------------------+
+
+The blocks are listed in the table below. Only pa_core is drawn, and the
+sizes are those of the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64 10
+
+   * - Block
+     - Contents
+     - Drawn
+   * - pa_predriver
+     - R-C input termination (50 ohm rppd and 8.1 pF cap_cmim), three
+       inverters, rail decoupling
+     - no
+   * - pa_core
+     - last inverter (NMOS 250 um, PMOS 560 um), M1 (1800 um, 180 fingers),
+       M2 (360 um, 36 fingers), Cg (1.5 pF) with a 50 ohm series rppd
+     - yes
+   * - pa_bias
+     - four equal 1.8 kohm rppd units from the rail and a 100 ohm series
+       rppd to the top gate
+     - no
+   * - pa_network
+     - feed inductors, class-E shunt trims, M_A (T section), M_B (series
+       section), shunt inductor at the output, supply decoupling, lumped
+       inductors with a Q of 15
+     - no
+
+At tt with nominal supplies the output is 9.14 dBm, the drain supplies take
+15.4 mW and the predriver takes 21.8 mW (drive bench, extracted core,
+``signoff run signoff/pa.toml``).
+
+2 Pins
+======
+
+The amplifier is the subcircuit pa_top, whose ports are listed below in
+subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 48
+
+   * - Pin
+     - Direction
+     - Level
+     - Connects to
+   * - in
+     - input
+     - 0 to 1.2 V square wave at 2.4 GHz from 50 ohm, 0 V at rest
+     - pad (100 fF estimate), R-C termination and first inverter of
+       pa_predriver
+   * - out
+     - output
+     - 50 ohm load
+     - joined node of M_A and M_B and its shunt inductor, pad (100 fF
+       estimate)
+   * - vdd12
+     - supply
+     - 1.2 V rail
+     - predriver, last inverter in pa_core, bias divider
+   * - vbot
+     - supply
+     - 0.32 V at full scale, modulated, sinks current at rest
+     - Lfb to the intermediate node (M1 drain, M2 source), decoupling of
+       pa_network
+   * - vtop
+     - supply
+     - 0.64 V at full scale, modulated
+     - Lft to the top drain (M2 drain), decoupling of pa_network
+   * - vss
+     - ground
+     - 0 V
+     - switch ground of pa_core, bulk of every NMOS, every block's ground
+
+The input is DC-coupled, and its termination passes no DC, so the pad rests
+at the source's level. The inverter count from the pad to M1's gate is even,
+so M1 is off while the input rests at 0 V.
+
+3 Operating conditions
+======================
+
+The conditions under which the characteristics of section 4 hold are listed
+below. Both drain supplies are scaled together by the supply modulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Bottom drain supply vbot at full scale
+     - 0.304
+     - 0.32
+     - 0.336
+     - V
+   * - Top drain supply vtop at full scale
+     - 0.608
+     - 0.64
+     - 0.672
+     - V
+   * - Drain supply scale, both supplies together
+     - 25
+     -
+     - 100
+     - \%
+   * - Rail vdd12
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Carrier frequency
+     -
+     - 2.4
+     -
+     - GHz
+   * - Input drive, open-circuit pulse from 50 ohm
+     - 0
+     -
+     - 1.2
+     - V
+   * - Input edges, 0 to 100 %
+     -
+     - 30
+     -
+     - ps
+   * - Load resistance
+     -
+     - 50
+     -
+     - ohm
+
+Every testbench feeds each supply through 0.1 ohm and 1 nH, as a bond wire,
+into the on-chip decoupling. The drain supplies are 0.304 and 0.608 V, 0.32
+and 0.64 V, or 0.336 and 0.672 V as each row states (95, 100 and 105 % of
+nominal). The rail follows the corner (1.14 V at the slow corners, 1.2 V at
+tt and 1.26 V at fast_cold).
+
+4 Electrical characteristics
+============================
+
+The table below gives every row of the sign-off, with the worst value over
+the corners, the corner and supplies where it occurs, and its margin to the
+limit in the row's unit (positive when met). It is generated from the run's
+values and report by doc/characteristics.py. Every figure comes from
+``signoff run signoff/pa.toml`` at the five corners of section 10.1, and the
+two mismatch rows from ten fixed-seed samples at tt. The transistor benches
+ran with pa_core as its extracted layout (capacitance only) and the
+predriver, bias divider and load networks as schematics. signoff prints
+"met on the schematic" and writes netlist=schematic in its values for every
+row, because three of the four blocks are schematics, but the core in those
+runs is the extracted one. The network rows ran on the pa_network schematic
+alone. Rows marked (project row) are the project's own, and the others are
+the specification's limits. The model rows were not measured, because the
+switch model of section 9 is not built yet.
+
+.. include:: characteristics.rst
+
+5 Typical curves
+================
+
+The curves below are drawn by doc/plots.py. The supply sweeps come from the
+model bench, which carries the fine sweeps, and the waveforms from the drive
+bench on transistors.
+
+.. figure:: pout_de.png
+   :width: 90%
+
+   Output power and drain efficiency against the drain supply scale, drawn
+   by doc/plots.py from ``signoff run signoff/pa.toml``, model bench at tt.
+
+.. figure:: phase.png
+   :width: 90%
+
+   Output phase against the drain supply scale, drawn by doc/plots.py from
+   ``signoff run signoff/pa.toml``, model bench at tt.
+
+.. figure:: waveforms.png
+   :width: 90%
+
+   Waveforms of the switch pair at nominal supplies, drawn by doc/plots.py
+   from the drive bench at tt, extracted core.
+
+6 Supply interface
+==================
+
+6.1 Rest current
+----------------
+
+With the input at rest M1 is off, but M2 conducts from vtop into vbot. The
+vbot modulator must therefore sink that current whenever both supplies are
+up, and it should park both supplies at zero when the amplifier is idle. The
+table below gives the rest currents printed by the quiet bench (input at
+rest, output open, the corner's nominal supplies, extracted core,
+``signoff run signoff/pa.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 30
+
+   * - Corner
+     - vtop into vbot (mA)
+     - vdd12 (mA)
+   * - tt
+     - 4.79
+     - 0.167
+   * - slow_hot
+     - 2.52
+     - 0.143
+   * - slow_cold
+     - 0.767
+     - 0.146
+   * - fast_cold
+     - 8.12
+     - 0.196
+   * - slow_hot_bcs
+     - 2.52
+     - 0.174
+
+6.2 Supply currents over the sweep
+----------------------------------
+
+The mean currents of both drain supplies over the supply sweep come from the
+model bench's fine sweep and are given in section 9. At the four points of
+the amlin bench on transistors (25, 50, 75 and 100 %), vbot sinks current at
+one point only, 0.108 mA at fast_cold and 25 % (amlin bench, extracted core,
+``signoff run signoff/pa.toml``).
+
+6.3 Envelope response
+---------------------
+
+The function bench drives the amplifier while both drain supplies ramp from
+50 to 100 % in 5 ns, and compares the output fundamental over carrier cycles
+30 to 40 with cycles 90 to 100. The ideal step is 6.02 dB. The steps at each
+corner are listed below (function bench, extracted core,
+``signoff run signoff/pa.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20
+
+   * - Corner
+     - Step (dB)
+   * - tt
+     - 6.179
+   * - slow_hot
+     - 6.057
+   * - slow_cold
+     - 5.862
+   * - fast_cold
+     - 6.217
+   * - slow_hot_bcs
+     - 6.068
+
+7 Stress
+========
+
+The peak terminal voltages of both switches are held with both drain
+supplies at 105 % and the corner's own rail. The table below gives each peak
+at every corner, with its limit and the least margin, which is at fast_cold
+for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml``).
+Values are in volts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 9 9 11 8 8
+
+   * - Terminal pair
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - slow_hot_bcs
+     - Limit
+     - Margin
+   * - M1 gate to source
+     - 1.228
+     - 1.168
+     - 1.181
+     - 1.288
+     - 1.168
+     - 1.32
+     - 0.032
+   * - M1 gate to drain
+     - 1.193
+     - 1.123
+     - 1.146
+     - 1.260
+     - 1.128
+     - 1.32
+     - 0.060
+   * - M1 drain to source
+     - 0.930
+     - 0.886
+     - 0.915
+     - 0.971
+     - 0.920
+     - 1.32
+     - 0.349
+   * - M2 gate to source
+     - 0.787
+     - 0.749
+     - 0.756
+     - 0.823
+     - 0.740
+     - 1.32
+     - 0.497
+   * - M2 gate to drain
+     - 0.752
+     - 0.655
+     - 0.644
+     - 0.839
+     - 0.705
+     - 1.32
+     - 0.481
+   * - M2 drain to source
+     - 0.990
+     - 0.772
+     - 0.661
+     - 1.162
+     - 0.864
+     - 1.32
+     - 0.158
+   * - Drain or source to bulk
+     - 1.810
+     - 1.598
+     - 1.517
+     - 1.976
+     - 1.714
+     - 2.7
+     - 0.724
+
+The bulk of both switches is the grounded substrate, so the top drain's
+whole swing appears across its junction to bulk, and that row reads the
+larger of the intermediate node and the top drain to ground. M1's gate to
+source peak is the rail, 1.26 V at fast_cold, plus the gate's overshoot.
+
+Neither switch turns on at zero voltage. At tt with nominal supplies M1
+turns on with 0.262 V on the intermediate node and M2 with 0.928 V across
+it (drive bench, extracted core). A turn-on spike sets the peak current in
+the core's switch ground, which carries M1's source current. That peak is
+186.1 mA at fast_cold with 105 % supplies, where the mean is 53.0 mA (drive
+bench, extracted core). The drawn metal is
+sized for 53 mA mean and 187 mA peak (section 8). The retunes tried toward
+zero-voltage turn-on are recorded in Design failures and their fixes,
+sections 3.2 and 3.3. The bottom gate lifts by up to 127 mV while the drain
+rises at slow_hot with 105 % supplies (drive bench, schematic), which is
+open in section 1.5 of that document.
+
+8 Layout
+========
+
+The drawn core (pa_core) measures 149.7 by 51.7 um, 7740 um\ :sup:`2`
+(bounding box of the GDS of ``signoff run signoff/pa_core.toml``). Its plot
+is shown below.
+
+.. figure:: pa_core_layout.png
+   :width: 100%
+
+   pa_core, drawn by layout/pa_core.py and plotted by layout/plot_layout.py.
+   From left to right, the last inverter's PMOS and NMOS, the bottom gate
+   bus, M1 with M2 above its middle, the top gate bus, Cg and its series
+   rppd.
+
+The core's pins are listed below. Each is a labelled shape on the named
+metal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 52
+
+   * - Pin
+     - Metal
+     - Net
+   * - drv
+     - Metal2
+     - predriver output into the last inverter
+   * - gbot
+     - Metal2
+     - bottom gate (M1) bus
+   * - mid
+     - TopMetal2
+     - intermediate node band (M1 drain, M2 source), to Lfb and M_A
+   * - dtop
+     - TopMetal2
+     - top drain band (M2 drain), to Lft and M_B
+   * - gtop
+     - TopMetal1
+     - top gate, from pa_bias, to Cg
+   * - vdd12
+     - TopMetal1
+     - rail of the last inverter
+   * - vss
+     - TopMetal2
+     - switch ground band, substrate ties, Cg's series rppd
+
+The core contains the last inverter (the PMOS as two 28-finger PCells and
+the NMOS as one 25-finger PCell), M1 as six 30-finger PCells sharing their
+outer source columns, M2 as one 36-finger PCell, Cg as a 31.6 by 31.6 um
+cmim, its 4 by 0.5 um rppd, and the well and substrate ties. TopMetal1 and
+TopMetal2 bands over the source and drain stripes carry the switch ground,
+the intermediate node and the top drain. The switch metal, contacts and
+vias are sized for 53 mA mean and 187 mA peak in M1 by the current-density
+rules of the SG13G2 Process Specification, section 2.15.
+
+The predriver's three inverters, the input termination, the bias divider, the
+load networks, every inductor, the supply decoupling and the pads are not
+drawn. pa_top carries their wiring as estimates (the routes outside the
+core and 100 fF on each pad) and the series resistance of the drawn straps,
+which a capacitance-only extraction leaves out.
+
+``signoff run signoff/pa_core.toml`` passes DRC with no violation, matches
+LVS with 6 devices and 7 ports, and extracts 821.5 fF of wiring capacitance.
+Its row on the core bench holds the bottom gate's 10 to 90 % edge to 70 ps,
+with 68.08 ps at slow_hot (extracted core driven by the predriver into the
+load networks). The transistor benches of ``signoff run signoff/pa.toml``
+load the project's own extraction (Magic, capacitance only), in which the
+parallel fingers of each device are merged into one device of ng fingers.
+
+9 Model
+=======
+
+The Verilog-A switch model, model/pa_switch.va, carries the fine supply
+sweeps that are too long for the transistor benches. It holds each switch's
+on-resistance, off-resistance, threshold and output capacitance C(V), and
+the top switch keeps its gate node with its Cgs and Cgd charge, the real Cg
+and pa_bias, so the model turns M2 off where the transistors do. Its
+parameters are characterised from corner simulations of the extracted core.
+The parameter table, the agreement table against the transistors and the
+drain supply currents over the fine sweep come from the model benches
+(model and model_psat). The model and both benches are not built yet, so
+this section holds no figures, and their rows in section 4 are not measured.
+
+10 Verification
+===============
+
+10.1 Corners
+------------
+
+Every row runs at the five corners listed below, unless the row names fewer
+with a written reason. The first four are the specification's, and
+slow_hot_bcs is the project's own corner, because slow transistors at 85 C
+with bcs passives gave the least output power of the crossings of the
+ranges. The drain supplies of each corner apply to rows that set none of
+their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 14 12 20
+
+   * - Corner
+     - Process
+     - Rail
+     - Temperature
+     - Passives
+     - Drain supplies
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+     - 0.32 / 0.64 V
+   * - slow_hot
+     - ss
+     - 1.14 V
+     - 85 C
+     - wcs
+     - 0.304 / 0.608 V
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+     - 0.304 / 0.608 V
+   * - fast_cold
+     - ff
+     - 1.26 V
+     - -40 C
+     - bcs
+     - 0.336 / 0.672 V
+   * - slow_hot_bcs
+     - ss
+     - 1.14 V
+     - 85 C
+     - bcs
+     - 0.304 / 0.608 V
+
+Passives means the resistor, capacitor and HBT corners of the PDK together.
+``signoff run signoff/pa.toml`` ended OPEN, with every failed row on the
+pending list, and ``signoff run signoff/pa_core.toml`` passed.
+
+10.2 Mismatch
+-------------
+
+The two mismatch rows run ten samples at tt with fixed seeds (1 to 10), on
+the drain efficiency at nominal supplies and on M2's gate to drain peak at
+105 % supplies. Their worst values are in section 4. The core's own run
+simulates no mismatch.
+
+10.3 Crossings
+--------------
+
+Each block's shortest bench was run once, outside CI, at four crossings of
+the specification's ranges (ss_cold, ff_hot_low, ss_hot_bcs and
+ff_cold_wcs), with the extracted core and the other blocks as schematics.
+The figures are in Block benches at the crossings of the specification's
+ranges, section 2. signoff printed no missed row for the predriver, bias
+and drive benches at any crossing. The four network rows missed at every
+crossing, where the capacitors sit at their corners. They are design checks
+of the match at nominal capacitors and are held at tt alone, and the drive
+rows judge the amplifier at the capacitor corners.
+
+10.4 Planted faults
+-------------------
+
+Each planted fault is a patch applied to a copy of the project, and the
+sign-off must catch it on the row named below. The figures are from the
+same runs of both configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 14 34
+
+   * - Fault
+     - Slip
+     - Must fail
+     - Caught with
+   * - cg_return_to_mid
+     - Cg's series rppd returns to the intermediate node instead of ground,
+       in the schematic and the layout alike
+     - pout
+     - 6.680 dBm at slow_hot, 4 of 5 corners below the limit
+       (``signoff run signoff/pa.toml``)
+   * - gate_bars_metal5
+     - gate bars stacked to Metal5 instead of Metal2, which LVS cannot see
+     - gbot_edge
+     - 72.28 ps at slow_hot_bcs, 2 of 5 corners above the limit
+       (``signoff run signoff/pa.toml``)
+   * - open_m2_source
+     - M2's source cuts to the intermediate-node band left out
+     - LVS
+     - 9 nets in the layout against 8 in the schematic
+       (``signoff run signoff/pa_core.toml``)
+
+The second circuit fault, the last inverter at a quarter of its fingers,
+must fail model_psat and is not built yet.
+
+10.5 What is not checked
+------------------------
+
+The following are not checked by any run of the project:
+
+- Noise. No noise analysis is run, and ngspice has no periodic noise
+  analysis.
+- The inductors' layout. Every inductor is a lumped L and R with a Q of 15
+  outside the core.
+- The pads and the routes between blocks, which are estimates in pa_top.
+- Antenna rules, which the core's DRC does not run, and density rules,
+  which the core's configuration does not ask for.
+- The predriver and bias benches in the sign-off. No row uses them, and
+  they run at the crossings only.
+- Logic. The design has none, so it has no logic bench or flow.
+
+10.6 Open items
+---------------
+
+The open items are kept on the pending list, which CI prints. They are the
+Verilog-A switch model and its characterisation, the model benches with
+their rows (model_line, model_phase, model_psat and the stretch row
+model_line10), the planted fault on the last inverter, and this datasheet's
+curves. The design notes still open are the bottom gate lift and the hard
+turn-on of M2, in Design failures and their fixes, sections 1.5, 3.2 and
+3.3.
