@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/pa.toml
 CORE   := signoff/pa_core.toml
 
-.PHONY: all tables layout layout-plot plots sim crossings unit signoff pending test clean
+.PHONY: all tables layout layout-plot model plots sim crossings unit signoff pending test clean
 
 all: test
 
@@ -42,16 +42,24 @@ layout-plot: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py
 
 # -----------------------------------------------------------------------------
-#  Datasheet plots
+#  Switch model
+# -----------------------------------------------------------------------------
+model:
+	mkdir -p build/model
+	openvaf model/pa_switch.va -o build/model/pa_switch.osdi
+
+# -----------------------------------------------------------------------------
+#  Datasheet plots and tables
 # -----------------------------------------------------------------------------
 # drawn from the last sign-off run in build/signoff/pa, which is not repeated here
 plots:
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/characteristics.py
 
 # -----------------------------------------------------------------------------
 #  Benches
 # -----------------------------------------------------------------------------
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) drive --corner tt
 
 # block benches at the crossings of the ranges, outside CI
@@ -64,7 +72,7 @@ crossings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
