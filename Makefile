@@ -55,6 +55,7 @@ model:
 plots:
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/characteristics.py
+	$(PYTHON) doc/model_tables.py
 
 # -----------------------------------------------------------------------------
 #  Benches

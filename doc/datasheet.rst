@@ -72,7 +72,7 @@ sizes are those of the netlists.
 
 At tt with nominal supplies the output is 9.14 dBm, the drain supplies take
 15.4 mW and the predriver takes 21.8 mW (drive bench, extracted core,
-``signoff run signoff/pa.toml``).
+``signoff run signoff/pa.toml --release``).
 
 2 Pins
 ======
@@ -194,7 +194,7 @@ The table below gives every row of the sign-off, with the worst value over
 the corners, the corner and supplies where it occurs, and its margin to the
 limit in the row's unit (positive when met). It is generated from the run's
 values and report by doc/characteristics.py. Every figure comes from
-``signoff run signoff/pa.toml`` at the five corners of section 10.1, and the
+``signoff run signoff/pa.toml --release`` at the five corners of section 10.1, and the
 two mismatch rows from ten fixed-seed samples at tt. The transistor benches
 ran with pa_core as its extracted layout (capacitance only) and the
 predriver, bias divider and load networks as schematics. signoff prints
@@ -202,10 +202,40 @@ predriver, bias divider and load networks as schematics. signoff prints
 row, because three of the four blocks are schematics, but the core in those
 runs is the extracted one. The network rows ran on the pa_network schematic
 alone. Rows marked (project row) are the project's own, and the others are
-the specification's limits. The model rows were not measured, because the
-switch model of section 9 is not built yet.
+the specification's limits. The model rows ran on the switch model of
+section 9, characterised at each corner from the extracted core. The stretch
+row model_line10 is missed at three corners and gates nothing (section
+10.6).
 
 .. include:: characteristics.rst
+
+The output's second and third harmonics at each corner's nominal drain
+supplies are listed below (drive bench, extracted core, ``signoff run
+signoff/pa.toml --release``). The load networks are the only filter, and no
+row holds the harmonics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Second (dBc)
+     - Third (dBc)
+   * - tt
+     - -21.0
+     - -37.8
+   * - slow_hot
+     - -22.9
+     - -38.9
+   * - slow_cold
+     - -22.8
+     - -38.5
+   * - fast_cold
+     - -19.0
+     - -35.9
+   * - slow_hot_bcs
+     - -20.0
+     - -36.3
 
 5 Typical curves
 ================
@@ -217,20 +247,25 @@ bench on transistors.
 .. figure:: pout_de.png
    :width: 90%
 
-   Output power and drain efficiency against the drain supply scale, drawn
-   by doc/plots.py from ``signoff run signoff/pa.toml``, model bench at tt.
+   Output power and drain efficiency against the drain supply scale at tt,
+   drawn by doc/plots.py from ``signoff run signoff/pa.toml --release``
+   (model bench). Lines are the switch model in 2.5 % steps, and markers
+   the transistors with the extracted core.
 
 .. figure:: phase.png
    :width: 90%
 
-   Output phase against the drain supply scale, drawn by doc/plots.py from
-   ``signoff run signoff/pa.toml``, model bench at tt.
+   Output phase against the drain supply scale, taken from the phase at
+   full supply, drawn by doc/plots.py from ``signoff run signoff/pa.toml
+   --release`` (model bench). Lines are the switch model at each corner,
+   and markers the transistors at tt with the extracted core.
 
 .. figure:: waveforms.png
    :width: 90%
 
    Waveforms of the switch pair at nominal supplies, drawn by doc/plots.py
-   from the drive bench at tt, extracted core.
+   from the drive bench at tt of ``signoff run signoff/pa.toml --release``,
+   extracted core.
 
 6 Supply interface
 ==================
@@ -243,7 +278,7 @@ vbot modulator must therefore sink that current whenever both supplies are
 up, and it should park both supplies at zero when the amplifier is idle. The
 table below gives the rest currents printed by the quiet bench (input at
 rest, output open, the corner's nominal supplies, extracted core,
-``signoff run signoff/pa.toml``).
+``signoff run signoff/pa.toml --release``).
 
 .. list-table::
    :header-rows: 1
@@ -272,10 +307,14 @@ rest, output open, the corner's nominal supplies, extracted core,
 ----------------------------------
 
 The mean currents of both drain supplies over the supply sweep come from the
-model bench's fine sweep and are given in section 9. At the four points of
+model bench's fine sweep and are given in section 9.3. M2 stays on for the
+whole cycle at low supply, so the top path feeds the intermediate node and
+vbot sinks current below about 14 % at tt on the model (0.20 mA at 10 %).
+The drain efficiency, taken from the net power of both supplies, reads high
+there (53 % at 10 %), because the vbot supply takes power back. At the four points of
 the amlin bench on transistors (25, 50, 75 and 100 %), vbot sinks current at
 one point only, 0.108 mA at fast_cold and 25 % (amlin bench, extracted core,
-``signoff run signoff/pa.toml``).
+``signoff run signoff/pa.toml --release``).
 
 6.3 Envelope response
 ---------------------
@@ -284,7 +323,7 @@ The function bench drives the amplifier while both drain supplies ramp from
 50 to 100 % in 5 ns, and compares the output fundamental over carrier cycles
 30 to 40 with cycles 90 to 100. The ideal step is 6.02 dB. The steps at each
 corner are listed below (function bench, extracted core,
-``signoff run signoff/pa.toml``).
+``signoff run signoff/pa.toml --release``).
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +348,7 @@ corner are listed below (function bench, extracted core,
 The peak terminal voltages of both switches are held with both drain
 supplies at 105 % and the corner's own rail. The table below gives each peak
 at every corner, with its limit and the least margin, which is at fast_cold
-for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml``).
+for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml --release``).
 Values are in volts.
 
 .. list-table::
@@ -402,7 +441,7 @@ open in section 1.5 of that document.
 ========
 
 The drawn core (pa_core) measures 149.7 by 51.7 um, 7740 um\ :sup:`2`
-(bounding box of the GDS of ``signoff run signoff/pa_core.toml``). Its plot
+(bounding box of the GDS of ``signoff run signoff/pa_core.toml --release``). Its plot
 is shown below.
 
 .. figure:: pa_core_layout.png
@@ -460,27 +499,97 @@ drawn. pa_top carries their wiring as estimates (the routes outside the
 core and 100 fF on each pad) and the series resistance of the drawn straps,
 which a capacitance-only extraction leaves out.
 
-``signoff run signoff/pa_core.toml`` passes DRC with no violation, matches
+``signoff run signoff/pa_core.toml --release`` passes DRC with no violation, matches
 LVS with 6 devices and 7 ports, and extracts 821.5 fF of wiring capacitance.
 Its row on the core bench holds the bottom gate's 10 to 90 % edge to 70 ps,
 with 68.08 ps at slow_hot (extracted core driven by the predriver into the
-load networks). The transistor benches of ``signoff run signoff/pa.toml``
+load networks). The transistor benches of ``signoff run signoff/pa.toml --release``
 load the project's own extraction (Magic, capacitance only), in which the
 parallel fingers of each device are merged into one device of ng fingers.
 
 9 Model
 =======
 
+9.1 Switch model
+----------------
+
 The Verilog-A switch model, model/pa_switch.va, carries the fine supply
-sweeps that are too long for the transistor benches. It holds each switch's
-on-resistance, off-resistance, threshold and output capacitance C(V), and
-the top switch keeps its gate node with its Cgs and Cgd charge, the real Cg
-and pa_bias, so the model turns M2 off where the transistors do. Its
-parameters are characterised from corner simulations of the extracted core.
-The parameter table, the agreement table against the transistors and the
-drain supply currents over the fine sweep come from the model benches
-(model and model_psat). The model and both benches are not built yet, so
-this section holds no figures, and their rows in section 4 are not measured.
+sweeps that are too long for the transistor benches. Each switch is a
+four-terminal device whose channel current is
+
+.. math::
+
+   I_{ds} = \beta V_{ov} V_{sat} \tanh(V_{ds}/V_{sat})\,(1 + \lambda |V_{ds}|)
+            + V_{ds}/R_{off}
+
+with the smooth overdrive
+:math:`V_{ov} = V_{sub} \ln(1 + e^{(V_{gs} - V_t)/V_{sub}})`, the threshold
+:math:`V_t = V_{th} + k_{body} V_{sb}` and the saturation voltage
+:math:`V_{sat} = \alpha V_{ov} V_{crit} / (\alpha V_{ov} + V_{crit}) + 1\,mV`.
+:math:`\beta` is set by the on-resistance Ron at the gate voltage Von, and
+the lower of drain and source acts as the source, so the switch conducts
+alike in both directions. OpenVAF compiles no transition or timer, so the
+turn-on is a smooth function of the gate-source voltage. The drain junction
+to bulk is :math:`C(V) = C_{j0} / (1 + V/\phi)^{m}`, continued as a straight
+line below :math:`-\phi/2`. The gate charge is
+:math:`Q_{gs} = C_{ovs} V_{gs} + \tfrac{1}{2} C_{ch} V_{sub} \ln(1 + e^{(V_{gs} - V_t)/V_{sub}})`,
+and :math:`Q_{gd}` is the same with :math:`V_{gd}` and :math:`C_{ovd}`.
+`make model` compiles the model into build/model/pa_switch.osdi, which both
+configurations load.
+
+The model's core, model/pa_core_model.spice, takes pa_core's place in
+pa_top, so the predriver, pa_bias, pa_network, the pads and the wire
+estimates stay as they are. M1's gate follows a trapezoid of the design's
+edge and duty cycle, 50 ps from 10 to 90 % and 50 %, scaled to the rail and
+delayed from the source as the predriver delays it at tt (173 ps). The
+trapezoid is a constant of the model and never a waveform taken from the
+transistors, so a weak predriver shows up as a model error. M2 keeps its
+gate node with its gate charge, the drawn Cg (cap_cmim) with its series
+rppd, and pa_bias, so the model turns M2 off where the transistors do. A
+capacitor between the intermediate node and the top drain holds M2's
+drain-source and strap coupling, and the extracted wiring on the top gate
+and the last inverter's input are kept as capacitors.
+
+9.2 Characterisation
+--------------------
+
+Both model benches characterise the extracted core at their own corner
+before they simulate, with model/characterise.py, and share no results. The
+extracted pa_core is simulated with its ports held by sources:
+
+- Triode sweeps at 20 mV give the threshold, turn-on width and
+  on-resistance. M2 is swept with its source at 0, 0.15, 0.30, 0.45 and
+  0.60 V, and the thresholds at those levels give its body coefficient,
+  because threshold and body effect move M2's turn-off by several steps of
+  the fine sweep between corners.
+- Output curves (drain to 1.2 or 1.4 V, seven gate voltages) give the
+  saturation terms.
+- Small-signal runs at 2.4 GHz with both switches off give each node's
+  capacitance over its swing (intermediate node to 1.4 V, top drain to
+  2.6 V), the coupling between them, and each gate's coupling to its drain
+  and source. Gate sweeps with drain and source moving together give the
+  channel's charge.
+
+The overlaps are the means of the gate couplings over each node's swing,
+and each junction takes what the overlaps leave of its node's capacitance
+(Design failures and their fixes, section 6.1). Both benches then run the
+amplifier on transistors and on the model at the corner's drain supplies,
+model_psat once at full supply and model at 10 to 100 % in 2.5 % steps on
+the model and at the four amlin points on transistors. Each bench exits
+non-zero when any simulation fails.
+
+9.3 Parameters and agreement
+----------------------------
+
+The figures below come from ``signoff run signoff/pa.toml --release``
+(model and model_psat benches, characterised from the extracted core). Note
+that the junction grading mj sits at the top of its fit range (0.945) at
+every corner, and M1's alpha at the top of its range (3) at the slow
+corners, where the velocity-saturated limit vcrit sets the saturation
+voltage alone. These are fitted shapes rather than physical values, and the
+agreement tables are the model's test.
+
+.. include:: model.rst
 
 10 Verification
 ===============
@@ -537,8 +646,8 @@ their own.
      - 0.304 / 0.608 V
 
 Passives means the resistor, capacitor and HBT corners of the PDK together.
-``signoff run signoff/pa.toml`` ended OPEN, with every failed row on the
-pending list, and ``signoff run signoff/pa_core.toml`` passed.
+Both ``signoff run signoff/pa.toml --release`` and ``signoff run
+signoff/pa_core.toml --release`` ended SIGNOFF PASS.
 
 10.2 Mismatch
 -------------
@@ -581,20 +690,62 @@ same runs of both configurations.
        in the schematic and the layout alike
      - pout
      - 6.680 dBm at slow_hot, 4 of 5 corners below the limit
-       (``signoff run signoff/pa.toml``)
+       (``signoff run signoff/pa.toml --release``)
    * - gate_bars_metal5
      - gate bars stacked to Metal5 instead of Metal2, which LVS cannot see
      - gbot_edge
      - 72.28 ps at slow_hot_bcs, 2 of 5 corners above the limit
-       (``signoff run signoff/pa.toml``)
+       (``signoff run signoff/pa.toml --release``)
+   * - last_inverter_quarter
+     - last inverter at a quarter of its fingers (NMOS 60 um, PMOS 140 um),
+       in the schematic and the layout alike
+     - model_psat
+     - 3.11 dB at slow_hot, 4 of 5 corners above the limit
+       (``signoff run signoff/pa.toml --release``)
    * - open_m2_source
      - M2's source cuts to the intermediate-node band left out
      - LVS
      - 9 nets in the layout against 8 in the schematic
-       (``signoff run signoff/pa_core.toml``)
+       (``signoff run signoff/pa_core.toml --release``)
 
-The second circuit fault, the last inverter at a quarter of its fingers,
-must fail model_psat and is not built yet.
+The model keeps the design's gate edge, so the weak last inverter shows up
+only as the transistors' loss of output power. A clean model error that
+reads below the transistors would hide part of that loss, so the clean
+signed errors are kept beside the fault's in the table below (model_psat
+bench, psat_signed_db, model less transistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Clean (dB)
+     - With the fault (dB)
+     - Caught
+   * - tt
+     - +0.131
+     - +1.062
+     - yes
+   * - slow_hot
+     - +0.226
+     - +3.112
+     - yes
+   * - slow_cold
+     - +0.079
+     - +2.806
+     - yes
+   * - fast_cold
+     - +0.151
+     - +0.479
+     - no
+   * - slow_hot_bcs
+     - +0.113
+     - +2.865
+     - yes
+
+Every clean error is positive, so none masks the fault. At fast_cold the
+faulty inverter still drives M1's gate in 113 ps (drive bench at nominal
+supplies, run outside the sign-off), and the transistors lose only 0.32 dB.
 
 10.5 What is not checked
 ------------------------
@@ -615,10 +766,13 @@ The following are not checked by any run of the project:
 10.6 Open items
 ---------------
 
-The open items are kept on the pending list, which CI prints. They are the
-Verilog-A switch model and its characterisation, the model benches with
-their rows (model_line, model_phase, model_psat and the stretch row
-model_line10), the planted fault on the last inverter, and this datasheet's
-curves. The design notes still open are the bottom gate lift and the hard
-turn-on of M2, in Design failures and their fixes, sections 1.5, 3.2 and
-3.3.
+The pending list, which CI prints, holds no row of the specification. It
+names the stretch row model_line10, which is missed on the model at three of
+five corners (worst 1.130 dB at slow_hot_bcs, 0.952 dB at tt, against 1 dB)
+and gates nothing. Below about 20 % supply the output no longer falls in
+proportion to the supplies, and at 10 % it stands 1.35 to 1.90 dB above the
+line through the full-supply point (model bench, model_sweep.csv of each
+corner). Its cause has not been isolated by a run, and no change to the
+design has been tried for it. The design notes still open are
+the bottom gate lift and the hard turn-on of M2, in Design failures and
+their fixes, sections 1.5, 3.2 and 3.3.

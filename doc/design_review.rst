@@ -17,8 +17,7 @@ added L1 to L5, and a review of the verification plan added V1 to V4.
 ==========
 
 The table below lists each failing case, its severity, the fix and the run
-that covers it. "Not built yet" means that the covering run needs a part that
-is still on the pending list (signoff/pending).
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +68,9 @@ is still on the pending list (signoff/pending).
      - serious
      - The model's top switch keeps its gate node with Cgs and Cgd charge and
        the real Cg and divider.
-     - Not built yet (the model bench prints its error at the four amlin
-       points).
+     - model bench, project rows model_amlin_db and model_amlin_deg at
+       every corner (worst 0.226 dB and 0.49 deg, signoff run of
+       signoff/pa.toml).
    * - R5
      - With only the first inverter self-biased, a few millivolts of offset
        put M1's gate at either rail, and with M1 on the feed inductors pass
@@ -158,7 +158,8 @@ is still on the pending list (signoff/pending).
      - psat_err_db is the absolute difference in dB between the model's and
        the transistors' saturated output power, tested with the model both
        above and below.
-     - Not built yet (the model is on the pending list with this rule).
+     - model_psat bench (psat_err_db beside psat_signed_db), and
+       tests/test_model.py with the model above and below.
    * - L1
      - The drains peak near 2.9 times their supply, so the top gate needs
        little following. With Cg four times too large vgd_top at fast_cold
@@ -226,14 +227,18 @@ is still on the pending list (signoff/pending).
      - The model's M2 knee moves by four to six 2.5 % steps between corners,
        which the saturated power row cannot see.
      - serious
-     - M2's conduction is to be characterised at each corner with its source
-       raised, and a project row will hold the model's error at the four
-       amlin points.
-     - Not built yet (the model is on the pending list).
+     - M2's conduction is characterised at each corner with its source at
+       0 to 0.6 V, and project rows hold the model's error at the four
+       amlin points to 0.5 dB and 5 deg.
+     - model bench, rows model_amlin_db and model_amlin_deg at every
+       corner.
    * - V4
      - A clean signed model error near -0.4 dB would mask the predriver
        fault's 0.8 dB loss at that corner.
      - serious
-     - model_psat is to sit on a short bench of its own that prints the
-       signed error too, with the catching corner recorded.
-     - Not built yet (the model is on the pending list).
+     - model_psat sits on a short bench of its own that prints the signed
+       error too. Every clean signed error is positive (+0.08 to +0.23 dB),
+       and the fault is caught at tt, slow_hot, slow_cold and slow_hot_bcs
+       (3.11 dB at slow_hot), not at fast_cold (0.48 dB).
+     - [[fault]] last_inverter_quarter in signoff/pa.toml, which must fail
+       model_psat; datasheet section 10.4.

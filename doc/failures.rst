@@ -192,3 +192,31 @@ other's file. make layout now gives KLayout a temporary folder under build/
 The first supply sweep wrote no data, because ngspice read
 amlin_$percent.dat as a variable named percent.dat. The file name now takes
 the variable in braces (amlin bench).
+
+6 Switch model
+==============
+
+6.1 Junction capacitance below zero
+-----------------------------------
+The first characterisation stopped at the top drain, whose junction
+capacitance came out negative above 2 V. The gate overlaps were taken from
+the gate sweep with drain and source together, where each side couples
+157 fF, but with the drain reverse biased at 2.6 V the gate couples only
+104 fF, and the node's whole capacitance is 221 fF. Each overlap is now the
+mean of its coupling over the node's swing with both switches off, the
+channel takes the rest of the gate's on-state charge, and each junction
+takes what the overlaps leave (model bench at tt).
+
+6.2 Square-law saturation
+-------------------------
+With one saturation factor (saturation voltage a fixed share of the
+overdrive) the fitted M1 gave 29 mA at 0.6 V of gate and 1.2 V of drain
+against 68 mA on the extracted core, and 1.05 A against 0.86 A at full gate.
+The channel now also has a velocity-saturated limit on its saturation
+voltage and a channel-length modulation term. The fitted M1 then gives
+76 mA and 0.75 A at those points, its output curves stay within 22 %
+wherever the current exceeds a tenth of the curve's largest from 0.6 V of
+gate up, and the triode sweep at 20 mV, which sets the on-resistance, stays
+within 5 % above 0.5 V of gate (model bench at tt, signoff run of
+signoff/pa.toml). The saturated curves matter while M1 discharges the intermediate node
+at turn-on and while M2 conducts with little overdrive below half supply.

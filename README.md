@@ -29,42 +29,59 @@ follows the two modulated drain supplies with no predistortion or trim.
 
 The table below gives the worst value of each row over the five corners of
 signoff/pa.toml (typical, slow hot, slow cold, fast cold and slow hot with bcs
-passives). Every figure comes from the run `signoff run signoff/pa.toml` on
-this machine, with pa_core as its extracted layout (capacitance only) and the
-predriver, bias divider and load networks as schematics, which is how the
-design is built (only the core is drawn). signoff labels such rows "met on the
+passives). Every figure comes from the run `signoff run signoff/pa.toml
+--release` on this machine. The transistor rows ran with pa_core as its
+extracted layout (capacitance only) and the predriver, bias divider and load
+networks as schematics, which is how the design is built (only the core is
+drawn). The model rows ran on the Verilog-A switch model, characterised at
+each corner from the extracted core. signoff labels every row "met on the
 schematic" because three of the four blocks are schematics. The drain
 supplies are 0.32 V and 0.64 V, scaled as each row states.
 
-| Row | Condition | Worst | Corner | Limit | Margin |
-|---|---|---|---|---|---|
-| Output power | both supplies at 95 % | 8.13 dBm | slow_hot_bcs | at least 8 dBm | 0.13 dB |
-| Drain efficiency | nominal supplies | 50.6 % | slow_hot | at least 30 % | 20.6 points |
-| Drain efficiency, 10 mismatch samples | nominal supplies | 53.2 % | tt | at least 30 % | 23.2 points |
-| Total DC power, predriver included | nominal supplies | 37.2 mW | tt | at most 50 mW | 12.8 mW |
-| Peak Vgs of M1 | both supplies at 105 % | 1.288 V | fast_cold | at most 1.32 V | 32 mV |
-| Peak Vgd of M1 | both supplies at 105 % | 1.260 V | fast_cold | at most 1.32 V | 60 mV |
-| Peak Vds of M1 | both supplies at 105 % | 0.972 V | fast_cold | at most 1.32 V | 348 mV |
-| Peak Vgs of M2 | both supplies at 105 % | 0.823 V | fast_cold | at most 1.32 V | 497 mV |
-| Peak Vgd of M2 | both supplies at 105 % | 0.839 V | fast_cold | at most 1.32 V | 481 mV |
-| Peak Vgd of M2, 10 mismatch samples | both supplies at 105 % | 0.753 V | tt | at most 1.32 V | 567 mV |
-| Peak Vds of M2 | both supplies at 105 % | 1.162 V | fast_cold | at most 1.32 V | 158 mV |
-| Peak drain or source to bulk | both supplies at 105 % | 1.98 V | fast_cold | at most 2.7 V | 0.72 V |
-| Amplitude line, 25 to 100 % | four points | 0.098 dB | fast_cold | at most 1 dB | 0.90 dB |
-| Phase movement, 25 to 100 % | four points | 19.3 deg | slow_cold | at most 20 deg | 0.7 deg |
-| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0042 | slow_cold | above 1 | 0.0042 |
-| Swing with no drive, output open | rails ramped from zero | 0.12 mV | slow_hot | at most 1 mV | 0.88 mV |
-| Output step, supplies 50 to 100 % | whole circuit | 5.86 to 6.22 dB | all corners | 4.02 to 8.02 dB | 1.80 dB |
-| Bottom gate edge, 10 to 90 % (project row) | corner's supplies | 68.8 ps | slow_hot_bcs | at most 70 ps | 1.2 ps |
-| Bottom gate duty cycle (project row) | corner's supplies | 48.2 to 52.6 % | all corners | 47 to 53 % | 0.4 points |
-| Model rows | | not built | | | |
+| Row | Condition | Worst | Corner | Limit | Margin | Netlist |
+|---|---|---|---|---|---|---|
+| Output power | both supplies at 95 % | 8.13 dBm | slow_hot_bcs | at least 8 dBm | 0.13 dB | extracted core |
+| Drain efficiency | nominal supplies | 50.6 % | slow_hot | at least 30 % | 20.6 points | extracted core |
+| Drain efficiency, 10 mismatch samples | nominal supplies | 53.2 % | tt | at least 30 % | 23.2 points | extracted core |
+| Drain efficiency, stretch | nominal supplies, tt | 53.3 % | tt | at least 40 % | 13.3 points | extracted core |
+| Total DC power, predriver included | nominal supplies | 37.2 mW | tt | at most 50 mW | 12.8 mW | extracted core |
+| Peak Vgs of M1 | both supplies at 105 % | 1.288 V | fast_cold | at most 1.32 V | 32 mV | extracted core |
+| Peak Vgd of M1 | both supplies at 105 % | 1.260 V | fast_cold | at most 1.32 V | 60 mV | extracted core |
+| Peak Vds of M1 | both supplies at 105 % | 0.972 V | fast_cold | at most 1.32 V | 348 mV | extracted core |
+| Peak Vgs of M2 | both supplies at 105 % | 0.823 V | fast_cold | at most 1.32 V | 497 mV | extracted core |
+| Peak Vgd of M2 | both supplies at 105 % | 0.839 V | fast_cold | at most 1.32 V | 481 mV | extracted core |
+| Peak Vgd of M2, 10 mismatch samples | both supplies at 105 % | 0.753 V | tt | at most 1.32 V | 567 mV | extracted core |
+| Peak Vds of M2 | both supplies at 105 % | 1.162 V | fast_cold | at most 1.32 V | 158 mV | extracted core |
+| Peak drain or source to bulk | both supplies at 105 % | 1.98 V | fast_cold | at most 2.7 V | 0.72 V | extracted core |
+| Amplitude line, 25 to 100 % | four points | 0.098 dB | fast_cold | at most 1 dB | 0.90 dB | extracted core |
+| Phase movement, 25 to 100 % | four points | 19.3 deg | slow_cold | at most 20 deg | 0.7 deg | extracted core |
+| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0042 | slow_cold | above 1 | 0.0042 | extracted core |
+| Swing with no drive, output open | rails ramped from zero | 0.12 mV | slow_hot | at most 1 mV | 0.88 mV | extracted core |
+| Output step, supplies 50 to 100 % | whole circuit | 5.86 to 6.22 dB | all corners | 4.02 to 8.02 dB | 1.80 dB | extracted core |
+| Model amplitude line, 25 to 100 % | 2.5 % steps | 0.236 dB | fast_cold | at most 1 dB | 0.76 dB | model |
+| Model phase movement, 25 to 100 % | 2.5 % steps | 18.9 deg | slow_cold | at most 20 deg | 1.1 deg | model |
+| Model amplitude line, 10 to 100 %, stretch | 2.5 % steps | 1.130 dB | slow_hot_bcs | at most 1 dB | missed by 0.13 dB | model |
+| Model against transistors, saturated power | corner's supplies | 0.226 dB | slow_hot | at most 0.5 dB | 0.27 dB | model and extracted core |
+| Model against transistors at the amlin points (project row) | 25, 50, 75, 100 % | 0.226 dB | slow_hot | at most 0.5 dB | 0.27 dB | model and extracted core |
+| Model phase against transistors (project row) | 25, 50, 75 % | 0.49 deg | slow_hot | at most 5 deg | 4.5 deg | model and extracted core |
+| Bottom gate edge, 10 to 90 % (project row) | corner's supplies | 68.8 ps | slow_hot_bcs | at most 70 ps | 1.2 ps | extracted core |
+| Bottom gate duty cycle (project row) | corner's supplies | 48.2 to 52.6 % | all corners | 47 to 53 % | 0.4 points | extracted core |
 
 At tt with nominal supplies the output is 9.14 dBm with 53.3 % drain
-efficiency, and the predriver takes 21.8 mW. The drawn core alone passes DRC,
-LVS and extraction in `signoff run signoff/pa_core.toml`, whose row holds the
-bottom gate's edge to 70 ps (68.1 ps worst, at slow_hot). The rows still open
-are listed in `signoff/pending`, which CI prints. The crossings of the
-specification's ranges are in doc/crossings.rst.
+efficiency, the predriver takes 21.8 mW, and the second and third harmonics
+are at -21.0 and -37.8 dBc (drive bench, extracted core). The datasheet,
+doc/datasheet.rst, holds every row with its margin, the model's parameters
+and agreement at each corner, the typical curves and the layout.
+
+Both configurations reach the release state: `signoff run
+signoff/pa_core.toml --release` and `signoff run signoff/pa.toml --release`
+each end with SIGNOFF PASS, and every planted fault is caught. The drawn core
+alone passes DRC, LVS and extraction in the first, whose row holds the
+bottom gate's edge to 70 ps (68.1 ps worst, at slow_hot). The pending list,
+`signoff/pending`, which CI prints, holds no row of the specification. It
+names the stretch row model_line10, which is missed at three of five corners
+and gates nothing. The crossings of the specification's ranges are in
+doc/crossings.rst.
 
 The design aims beyond the limits are not all met. The phase movement is
 19.3 deg against an aim of 18 deg, and the output power at slow_hot_bcs is
@@ -74,15 +91,17 @@ in doc/failures.rst.
 
 ## Tools and set-up
 
-The sign-off tool `signoff` is needed, with ngspice 45, KLayout, Magic and
-the IHP SG13G2 kit under `$PDK_ROOT`. Only a `SIGNOFF PASS` verdict is signed
-off. `SIGNOFF OPEN` means every failure is on the pending list.
+The sign-off tool `signoff` is needed, with ngspice 45, OpenVAF, KLayout,
+Magic and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `SIGNOFF PASS`
+verdict is signed off. `SIGNOFF OPEN` means every failure is on the pending
+list. The Python code needs NumPy and pytest, and the plots need Matplotlib,
+at the versions in `requirements.txt`.
 
 Two commands set up and check the design:
 
 ```
-make sim     # layout, then the drive bench at the typical corner
-make test    # what CI runs: own tests, layout, both signoff runs, pending list
+make sim     # layout and model, then the drive bench at the typical corner
+make test    # what CI runs: own tests, layout, model, both signoff runs, pending list
 ```
 
 `make layout` draws the core with layout/pa_core.py into build/gds/, and
@@ -92,7 +111,14 @@ into one device of ng fingers, because the 299 separate fingers made every
 run about fifty times slower. `make layout-plot` redraws
 doc/pa_core_layout.png with layout/plot_layout.py, and `make crossings`
 rewrites doc/crossings.rst with benches/crossings.py (outside CI).
-`make tables` writes the device tables used for sizing into `build/tables/`.
+`make model` compiles model/pa_switch.va with OpenVAF into build/model/,
+and both model benches (benches/model.py) characterise the extracted core
+at their corner with model/characterise.py before they simulate. `make
+plots` redraws the datasheet's curves with doc/plots.py and rewrites its
+generated tables (doc/characteristics.rst by doc/characteristics.py and
+doc/model.rst by doc/model_tables.py) from the last run in build/signoff/pa,
+without simulating. `make tables` writes the device tables used for sizing
+into `build/tables/`.
 `.ci/run` installs the Python packages of `requirements.txt` into
 `build/venv` and then runs `make test`.
 
@@ -110,8 +136,9 @@ on this machine.
 |---|---|
 | pa/ | one subcircuit a file: pa_predriver, pa_core, pa_bias, pa_network, and pa_top above them |
 | layout/ | the core's KLayout script, its extraction and its plot |
-| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, core, network, predriver, bias), the measurement code, and the crossings configuration and script |
+| model/ | the Verilog-A switch, the model's core netlist and its characterisation |
+| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, core, network, predriver, bias), the model's command bench, the measurement code, and the crossings configuration and script |
 | tables/ | device sweeps for gm/ID, on-resistance and capacitance |
 | signoff/ | the locked limits, both configurations and the pending list |
-| tests/ | tests of the measurement, table, crossing and extraction code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, failure notes, the crossings results and the layout plot |
+| tests/ | tests of the measurement, model, table, crossing, extraction and datasheet-table code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet with its plots and generated tables, design review, failure notes and the crossings results |
