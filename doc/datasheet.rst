@@ -772,7 +772,10 @@ five corners (worst 1.130 dB at slow_hot_bcs, 0.952 dB at tt, against 1 dB)
 and gates nothing. Below about 20 % supply the output no longer falls in
 proportion to the supplies, and at 10 % it stands 1.35 to 1.90 dB above the
 line through the full-supply point (model bench, model_sweep.csv of each
-corner). Its cause has not been isolated by a run, and no change to the
-design has been tried for it. The design notes still open are
+corner). The bottom gate's swing feeds through M1's gate-drain capacitance
+into the intermediate node, and three neutralisation attempts that fixed
+the line on the model cost drain efficiency and put the gate's duty cycle
+outside its row, so none was kept (Design failures and their fixes, section
+6.3). The design notes still open are
 the bottom gate lift and the hard turn-on of M2, in Design failures and
 their fixes, sections 1.5, 3.2 and 3.3.

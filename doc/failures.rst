@@ -220,3 +220,41 @@ gate up, and the triode sweep at 20 mV, which sets the on-resistance, stays
 within 5 % above 0.5 V of gate (model bench at tt, signoff run of
 signoff/pa.toml). The saturated curves matter while M1 discharges the intermediate node
 at turn-on and while M2 conducts with little overdrive below half supply.
+
+6.3 Gate drive feeding through to the intermediate node (open)
+---------------------------------------------------------------
+The stretch row model_line10 is missed at three corners (1.130 dB at
+slow_hot_bcs), because at 10 % supply the output stands 1.35 to 1.90 dB
+above the line through the full-supply point. With the switch model at tt,
+taking the gate charge out of M1 alone moves the 10 % point from +1.46 to
+-0.53 dB and the phase at 25 % from -16.5 to -0.7 deg, while taking it out
+of M2 alone changes little. The bottom gate's swing feeds through M1's
+gate-drain capacitance (0.6 to 1.5 pF) into the intermediate node, and that
+share does not scale with the supplies. It also sets most of the phase
+movement that the phase_sweep row holds.
+
+Three neutralisation attempts were run, each with a cap_cmim from drv, the
+last inverter's input, which swings opposite to gbot, to the intermediate
+node. None was kept.
+
+1. On the switch model at tt (model bench deck with the capacitor added to
+   the model's core, run outside the sign-off), 0.4, 0.8 and 1.2 pF gave a
+   10 to 100 % line of 0.45, 0.25 and 0.23 dB and a 25 to 100 % phase
+   movement of 11.1, 5.9 and 1.0 deg, against 0.95 dB and 16.5 deg. The
+   drain efficiency at full supply fell from 54.2 to 53.0, 51.7 and 50.6 %
+   with the mid trim unchanged.
+2. On transistors with a schematic core (signoff sim --schematic, against
+   the same runs without the change), 1.0 pF with the mid trim cut from 3.2
+   to 2.2 pF gave 2.8 deg of phase movement at slow_cold (19.2 before) and
+   8.43 dBm at slow_hot_bcs with 95 % supplies (8.25 before). But the drain
+   efficiency fell from 53.1 to 48.2 % at tt, the DC power rose from 36.0 to
+   40.0 mW, the amplitude line at slow_cold grew from 0.07 to 0.45 dB, and
+   the bottom gate's duty cycle at slow_hot_bcs went to 57.9 %, outside the
+   47 to 53 % of its row, because the capacitor loads drv.
+3. The same with 0.5 pF and the trim at 2.7 pF gave 10.2 deg at slow_cold,
+   8.40 dBm at slow_hot_bcs, 51.1 % at tt, 38.0 mW, a 0.28 dB line and a
+   duty cycle of 55.0 % at slow_hot_bcs, again outside its row.
+
+A neutralising capacitor driven from a buffer of its own, so that drv keeps
+its load, has not been tried. It would add predriver power, so the DC power
+row would lose margin in any case.

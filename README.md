@@ -86,8 +86,12 @@ doc/crossings.rst.
 The design aims beyond the limits are not all met. The phase movement is
 19.3 deg against an aim of 18 deg, and the output power at slow_hot_bcs is
 8.13 dBm against an aim of 8.3 dBm. Neither switch turns on at zero voltage
-(M2 turns on with 0.93 V across it at tt), and the retunes tried are recorded
-in doc/failures.rst.
+(M2 turns on with 0.93 V across it at tt). Most of the phase movement, and the
+missed stretch line from 10 %, come from the gate drive feeding through M1's
+gate-drain capacitance. Neutralising it from the last inverter's input cut
+the phase movement to 3 to 10 deg on a schematic core, but cost up to 5
+points of drain efficiency and put the gate's duty cycle outside its row, so
+it was not kept. The retunes and attempts are recorded in doc/failures.rst.
 
 ## Tools and set-up
 
