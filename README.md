@@ -89,7 +89,7 @@ The design aims beyond the limits are not all met. The phase movement is
 (M2 turns on with 0.93 V across it at tt). Most of the phase movement, and the
 missed stretch line from 10 %, come from the gate drive feeding through M1's
 gate-drain capacitance. Neutralising it from the last inverter's input cut
-the phase movement to 3 to 10 deg on a schematic core, but cost up to 5
+the phase movement to 3 to 10 deg on a schematic core, but cost up to 7.5
 points of drain efficiency and put the gate's duty cycle outside its row, so
 it was not kept. The retunes and attempts are recorded in doc/failures.rst.
 
