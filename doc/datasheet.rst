@@ -761,6 +761,12 @@ The following are not checked by any run of the project:
   which the core's configuration does not ask for.
 - The predriver and bias benches in the sign-off. No row uses them, and
   they run at the crossings only.
+- The model between the transistor points. The model is held against
+  transistor runs at full supply and at the four amlin points of each
+  corner, and the fine sweep between them is the model's alone.
+- Large-signal gate charge of the model. Its gate charges are fitted to
+  small-signal runs at 2.4 GHz, and its M1 gate follows a fixed trapezoid,
+  so the predriver's own timing at each corner is not in the model.
 - Logic. The design has none, so it has no logic bench or flow.
 
 10.6 Open items

@@ -22,12 +22,7 @@ MID_MAX     = 1.4
 DTOP_MAX    = 2.6
 GATE_STEP   = 0.01
 CAP_STEP    = 0.1
-SIM_TIMEOUT = 600                              # seconds a characterisation run
 M2_CURVES   = (0.5, 0.6, 0.7, 0.8, 0.9, 1.05, 1.2)
-
-
-def M1_CURVES(vdd):
-    return (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, vdd)
 
 # fit grids
 VT_GRID     = np.arange(0.10, 0.80, 0.002)
@@ -42,6 +37,11 @@ MJ_GRID     = np.arange(0.02, 0.95, 0.005)
 
 class CharacteriseError(Exception):
     pass
+
+
+def m1_curves(vdd):
+    """Gate voltages of M1's output curves, the last at the rail."""
+    return (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, vdd)
 
 
 # -----------------------------------------------------------------------------
@@ -254,11 +254,7 @@ def run_deck(folder, name, text):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                              text=True, timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{name}: ngspice ran past {SIM_TIMEOUT} s") from None
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(log, "w") as handle:
         handle.write(done.stdout + done.stderr)
     output = done.stdout + done.stderr
@@ -333,7 +329,7 @@ def conduction_deck(header, netlist, vdd):
              "let id = -i(vmid)",
              "wrdata m1_triode.dat id"]
     lines += ["* M1 output curves", "alter vmid dc = 0"]
-    for index, gate in enumerate(M1_CURVES(vdd)):
+    for index, gate in enumerate(m1_curves(vdd)):
         lines += [f"alter vgb dc = {gate:.4f}", "dc vmid 0 1.2 0.02",
                   "let id = -i(vmid)", f"wrdata m1_output_{index}.dat id"]
     lines += ["* M2 triode with its source raised", "alter vgb dc = 0",
@@ -414,8 +410,7 @@ def capacitance_deck(header, netlist, vdd):
 # -----------------------------------------------------------------------------
 
 def characterise(folder, header, netlist, vdd):
-    output = run_deck(folder, "conduction", conduction_deck(header, netlist, vdd))
-    del output
+    run_deck(folder, "conduction", conduction_deck(header, netlist, vdd))
     caps = run_deck(folder, "capacitance", capacitance_deck(header, netlist, vdd))
     with open(netlist) as handle:
         extracted = handle.read()
@@ -424,7 +419,7 @@ def characterise(folder, header, netlist, vdd):
     # M1 channel
     m1_gate, m1_current = read_sweep(path("m1_triode.dat"))
     curves = [(gate, *read_sweep(path(f"m1_output_{index}.dat")))
-              for index, gate in enumerate(M1_CURVES(vdd))]
+              for index, gate in enumerate(m1_curves(vdd))]
     saturation = (0.5, 1.0, 0.0)
     for _ in range(2):
         vt1, vsub1, beta1 = fit_triode(m1_gate, m1_current, TRIODE_VDS, saturation)
