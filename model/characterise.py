@@ -206,23 +206,23 @@ def ron_at(von, vth, vsub, beta):
 #  Extracted netlist
 # -----------------------------------------------------------------------------
 
-def without_subckt(text, name):
-    """The netlist with one subcircuit definition taken out."""
+def _definition(text, name):
+    """The one definition of a subcircuit, from .subckt to the end of .ends."""
     pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?",
                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
     found = pattern.findall(text)
     if len(found) != 1:
         raise CharacteriseError(f"netlist holds {len(found)} definitions of {name}")
-    return pattern.sub("", text)
+    return found[0]
+
+
+def without_subckt(text, name):
+    """The netlist with one subcircuit definition taken out."""
+    return text.replace(_definition(text, name), "", 1)
 
 
 def subckt_body(text, name):
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b",
-                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise CharacteriseError(f"netlist holds {len(found)} definitions of {name}")
-    return found[0]
+    return _definition(text, name)
 
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
