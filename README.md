@@ -129,10 +129,11 @@ into `build/tables/`.
 ## Run times
 
 One drive run at the typical corner on the extracted core takes 3.3 s of CPU
-in ngspice on one thread. `signoff run signoff/pa_core.toml` and `signoff run
-signoff/pa.toml` together take 98 s of wall time on this machine's 8 cores.
-A whole `.ci/run` on a clean clone, with an empty HOME, took 153 s of wall time
-on this machine.
+in ngspice on one thread. The model bench takes about 2.5 min of CPU at each
+corner (5 s of characterisation, four transistor points and 37 model points),
+and the model_psat bench about 18 s. `signoff run signoff/pa.toml --release`
+took 4 min 25 s of wall time (22.7 min of CPU) on this machine's 8 cores,
+and `signoff run signoff/pa_core.toml --release` took 31 s.
 
 ## Layout of the repository
 
