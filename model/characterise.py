@@ -502,6 +502,10 @@ SWITCH_KEYS = ("ron", "von", "vth", "kbody", "vsub", "alpha", "vcrit", "lambda",
                "covs", "covd", "cch")
 
 
+# The off-resistance is not fitted. The triode sweeps at zero gate give 1.1 to
+# 7.9 Mohm for M1 and 5.6 to 39 Mohm for M2 over the corners, so 1 Mohm
+# errs towards leakage, which stays a few microwatts against milliwatts of
+# output.
 def model_card(parameters, roff=1e6):
     lines = []
     for name in ("m1", "m2"):
