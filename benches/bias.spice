@@ -1,6 +1,6 @@
-bias : top gate level and settling after a 5 % rail step
+bias : top gate level and settling after en rises
 * =============================================================================
-*  bias.spice : top gate bias into the core at rest
+*  bias.spice : top gate bias into the core, wake from park
 * =============================================================================
 
 .param t_step = 2n
@@ -15,9 +15,15 @@ vsrc    src    0       0
 rsrc    src    in      50
 
 * -----------------------------------------------------------------------------
-*  Supplies through bond wires, rail steps up 5 %
+*  Enable, 1 kohm and 100 ps edges
 * -----------------------------------------------------------------------------
-vddsrc  vdd_s  0       pwl(0 {vdd} {t_step} {vdd} {t_step + 100p} {1.05*vdd})
+ven     en_s   0       pwl(0 0 {t_step} 0 {t_step + 100p} {vdd})
+ren     en_s   en      1k
+
+* -----------------------------------------------------------------------------
+*  Supplies through bond wires
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       {vdd}
 rdd     vdd_s  vdd_b   0.1
 ldd     vdd_b  vdd12   1n
 vbotsrc vbot_s 0       {vbot}
@@ -30,13 +36,14 @@ ltop    vtop_b dtop    1n
 * -----------------------------------------------------------------------------
 *  Bias, core and predriver on one rail
 * -----------------------------------------------------------------------------
-xbias   gtop   vdd12   0                                pa_bias
+xbias   gtop   en      vdd12   0                        pa_bias
 xcore   drv    gbot    mid     dtop  gtop  vdd12  0     pa_core
-xpre    in     drv     vdd12   0                        pa_predriver
+xpre    in     en      drv     vdd12   0                pa_predriver
 
 cpadin  in     0       100f      $ pad estimate placed by pa_top
 cwdrv   drv    0       15f       $ route estimates of pa_top outside the drawn core
 cwgtop  gtop   0       5f
+cwen    en     0       10f
 
 .tran 10p {t_stop} 0 10p
 
@@ -48,17 +55,17 @@ let t_step = 2n
 let t_stop = 42n
 let rail   = v(vdd_s)[0]
 
-* level before the step
-meas tran gtop_before avg v(gtop) from=1n to=$&t_step
-meas tran gbot_before max v(gbot) from=1n to=$&t_step
+* parked level and bottom gate before en rises
+meas tran gtop_park max v(gtop) from=1n to=$&t_step
+meas tran gbot_rest max v(gbot) from=1n to=$&t_stop
 
-* new level over the last 2 ns
+* level over the last 2 ns
 let t_tail = t_stop - 2n
-meas tran gtop_after avg v(gtop) from=$&t_tail to=$&t_stop
+meas tran gtop_level avg v(gtop) from=$&t_tail to=$&t_stop
 
-* last sample outside 1 % of the new level
-let band    = 0.01*gtop_after
-let outside = abs(v(gtop) - gtop_after) gt band
+* last sample outside 1 % of the level
+let band    = 0.01*gtop_level
+let outside = abs(v(gtop) - gtop_level) gt band
 let t_last  = vecmax(time*outside)
 let settle  = 1e9*(t_last - t_step)
 
@@ -66,20 +73,20 @@ let settle  = 1e9*(t_last - t_step)
 * that never left the band, or never came back inside it, has no settling
 * time.
 if t_last < t_step
-  echo "bias: gtop stayed within 1 % of its new level"
+  echo "bias: gtop stayed within 1 % of its level"
   let void = no_such_vector
 end
 if t_last > t_tail
-  echo "bias: gtop is still outside 1 % of its new level in the last 2 ns"
+  echo "bias: gtop is still outside 1 % of its level in the last 2 ns"
   let void = no_such_vector
 end
 
-let gtop_frac = gtop_before/rail
-echo "gtop_v = $&gtop_before"
+let gtop_frac = gtop_level/rail
+echo "gtop_v = $&gtop_level"
 echo "gtop_frac = $&gtop_frac"
-echo "gtop_step_v = $&gtop_after"
+echo "gtop_park_v = $&gtop_park"
 echo "gtop_settle_ns = $&settle"
-echo "gbot_rest_v = $&gbot_before"
+echo "gbot_rest_v = $&gbot_rest"
 .endc
 
 .end

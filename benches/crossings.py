@@ -26,6 +26,7 @@ BENCHES = (
     ("pa_bias",      "bias"),
     ("pa_network",   "network"),
     ("pa_core",      "drive"),
+    ("pa_top",       "park"),
 )
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -154,6 +155,13 @@ def drive_figures(folder, bench):
             f"gbot edge {max(edges):.1f} ps, duty {duty:.1f} %")
 
 
+def park_figures(folder, bench):
+    path = os.path.join(folder, "spec", "values.csv")
+    rows = read_values(path)
+    current, pair = row_values(rows, ["park_current", "park_stress"], path)
+    return f"park current {current:.3f} uA, largest pair {pair:.3f} V"
+
+
 def one_run(folder, bench):
     runs = sorted(glob.glob(os.path.join(folder, "spec", bench, "*")))
     if len(runs) != 1:
@@ -171,6 +179,7 @@ FIGURES = {
     "bias":      bias_figures,
     "network":   network_figures,
     "drive":     drive_figures,
+    "park":      park_figures,
 }
 
 
@@ -285,7 +294,9 @@ def document(corners, results, restricted):
               "Vds of each switch, and drain to bulk) at 105 %. Its gate edge is the",
               "slowest and its duty cycle the one furthest from 50 % over the three",
               "points. Row figures are read from each run's values.csv, and the others",
-              "from the logs of the run.", "",
+              "from the logs of the run. The park bench holds en low with the pad at",
+              "0 V, at the rail and driven, at 100 and 105 % drain supplies, and its",
+              "current is the worst sum of the three supply currents late in the run.", "",
               "The table below lists the figures at each crossing, and every row that",
               "signoff printed as missed there, as it printed it. A row marked as",
               "stated at fewer corners is judged at those corners alone by the",

@@ -9,10 +9,24 @@ function : drain supplies step from 50 to 100 %
 .param t_step = {40*period}
 
 * -----------------------------------------------------------------------------
+*  Enable, 1 kohm and 100 ps edges
+* -----------------------------------------------------------------------------
+* The run starts parked and en rises at once. The top gate is within 1 % of
+* its level after 10 ns, well before the measured cycles.
+ven     en_s   0       pwl(0 0 100p {vdd})
+ren     en_s   en      1k
+
+* -----------------------------------------------------------------------------
 *  Source, 50 ohm and 30 ps edges
 * -----------------------------------------------------------------------------
 vsrc    src    0       pulse(0 1.2 0 30p 30p {period/2 - 30p} {period})
 rsrc    src    in      50
+
+* The input termination and the first stage's enable filter start where a
+* long run leaves them, because their 4.9 and 11 ns time constants would
+* otherwise still be settling in the measured cycles. Both are judged from
+* rest on the drive and burst benches.
+.ic v(xpa.xpre.term) = 0.6 v(xpa.xpre.enf) = {vdd}
 
 * -----------------------------------------------------------------------------
 *  Supplies, drain supplies ramp 50 to 100 % in 5 ns
@@ -30,7 +44,7 @@ ltop    vtop_b vtop    1n
 * -----------------------------------------------------------------------------
 *  Amplifier and load
 * -----------------------------------------------------------------------------
-xpa     in     out     vdd12   vbot   vtop   0   pa_top
+xpa     in     en      out     vdd12   vbot   vtop   0   pa_top
 rload   out    0       50
 
 * 100 cycles

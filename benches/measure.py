@@ -20,12 +20,19 @@ MIN_QUIET_POINTS = 50        # raw samples in the quiet window
 QUIET_SPAN       = 10e-9
 SETTLED_CYCLES   = (30, 40)
 STEPPED_CYCLES   = (90, 100)
+DRIVE_CYCLES     = (126, 136)
+LATE_CYCLES      = 10
+WAKE_BAND_DB     = 1.0
 AMLIN_POINTS     = (("25", 0.25), ("50", 0.50), ("75", 0.75), ("100", 1.00))
 
 # M2 counts as turned on where its Vgs rises through the tt threshold of
 # sg13_lv_nmos. A rise counts only from below and to above the band.
 TOP_ON_VGS       = 0.40
 TURN_ON_BAND     = 0.05
+
+# equal units in the top gate's divider set it at 0.75 of the rail
+GATE_RATIO       = 0.75
+GATE_BAND        = 0.02
 
 # Window ends may sit a rounding error past the last printed time point.
 TIME_TOLERANCE   = 1e-6 * PERIOD
@@ -131,9 +138,6 @@ class Window:
         times, samples = self.piece(values)
         area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
         return float(area / (self.stop - self.start))
-
-    def peak(self, values):
-        return float(np.max(np.abs(self.piece(values)[1])))
 
     def least(self, values):
         return float(np.min(self.piece(values)[1]))
@@ -262,16 +266,78 @@ def stability_mu(s11, s12, s21, s22):
 
 
 # -----------------------------------------------------------------------------
+#  Terminal stress
+# -----------------------------------------------------------------------------
+
+# Each figure is the peak of its first node less its second over the whole
+# record. "0" is the bench ground, which is the predriver's own ground.
+STRESS_PAIRS = (
+    ("vgs_bottom_v", "vgbot", "vgnd"),
+    ("vgd_bottom_v", "vgbot", "vmid"),
+    ("vds_bottom_v", "vmid",  "vgnd"),
+    ("vgs_top_v",    "vgtop", "vmid"),
+    ("vgd_top_v",    "vgtop", "vdtop"),
+    ("vds_top_v",    "vdtop", "vmid"),
+    ("inv_n_vgs_v",  "vdrv",  "vgnd"),
+    ("inv_n_vgd_v",  "vdrv",  "vgbot"),
+    ("inv_n_vds_v",  "vgbot", "vgnd"),
+    ("inv_p_vgs_v",  "vdrv",  "vrail"),
+    ("inv_p_vgd_v",  "vdrv",  "vgbot"),
+    ("inv_p_vds_v",  "vgbot", "vrail"),
+    ("pre_n_vgs_v",  "va2",   "0"),
+    ("pre_n_vgd_v",  "va2",   "vdrv"),
+    ("pre_n_vds_v",  "vdrv",  "0"),
+    ("pre_p_vgs_v",  "va2",   "vrail"),
+    ("pre_p_vgd_v",  "va2",   "vdrv"),
+    ("pre_p_vds_v",  "vdrv",  "vrail"),
+)
+STRESS_COLUMNS = "vgbot vmid vdtop vgtop vgnd vdrv va2 vrail".split()
+
+
+def record_peak(table, values):
+    if table.scale[0] > TIME_TOLERANCE:
+        raise MeasureError(
+            f"{table.path}: record starts at {table.scale[0]:.6g} s, "
+            "peaks are taken from rest at 0 s")
+    return float(np.max(np.abs(values)))
+
+
+def stress(table):
+    missing = [name for name in STRESS_COLUMNS if name not in table.names]
+    if missing:
+        raise MeasureError(f"{table.path}: missing columns: {' '.join(missing)}")
+
+    def node(name):
+        return 0.0 if name == "0" else table[name]
+
+    pairs = {name: record_peak(table, node(high) - node(low))
+             for name, high, low in STRESS_PAIRS}
+    figures = {name: pairs[name] for name, _, _ in STRESS_PAIRS[:6]}
+    figures["vbulk_v"] = max(record_peak(table, table["vmid"] - table["vgnd"]),
+                             record_peak(table, table["vdtop"] - table["vgnd"]))
+    figures.update({name: value for name, value in pairs.items()
+                    if name.startswith(("inv_", "pre_"))})
+
+    # group worsts, the bulk being held to its own limit
+    figures["inv_pair_v"] = max(value for name, value in pairs.items()
+                                if name.startswith("inv_"))
+    figures["pre_pair_v"] = max(value for name, value in pairs.items()
+                                if name.startswith("pre_"))
+    figures["pair_v"] = max(pairs.values())
+    return figures
+
+
+# -----------------------------------------------------------------------------
 #  Bench: drive
 # -----------------------------------------------------------------------------
 
-DRIVE_COLUMNS = ("vsrc vin vout vgbot vmid vdtop vgtop vgnd im1 ibot itop idd "
-                 "vbot vtop vdd").split()
+DRIVE_COLUMNS = ("vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail "
+                 "im1 ibot itop idd vbot vtop vdd").split()
 
 
 def drive(folder, file_name="drive.dat"):
     table = read_table(os.path.join(folder, file_name), "time", DRIVE_COLUMNS)
-    window = CycleWindow(table, *SETTLED_CYCLES)
+    window = CycleWindow(table, *DRIVE_CYCLES)
     figures = {}
 
     # power and efficiency
@@ -295,16 +361,8 @@ def drive(folder, file_name="drive.dat"):
         harmonic = window.harmonic(table["vout"], order)
         figures[f"h{order}_dbc"] = relative_db(harmonic, output)
 
-    # terminal voltages
-    vgnd, vgbot, vmid = table["vgnd"], table["vgbot"], table["vmid"]
-    vgtop, vdtop = table["vgtop"], table["vdtop"]
-    figures["vgs_bottom_v"] = window.peak(vgbot - vgnd)
-    figures["vgd_bottom_v"] = window.peak(vgbot - vmid)
-    figures["vds_bottom_v"] = window.peak(vmid - vgnd)
-    figures["vgs_top_v"] = window.peak(vgtop - vmid)
-    figures["vgd_top_v"] = window.peak(vgtop - vdtop)
-    figures["vds_top_v"] = window.peak(vdtop - vmid)
-    figures["vbulk_v"] = max(window.peak(vmid - vgnd), window.peak(vdtop - vgnd))
+    # terminal voltages from rest
+    figures.update(stress(table))
 
     # losses
     losses = 0.0
@@ -316,9 +374,11 @@ def drive(folder, file_name="drive.dat"):
 
     # output switch current
     figures["im1_mean_ma"] = window.mean(table["im1"]) * 1e3
-    figures["im1_peak_ma"] = window.peak(table["im1"]) * 1e3
+    figures["im1_peak_ma"] = record_peak(table, table["im1"]) * 1e3
 
     # bottom gate
+    vgnd, vgbot, vmid = table["vgnd"], table["vgbot"], table["vmid"]
+    vgtop, vdtop = table["vgtop"], table["vdtop"]
     rail = window.mean(table["vdd"])
     if rail <= 0:
         raise MeasureError(f"{table.path}: vdd averages {rail:.6g} V")
@@ -438,6 +498,153 @@ def function(folder):
     return {"step_db": 20.0 * math.log10(after / before)}
 
 
+# -----------------------------------------------------------------------------
+#  Bench: park
+# -----------------------------------------------------------------------------
+
+PARK_PADS     = ("low", "rail", "carrier")
+PARK_SUPPLIES = ("100", "105")
+PARK_COLUMNS  = ("vsrc ven vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop "
+                 "idd vbot vtop vdd").split()
+HELD_COLUMNS  = "im1 ibot itop idd".split()
+
+
+def late_window(table):
+    stop = float(table.scale[-1])
+    return Window(table, stop - LATE_CYCLES * PERIOD, stop, MIN_PER_CYCLE * LATE_CYCLES)
+
+
+def park(folder):
+    figures = {}
+    totals, pairs, bulks = [], [], []
+
+    for pad in PARK_PADS:
+        for supply in PARK_SUPPLIES:
+            case = f"{pad}_{supply}"
+            table = read_table(os.path.join(folder, f"park_{case}.dat"), "time",
+                               PARK_COLUMNS)
+            window = late_window(table)
+            total = 0.0
+            for name in ("idd", "ibot", "itop"):
+                current = window.mean(table[name]) * 1e6
+                figures[f"{case}_{name}_ua"] = current
+                total += abs(current)
+            figures[f"{case}_total_ua"] = total
+            totals.append(total)
+
+            peaks = stress(table)
+            pairs.append(peaks["pair_v"])
+            bulks.append(peaks["vbulk_v"])
+
+    figures["park_ua"] = max(totals)
+    figures["park_pair_v"] = max(pairs)
+    figures["park_bulk_v"] = max(bulks)
+
+    # pad held at the rail with en high, so M1 conducts
+    table = read_table(os.path.join(folder, "held_100.dat"), "time", HELD_COLUMNS)
+    window = late_window(table)
+    for name in ("idd", "ibot", "itop", "im1"):
+        figures[f"held_{name}_ma"] = window.mean(table[name]) * 1e3
+    return figures
+
+
+# -----------------------------------------------------------------------------
+#  Bench: burst
+# -----------------------------------------------------------------------------
+
+BURST_COLUMNS = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd".split()
+
+
+def enable_time(table):
+    time, ven = table.scale, table["ven"]
+    span = float(time[-1] - time[0])
+    if span <= 0:
+        raise MeasureError(f"{table.path}: record has no length")
+    level = 0.5 * float(np.trapezoid(table["vdd"], time)) / span
+    if level <= 0:
+        raise MeasureError(f"{table.path}: vdd averages {2 * level:.6g} V")
+    rising = np.nonzero((ven[:-1] < level) & (ven[1:] >= level))[0]
+    if rising.size == 0:
+        raise MeasureError(f"{table.path}: ven never rises through {level:.6g} V")
+    k = int(rising[0])
+    return crossing(time[k], time[k + 1], ven[k], ven[k + 1], level)
+
+
+def last_outside(ends, outside, enabled):
+    late = outside & (ends > enabled)
+    return float(ends[late][-1] - enabled) if np.any(late) else 0.0
+
+
+def wake(table):
+    enabled = enable_time(table)
+    stop = float(table.scale[-1])
+    count = int(math.floor((stop + TIME_TOLERANCE) / PERIOD))
+
+    # The settled amplitude is the mean of the last 10 cycles, so en must
+    # rise before them or the reference holds the off state.
+    if (count - LATE_CYCLES) * PERIOD < enabled:
+        raise MeasureError(
+            f"{table.path}: en rises at {enabled:.6g} s, after the start of the "
+            f"last {LATE_CYCLES} whole cycles")
+
+    # carrier cycles from t = 0
+    amplitudes, gates, rails = np.zeros(count), np.zeros(count), np.zeros(count)
+    for k in range(count):
+        window = CycleWindow(table, k, k + 1)
+        amplitudes[k] = abs(window.fundamental(table["vout"]))
+        gates[k] = window.mean(table["vgtop"])
+        rails[k] = window.mean(table["vrail"])
+    ends = PERIOD * np.arange(1, count + 1)
+
+    # output within its band of the settled amplitude
+    settled = float(np.mean(amplitudes[-LATE_CYCLES:]))
+    if settled <= 0:
+        raise MeasureError(f"{table.path}: vout has no settled fundamental")
+    band = 10 ** (WAKE_BAND_DB / 20)
+    output_out = (amplitudes < settled / band) | (amplitudes > settled * band)
+
+    # top gate at its bias
+    target = GATE_RATIO * rails
+    gate_out = ~((target > 0) & (np.abs(gates - target) <= GATE_BAND * target))
+
+    figures = {"wake_out_ns": last_outside(ends, output_out, enabled) * 1e9}
+    if gate_out[-1]:
+        figures["wake_gate_ns"] = (stop - enabled) * 1e9
+        figures["gate_at_bias"] = 0.0
+    else:
+        figures["wake_gate_ns"] = last_outside(ends, gate_out, enabled) * 1e9
+        figures["gate_at_bias"] = 1.0
+    figures["wake_ns"] = max(figures["wake_out_ns"], figures["wake_gate_ns"])
+    return figures
+
+
+def burst(folder):
+    figures = {}
+    pairs, bulks = [], []
+    tables = {}
+
+    for run in ("sequence", "wake"):
+        table = read_table(os.path.join(folder, f"burst_{run}.dat"), "time", BURST_COLUMNS)
+        peaks = stress(table)
+        figures.update({f"{run}_{name}": value for name, value in peaks.items()})
+        pairs.append(peaks["pair_v"])
+        bulks.append(peaks["vbulk_v"])
+        tables[run] = table
+
+    figures["pair_v"] = max(pairs)
+    figures["bulk_v"] = max(bulks)
+    figures.update(wake(tables["wake"]))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+#  Bench: start
+# -----------------------------------------------------------------------------
+
+def start(folder):
+    return stress(read_table(os.path.join(folder, "start.dat"), "time", BURST_COLUMNS))
+
+
 BENCHES = {
     "drive":     drive,
     "core":      core,
@@ -445,4 +652,7 @@ BENCHES = {
     "stability": stability,
     "quiet":     quiet,
     "function":  function,
+    "park":      park,
+    "burst":     burst,
+    "start":     start,
 }

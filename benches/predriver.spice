@@ -11,6 +11,17 @@ predriver : bottom gate edges and duty cycle at 2.4 GHz
 vsrc    src    0       pulse(0 1.2 0 30p 30p {period/2 - 30p} {period})
 rsrc    src    in      50
 
+* The input termination and the enable filter start where a long run leaves
+* them, because their 4.9 and 11 ns time constants would otherwise still be
+* settling in the measured cycles.
+.ic v(xpre.term) = 0.6 v(xpre.enf) = {vdd}
+
+* -----------------------------------------------------------------------------
+*  Enable, 1 kohm and 100 ps edges
+* -----------------------------------------------------------------------------
+ven     en_s   0       pwl(0 0 100p {vdd})
+ren     en_s   en      1k
+
 * -----------------------------------------------------------------------------
 *  Supplies through bond wires
 * -----------------------------------------------------------------------------
@@ -35,13 +46,14 @@ vicore  vdd12  vdd_core 0
 * -----------------------------------------------------------------------------
 *  Predriver, core and top gate bias
 * -----------------------------------------------------------------------------
-xpre    in     drv     vdd_pre   0                         pa_predriver
+xpre    in     en      drv       vdd_pre   0                 pa_predriver
 xcore   drv    gbot    mid       dtop  gtop  vdd_core  0   pa_core
-xbias   gtop   vdd12   0                                   pa_bias
+xbias   gtop   en      vdd12     0                         pa_bias
 
 cpadin  in     0       100f      $ pad estimate placed by pa_top
 cwdrv   drv    0       15f       $ route estimates of pa_top outside the drawn core
 cwgtop  gtop   0       5f
+cwen    en     0       10f
 
 * 20 settling cycles, then 5 measured and one spare
 .tran 1p 10.83333n 0 2p

@@ -12,6 +12,12 @@ vsrc    src    0       0
 rsrc    src    in      50
 
 * -----------------------------------------------------------------------------
+*  Enable, 1 kohm, ramped with the rail
+* -----------------------------------------------------------------------------
+ven     en_s   0       pwl(0 0 1n {vdd})
+ren     en_s   en      1k
+
+* -----------------------------------------------------------------------------
 *  Supplies ramped from zero in 1 ns
 * -----------------------------------------------------------------------------
 vddsrc  vdd_s  0       pwl(0 0 1n {vdd})
@@ -27,7 +33,7 @@ ltop    vtop_b vtop    1n
 * -----------------------------------------------------------------------------
 *  Amplifier, output open
 * -----------------------------------------------------------------------------
-xpa     in     out     vdd12   vbot   vtop   0   pa_top
+xpa     in     en      out     vdd12   vbot   vtop   0   pa_top
 
 * every node starts at zero, so the ramp is a real power-up
 .tran 2p 40n 0 5p uic

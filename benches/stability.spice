@@ -12,6 +12,14 @@ vport1  in     0       dc 0 ac 1 portnum 1 z0 50
 vport2  out    0       dc 0 ac 0 portnum 2 z0 50
 
 * -----------------------------------------------------------------------------
+*  Enable held high through 1 kohm
+* -----------------------------------------------------------------------------
+* An operating point and a small-signal sweep have no edges, so en sits at
+* the rail.
+ven     en_s   0       {vdd}
+ren     en_s   en      1k
+
+* -----------------------------------------------------------------------------
 *  DC servo on the pad
 * -----------------------------------------------------------------------------
 * The four inverters latch at their threshold through the rail's bond wire,
@@ -36,7 +44,7 @@ vtopsrc vtop_s 0       {vtop}
 rtop    vtop_s vtop_b  0.1
 ltop    vtop_b vtop    1n
 
-xpa     in     out     vdd12   vbot   vtop   0   pa_top
+xpa     in     en      out     vdd12   vbot   vtop   0   pa_top
 
 .control
 op

@@ -115,7 +115,7 @@ def read_waves(run):
     table = measure.read_table(path, "time", WAVE_COLUMNS)
 
     # The plot ends where the measured window ends, so a record cut short is refused.
-    last = measure.SETTLED_CYCLES[1]
+    last = measure.DRIVE_CYCLES[1]
     window = measure.CycleWindow(table, last - WAVE_CYCLES, last)
     ground = table["vgnd"]
     waves = {}

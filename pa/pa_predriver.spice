@@ -2,15 +2,20 @@
 *  pa_predriver.spice : input termination and inverter taper
 * =============================================================================
 
-.subckt pa_predriver in drv vdd12 vss
+.subckt pa_predriver in en drv vdd12 vss
 
 * -----------------------------------------------------------------------------
 *  Input termination
 * -----------------------------------------------------------------------------
 * The series capacitor blocks DC, so the pad rests at the source level and a
-* pad at 0 V leaves the output switch off.
+* pad at 0 V leaves the output switch off. The capacitor is also the soft
+* start for a carrier that begins with the drain supplies up. While it
+* charges (4.9 ns with the source's 50 ohm) the pad swings about a threshold
+* that moves to its settled place, so the first gate pulses are short and the
+* networks ring up gently. With the 8 pF first cut the carrier start peaked
+* at 1.44 V on M2 at fast_cold and 105 %.
 xrterm   in    term  vss   rppd      w=8u   l=1.28u         $ 260*1.28/8 + 70/8 = 50 ohm
-xcterm   term  vss         cap_cmim  w=52u  l=52u   m=2     $ 8.1 pF, 8 ohm at 2.4 GHz
+xcterm   term  vss         cap_cmim  w=52u  l=52u   m=12    $ 49 pF, 1.4 ohm at 2.4 GHz, 1.25 V on M2 at carrier start
 
 * -----------------------------------------------------------------------------
 *  Inverter taper
@@ -21,23 +26,47 @@ xcterm   term  vss         cap_cmim  w=52u  l=52u   m=2     $ 8.1 pF, 8 ohm at 2
 * slow corners to fast_cold. The later stages are set so that their skew,
 * which grows with the corner's delay, pulls the slow corners down by more
 * than the fast ones.
-xn1      a1    in    vss   vss   sg13_lv_nmos  w=39u   l=0.13u  ng=4   $ threshold lowered, centres duty between ss and ff
-xp1      a1    in    vdd12 vdd12 sg13_lv_pmos  w=82u   l=0.13u  ng=9   $ Wp/Wn 2.1, fanout 0.6 into stage 2
 
-xn2      a2    a1    vss   vss   sg13_lv_nmos  w=29u   l=0.13u  ng=3   $ fanout 6.6 into stage 3
+* Enable filter
+* en reaches the first stage through an R-C of about 11 ns. When en rises
+* with the carrier already running, the stack's pull-down then grows over a
+* few cycles instead of at once, and the rail's ring from the predriver's
+* current step does not add to drv's overshoot.
+xrenf    en    enf   vss   rppd      w=1u   l=19u           $ 260*19 + 70 = 5 kohm
+xcenf    enf   vss         cap_cmim  w=36.5u  l=36.5u       $ 2 pF, with the en gates 11 ns
+
+* First stage, NAND of pad and en
+* With en low a1 is held at the rail whatever the pad does, so drv rests high
+* and the last inverter holds M1 off. The en device sits at the bottom of the
+* stack, because it is static and its width only adds source degeneration.
+xn1      a1    in    st1   vss   sg13_lv_nmos  w=50u   l=0.13u  ng=5   $ offsets the en device's degeneration, duty up at ss
+xn1en    st1   enf   vss   vss   sg13_lv_nmos  w=120u  l=0.13u  ng=12  $ 2.4x the pad device, keeps the stack near one device
+xp1      a1    in    vdd12 vdd12 sg13_lv_pmos  w=82u   l=0.13u  ng=9   $ Wp/Wn 1.6, fanout 0.55 into stage 2
+xp1en    a1    enf   vdd12 vdd12 sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ holds a1 in park, static
+
+* Second stage
+xn2      a2    a1    vss   vss   sg13_lv_nmos  w=29u   l=0.13u  ng=3   $ fanout 6.9 into stage 3
 xp2      a2    a1    vdd12 vdd12 sg13_lv_pmos  w=41u   l=0.13u  ng=5   $ Wp/Wn 1.4, late a2 rise holds the slow corners down
 
-xn3      drv   a2    vss   vss   sg13_lv_nmos  w=210u  l=0.13u  ng=21  $ fast drv fall sets the 68 ps gbot rise at ss 85 C, extracted
-xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=245u  l=0.13u  ng=25  $ Wp/Wn 1.2, fanout 1.8 into the last inverter
+* Last stage
+* drv is kicked about 30 mV above the rail at fast_cold as a2 starts to rise,
+* because the last stage's gate capacitance couples a2 into drv while xp3
+* weakens and before xn3 conducts. A wider xp3 lowers the kick only by
+* loading a2, which slows the gbot rise at ss, so the margin on the last
+* inverter's gate to drain comes from the rail decoupling below.
+xn3      drv   a2    vss   vss   sg13_lv_nmos  w=240u  l=0.13u  ng=24  $ early drv fall lifts fast_cold's duty most, 67 ps gbot rise at ss 85 C
+xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=245u  l=0.13u  ng=25  $ Wp/Wn 1.0, fanout 1.7 into the last inverter
 
 * -----------------------------------------------------------------------------
 *  Rail decoupling
 * -----------------------------------------------------------------------------
-* The direct bank carries the carrier-rate gate charge. With the 1 nH bond
-* wire it resonates near 380 MHz, and the damped bank holds that peak near
-* 4 ohm with Rdamp = sqrt(1 nH / 100 pF).
-xcrail   vdd12 vss         cap_cmim  w=75u  l=75u   m=12    $ 101 pF direct
-xrdamp   vdd12 damp  vss   rppd      w=10u  l=0.5u  m=6     $ 20 ohm / 6 = 3.3 ohm
-xcdamp   damp  vss         cap_cmim  w=75u  l=75u   m=24    $ 203 pF, twice the direct bank
+* The direct bank carries the carrier-rate gate charge. Its ripple peaks just
+* before gbot rises, when drv is kicked above the rail, so the bank is set by
+* the last inverter's gate to drain stress rather than by the ripple alone.
+* With the 1 nH bond wire the rail peaks near 220 MHz, and the damped bank
+* holds that peak near 2.3 ohm with Rdamp = sqrt(1 nH / 300 pF).
+xcrail   vdd12 vss         cap_cmim  w=75u  l=75u   m=36    $ 304 pF direct
+xrdamp   vdd12 damp  vss   rppd      w=10u  l=0.5u  m=11    $ 20 ohm / 11 = 1.8 ohm
+xcdamp   damp  vss         cap_cmim  w=75u  l=75u   m=72    $ 608 pF, twice the direct bank
 
 .ends pa_predriver

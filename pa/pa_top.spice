@@ -2,14 +2,14 @@
 *  pa_top.spice : stacked class-E driver, blocks and wire loads
 * =============================================================================
 
-.subckt pa_top in out vdd12 vbot vtop vss
+.subckt pa_top in en out vdd12 vbot vtop vss
 
 * -----------------------------------------------------------------------------
 *  Blocks
 * -----------------------------------------------------------------------------
-xpre    in    drv   vdd12  vss                        pa_predriver
+xpre    in    en    drv    vdd12  vss                 pa_predriver
 xcore   drv   gbot  mid    dtop  gtop  vdd12  vssc    pa_core
-xbias   gtop  vdd12 vss                               pa_bias
+xbias   gtop  en    vdd12  vss                        pa_bias
 xnet    midn  dtopn out    vbot  vtop  vss            pa_network
 
 * -----------------------------------------------------------------------------
@@ -26,6 +26,7 @@ cpadout  out   vss   100f
 * between the blocks, estimated as 10 um wide TopMetal2 at 0.011 ohm a square.
 cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
 cwgtop   gtop  vss   5f       $ bias divider to the top gate, 40 um
+cwen     en    vss   10f      $ enable to the first stage and the divider, 100 um
 cwmid    mid   vss   20f      $ core to Lfb and M_A, 100 um
 cwdtop   dtop  vss   20f      $ core to Lft and M_B, 100 um
 

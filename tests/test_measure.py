@@ -65,14 +65,73 @@ def assert_refused(result):
 
 
 # -----------------------------------------------------------------------------
-#  Drive signals
+#  Signal builders
 # -----------------------------------------------------------------------------
+
+DRIVE_RECORD = measure.DRIVE_CYCLES[1]
+
+# DC node levels that give every stress pair its own answer
+STRESS_LEVELS = {
+    "vgbot": 1.15,
+    "vmid":  1.05,
+    "vdtop": 0.60,
+    "vgtop": 1.35,
+    "vgnd":  0.20,
+    "vdrv":  0.55,
+    "va2":   0.40,
+    "vrail": 1.20,
+}
+STRESS_ANSWERS = {
+    "vgs_bottom_v": 0.95, "vgd_bottom_v": 0.10, "vds_bottom_v": 0.85,
+    "vgs_top_v":    0.30, "vgd_top_v":    0.75, "vds_top_v":    0.45,
+    "vbulk_v":      0.85,
+    "inv_n_vgs_v":  0.35, "inv_n_vgd_v":  0.60, "inv_n_vds_v":  0.95,
+    "inv_p_vgs_v":  0.65, "inv_p_vgd_v":  0.60, "inv_p_vds_v":  0.05,
+    "pre_n_vgs_v":  0.40, "pre_n_vgd_v":  0.15, "pre_n_vds_v":  0.55,
+    "pre_p_vgs_v":  0.80, "pre_p_vgd_v":  0.15, "pre_p_vds_v":  0.65,
+    "inv_pair_v":   0.95, "pre_pair_v":   0.80, "pair_v":       0.95,
+}
+
+
+def spike(times, cycle, height):
+    # the flat top is wider than the largest time step, so a sample lands on it
+    edges = (cycle + np.array([0.40, 0.45, 0.55, 0.60])) * PERIOD
+    return np.interp(times, edges, [0.0, height, height, 0.0])
+
+
+def swing(times):
+    # no carrier swing until the supplies ramp over cycles 36 to 48
+    return np.clip((times / PERIOD - 36) / 12, 0, 1)
+
+
+def spiked(node, height, cycle=2):
+    return {node: lambda times: STRESS_LEVELS[node] + spike(times, cycle, height)}
+
+
+def level_columns(times, levels, overrides):
+    columns = {name: value + 0 * times for name, value in levels.items()}
+    columns.update({name: make(times) for name, make in overrides.items()})
+    return columns
+
+
+def stress_table(cycles=6, **overrides):
+    times = time_grid(cycles, 32)
+    columns = level_columns(times, STRESS_LEVELS, overrides)
+    data = np.column_stack([times] + list(columns.values()))
+    return measure.Table("levels", ["time"] + list(columns), data)
+
+
+def cut_table(table, names, first_row=0):
+    data = np.column_stack([table[name] for name in names])[first_row:]
+    return measure.Table("cut", names, data)
+
 
 def drive_columns(times, **overrides):
     angle = 2 * np.pi * F0 * times
     cosine, sine = np.cos(angle), np.sin(angle)
     columns = {
         "vsrc":   0.6 + 0.6 * sine,
+        "ven":    1.2 + 0 * times,
         "vin":    0.6 + 0.6 * sine,
         "vout":   1.0 * np.cos(angle + math.radians(30)),
         "vgbot":  0.65 + 0.60 * cosine,
@@ -80,6 +139,9 @@ def drive_columns(times, **overrides):
         "vdtop":  1.10 - 1.20 * cosine,
         "vgtop":  0.95 - 0.50 * cosine,
         "vgnd":   0.05 + 0 * times,
+        "vdrv":   0.60 - 0.60 * cosine,
+        "va2":    0.60 + 0.60 * cosine,
+        "vrail":  1.2 + 0 * times,
         "im1":   -0.03 + 0.05 * cosine,
         "ibot":   0.020 + 0.010 * cosine,
         "itop":   0.015 + 0.004 * sine,
@@ -94,7 +156,7 @@ def drive_columns(times, **overrides):
     return columns
 
 
-def write_drive(folder, per_cycle=96, cycles=40, corners=(), file_name="drive.dat",
+def write_drive(folder, per_cycle=96, cycles=DRIVE_RECORD, corners=(), file_name="drive.dat",
                 **overrides):
     times = time_grid(cycles, per_cycle, corners)
     columns = drive_columns(times, **{name: make(times) for name, make in overrides.items()})
@@ -111,8 +173,100 @@ def gate_trapezoid(rail, rise, high, fall):
         phase = times - np.floor(times / PERIOD) * PERIOD
         return np.interp(phase, offsets, levels)
 
-    corners = [cycle * PERIOD + offset for cycle in range(41) for offset in offsets[:-1]]
+    corners = [cycle * PERIOD + offset for cycle in range(DRIVE_RECORD + 1)
+               for offset in offsets[:-1]]
     return make, corners
+
+
+# Park records settle from a large start-up current before cycle 15, and carry
+# a carrier ripple that averages out over the last 10 cycles.
+PARK_RECORD = 30
+PARK_CASES = [f"{pad}_{supply}" for pad in measure.PARK_PADS
+              for supply in measure.PARK_SUPPLIES]
+PARK_CURRENTS = {
+    "low_100":     (2.5e-6, 0.8e-6, -1.5e-6),
+    "low_105":     (2.6e-6, 0.9e-6,  0.4e-6),
+    "rail_100":    (3.0e-6, 0.2e-6,  0.1e-6),
+    "rail_105":    (3.2e-6, 0.3e-6,  0.1e-6),
+    "carrier_100": (4.0e-6, 1.0e-6,  0.5e-6),
+    "carrier_105": (4.2e-6, 1.1e-6,  0.6e-6),
+}
+HELD_CURRENTS = {"idd": 1.8e-3, "ibot": 0.5e-3, "itop": -0.2e-3, "im1": 12e-3}
+
+
+def settling_current(times, value):
+    angle = 2 * np.pi * F0 * times
+    return value + np.where(times < 15 * PERIOD, 1e-3, 0.0) + 2e-6 * np.sin(angle)
+
+
+def write_park_record(path, currents, seed, **overrides):
+    times = time_grid(PARK_RECORD, 48, seed=seed)
+    levels = dict(STRESS_LEVELS, vsrc=0.0, ven=0.0, vbot=0.32, vtop=0.64, vdd=1.2)
+    columns = level_columns(times, levels, overrides)
+    for name, value in currents.items():
+        columns[name] = settling_current(times, value)
+    write_dat(path, "time", columns, times)
+
+
+def write_park(folder, currents=None, spikes=None, skip=None, held_overrides=None):
+    currents = dict(PARK_CURRENTS, **(currents or {}))
+    for index, case in enumerate(PARK_CASES):
+        if case == skip:
+            continue
+        idd, ibot, itop = currents[case]
+        write_park_record(os.path.join(folder, f"park_{case}.dat"),
+                          {"idd": idd, "ibot": ibot, "itop": itop, "im1": 0.0},
+                          seed=21 + index, **(spikes or {}).get(case, {}))
+    if skip != "held_100":
+        write_park_record(os.path.join(folder, "held_100.dat"), HELD_CURRENTS, seed=29,
+                          **(held_overrides or {}))
+
+
+# The wake record's carrier runs from t = 0, en crosses half of vdd at cycle
+# 20.3 on a two-cycle ramp, and vrail sits below vdd so that the gate's
+# reference is told apart.
+WAKE_RECORD = 60
+EN_CYCLE = 20.3
+OUTPUT_STEPS = [(0, 0.02), (21, 0.3), (24, 0.8), (31, 0.95), (35, 1.0)]
+GATE_STEPS = [(0, 0.0), (21, 0.60), (26, 0.78), (31, 0.83)]
+
+
+def steps(times, changes):
+    value = 0 * times
+    for cycle, level in changes:
+        value = np.where(times >= cycle * PERIOD, level, value)
+    return value
+
+
+def enable_ramp(times):
+    return np.interp(times / PERIOD, [EN_CYCLE - 1, EN_CYCLE + 1], [0.0, 1.2])
+
+
+def carrier(times):
+    return np.sin(2 * np.pi * F0 * times)
+
+
+def write_burst_record(path, cycles=WAKE_RECORD, output=OUTPUT_STEPS, gate=GATE_STEPS,
+                       seed=31, **overrides):
+    times = time_grid(cycles, 64, seed=seed)
+    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20)
+    columns = level_columns(times, levels, {
+        "vsrc":  lambda times: 0.6 + 0.6 * carrier(times),
+        "ven":   enable_ramp,
+        "vout":  lambda times: steps(times, output) * carrier(times),
+        "vgtop": lambda times: steps(times, gate) + 0.3 * carrier(times),
+        **overrides})
+    write_dat(path, "time", columns, times)
+
+
+def write_burst(folder, sequence=None, **wake):
+    write_burst_record(os.path.join(folder, "burst_sequence.dat"), seed=37,
+                       **(sequence or {}))
+    write_burst_record(os.path.join(folder, "burst_wake.dat"), **wake)
+
+
+def cycles_ns(cycles):
+    return cycles * PERIOD * 1e9
 
 
 # -----------------------------------------------------------------------------
@@ -168,7 +322,11 @@ def test_harmonics_on_uneven_steps(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_drive_power_and_efficiency(tmp_path):
-    write_drive(tmp_path)
+    # half the output until cycle 77, ahead of the settled window
+    def vout(times):
+        level = np.where(times < 77 * PERIOD, 0.5, 1.0)
+        return level * np.cos(2 * np.pi * F0 * times + math.radians(30))
+    write_drive(tmp_path, vout=vout)
     result, figures = run_post("drive", tmp_path)
     assert result.returncode == 0, result.stderr
 
@@ -242,6 +400,24 @@ def test_drive_terminal_peaks(tmp_path):
     }
     for name, value in expected.items():
         assert abs(figures[name] - value) < 3e-3, name
+
+
+# cycle 2 above the settled peak, then below it
+@pytest.mark.parametrize("bump, current, vds_top, im1_peak", [
+    (0.90, -0.09, 1.55, 120.0),
+    (0.30, -0.02, 1.15, 80.0),
+])
+def test_drive_peaks_from_rest(tmp_path, bump, current, vds_top, im1_peak):
+    def cosine(times):
+        return np.cos(2 * np.pi * F0 * times) * swing(times)
+    write_drive(tmp_path,
+                vmid=lambda times: 0.45 - 0.70 * cosine(times),
+                vdtop=lambda times: 1.10 - 1.20 * cosine(times) + spike(times, 2, bump),
+                im1=lambda times: -0.03 + 0.05 * cosine(times) + spike(times, 2, current))
+    result, figures = run_post("drive", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["vds_top_v"] - vds_top) < 3e-3
+    assert abs(figures["im1_peak_ma"] - im1_peak) < 0.1
 
 
 def test_drive_bulk_from_intermediate_node(tmp_path):
@@ -335,11 +511,56 @@ def test_drive_prints_every_figure_once(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert sorted(names) == sorted(
-        "pout_dbm pdrain_mw de_pct ppre_mw ptotal_mw h2_dbc h3_dbc vgs_bottom_v "
-        "vgd_bottom_v vds_bottom_v vgs_top_v vgd_top_v vds_top_v vbulk_v "
+        "pout_dbm pdrain_mw de_pct ppre_mw ptotal_mw h2_dbc h3_dbc "
         "loss_lbot_mw loss_ltop_mw loss_rest_mw im1_mean_ma im1_peak_ma "
         "gbot_rise_ps gbot_fall_ps gbot_edge_ps gbot_duty_pct vds_on_bottom_v "
-        "top_turn_ons vds_on_top_v".split())
+        "top_turn_ons vds_on_top_v".split() + list(STRESS_ANSWERS))
+
+
+# -----------------------------------------------------------------------------
+#  Terminal stress
+# -----------------------------------------------------------------------------
+
+def test_stress_pairs_known_answers():
+    figures = measure.stress(stress_table())
+    assert list(figures) == list(STRESS_ANSWERS)
+    for name, value in STRESS_ANSWERS.items():
+        assert abs(figures[name] - value) < 1e-9, name
+
+
+# each spike moves the worst pair to another member or group
+@pytest.mark.parametrize("node, height, expected", [
+    ("vdrv",   1.0, {"inv_pair_v": 1.35, "pre_pair_v": 1.55, "pair_v": 1.55, "vbulk_v": 0.85}),
+    ("va2",   -1.0, {"inv_pair_v": 0.95, "pre_pair_v": 1.80, "pair_v": 1.80, "vbulk_v": 0.85}),
+    ("vdtop",  2.0, {"inv_pair_v": 0.95, "pre_pair_v": 0.80, "pair_v": 1.55, "vbulk_v": 2.40}),
+])
+def test_stress_worst_pairs(node, height, expected):
+    figures = measure.stress(stress_table(**spiked(node, height)))
+    for name, value in expected.items():
+        assert abs(figures[name] - value) < 1e-9, name
+
+
+# cycle 2 above the settled swing, then below it
+@pytest.mark.parametrize("height, expected", [(-0.80, 1.25), (-0.30, 0.95)])
+def test_stress_peaks_from_rest(height, expected):
+    def vdtop(times):
+        return (0.60 + 0.50 * np.sin(2 * np.pi * F0 * times) * swing(times)
+                + spike(times, 2, height))
+    figures = measure.stress(stress_table(cycles=50, vdtop=vdtop))
+    assert abs(figures["vds_top_v"] - expected) < 3e-3
+
+
+def test_stress_needs_the_record_from_rest():
+    table = stress_table()
+    with pytest.raises(measure.MeasureError, match="from rest"):
+        measure.stress(cut_table(table, table.names, first_row=5))
+
+
+def test_stress_needs_every_node():
+    table = stress_table()
+    names = [name for name in table.names if name != "va2"]
+    with pytest.raises(measure.MeasureError, match="missing columns: va2"):
+        measure.stress(cut_table(table, names))
 
 
 # -----------------------------------------------------------------------------
@@ -520,6 +741,155 @@ def test_function_step(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+#  Park bench
+# -----------------------------------------------------------------------------
+
+def test_park_late_means(tmp_path):
+    write_park(tmp_path)
+    result, figures = run_post("park", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # low_100's top supply sinks 1.5 uA and keeps its sign
+    for case, currents in PARK_CURRENTS.items():
+        for name, value in zip(("idd", "ibot", "itop"), currents):
+            assert abs(figures[f"{case}_{name}_ua"] - value * 1e6) < 0.01, (case, name)
+        total = sum(abs(value) for value in currents) * 1e6
+        assert abs(figures[f"{case}_total_ua"] - total) < 0.02, case
+    assert abs(figures["low_100_itop_ua"] - (-1.5)) < 0.01
+    assert abs(figures["park_ua"] - 5.9) < 0.02
+
+
+@pytest.mark.parametrize("worst, other", [("rail_105", "carrier_100"),
+                                          ("carrier_100", "rail_105")])
+def test_park_worst_total(tmp_path, worst, other):
+    # a signed sum would make both 7 uA
+    write_park(tmp_path, currents={worst: (6e-6, 2e-6, -1e-6), other: (4e-6, 2e-6, 1e-6)})
+    result, figures = run_post("park", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures[f"{worst}_total_ua"] - 9.0) < 0.02
+    assert abs(figures[f"{other}_total_ua"] - 7.0) < 0.02
+    assert abs(figures["park_ua"] - 9.0) < 0.02
+
+
+@pytest.mark.parametrize("worst, other", [("low_100", "carrier_105"),
+                                          ("carrier_105", "low_100")])
+def test_park_worst_stress(tmp_path, worst, other):
+    write_park(tmp_path, spikes={worst: spiked("vdtop", 2.0, cycle=3),
+                                 other: spiked("vdtop", 1.5, cycle=3)})
+    result, figures = run_post("park", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["park_pair_v"] - 1.55) < 1e-6
+    assert abs(figures["park_bulk_v"] - 2.40) < 1e-6
+
+
+def test_held_case_stands_apart(tmp_path):
+    write_park(tmp_path, held_overrides=spiked("va2", -3.0))
+    result, figures = run_post("park", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for name, value in HELD_CURRENTS.items():
+        assert abs(figures[f"held_{name}_ma"] - value * 1e3) < 1e-4, name
+    assert abs(figures["park_ua"] - 5.9) < 0.02
+    assert abs(figures["park_pair_v"] - 0.95) < 1e-6
+
+
+# -----------------------------------------------------------------------------
+#  Burst bench
+# -----------------------------------------------------------------------------
+
+# output back within 1 dB after an undershoot, an overshoot and a late dip
+@pytest.mark.parametrize("output, settled", [
+    (OUTPUT_STEPS, 31),
+    ([(0, 0.02), (21, 0.3), (24, 1.2), (33, 1.05), (36, 1.0)], 33),
+    ([(0, 0.02), (21, 0.3), (24, 0.95), (38, 0.7), (39, 1.0)], 39),
+])
+def test_wake_output_time(tmp_path, output, settled):
+    write_burst(tmp_path, output=output)
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["wake_out_ns"] - cycles_ns(settled - EN_CYCLE)) < 1e-3
+
+
+@pytest.mark.parametrize("output_cycle, gate_cycle", [(31, 36), (36, 31)])
+def test_wake_takes_the_later_of_output_and_gate(tmp_path, output_cycle, gate_cycle):
+    write_burst(tmp_path, output=[(0, 0.02), (24, 0.8), (output_cycle, 1.0)],
+                gate=[(0, 0.0), (21, 0.60), (gate_cycle, 0.83)])
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["wake_out_ns"] - cycles_ns(output_cycle - EN_CYCLE)) < 1e-3
+    assert abs(figures["wake_gate_ns"] - cycles_ns(gate_cycle - EN_CYCLE)) < 1e-3
+    assert abs(figures["wake_ns"] - cycles_ns(max(output_cycle, gate_cycle) - EN_CYCLE)) < 1e-3
+    assert figures["gate_at_bias"] == 1
+
+
+def test_wake_already_settled_before_en(tmp_path):
+    write_burst(tmp_path, output=[(0, 0.02), (15, 1.0)], gate=[(0, 0.0), (15, 0.83)])
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wake_out_ns"] == 0
+    assert figures["wake_gate_ns"] == 0
+    assert figures["wake_ns"] == 0
+    assert figures["gate_at_bias"] == 1
+
+
+# low, high, and at its ratio of vdd rather than of vrail, in a record that
+# ends half a cycle past its last whole cycle
+@pytest.mark.parametrize("level", [0.60, 0.87, measure.GATE_RATIO * 1.20])
+def test_wake_gate_off_bias(tmp_path, level):
+    write_burst(tmp_path, cycles=WAKE_RECORD + 0.5, gate=[(0, 0.0), (21, level)])
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["wake_gate_ns"] - cycles_ns(WAKE_RECORD + 0.5 - EN_CYCLE)) < 1e-3
+    assert abs(figures["wake_ns"] - figures["wake_gate_ns"]) < 1e-9
+    assert figures["gate_at_bias"] == 0
+
+
+@pytest.mark.parametrize("enable, reason", [
+    (lambda times: 0 * times, "never rises"),
+    (lambda times: 1.2 - enable_ramp(times), "never rises"),
+    (lambda times: enable_ramp(times - 30 * PERIOD), "last 10 whole cycles"),
+])
+def test_wake_refuses_without_en_rise(tmp_path, enable, reason):
+    write_burst(tmp_path, ven=enable)
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert reason in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [("sequence", "wake"), ("wake", "sequence")])
+def test_burst_stress_of_both_records(tmp_path, first, second):
+    def spikes(va2, vdtop):
+        return {**spiked("va2", va2), **spiked("vdtop", vdtop, cycle=4)}
+    records = {first: spikes(-2.0, 1.2), second: spikes(-1.5, 0.9)}
+    write_burst(tmp_path, sequence=records["sequence"], **records["wake"])
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # va2 against a 1.10 V rail, vdtop against a 0.20 V ground
+    assert abs(figures[f"{first}_pair_v"] - 2.7) < 1e-6
+    assert abs(figures[f"{second}_pair_v"] - 2.2) < 1e-6
+    assert abs(figures[f"{first}_vbulk_v"] - 1.6) < 1e-6
+    assert abs(figures[f"{second}_vbulk_v"] - 1.3) < 1e-6
+    assert abs(figures["pair_v"] - 2.7) < 1e-6
+    assert abs(figures["bulk_v"] - 1.6) < 1e-6
+    for run in ("sequence", "wake"):
+        assert all(f"{run}_{name}" in figures for name in STRESS_ANSWERS)
+
+
+# -----------------------------------------------------------------------------
+#  Start bench
+# -----------------------------------------------------------------------------
+
+def test_start_stress_from_rest(tmp_path):
+    write_burst_record(tmp_path / "start.dat", **spiked("va2", -2.0))
+    result, figures = run_post("start", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(figures) == sorted(STRESS_ANSWERS)
+    assert abs(figures["pre_p_vgs_v"] - 2.7) < 1e-6
+    assert abs(figures["pair_v"] - 2.7) < 1e-6
+    assert abs(figures["vbulk_v"] - 0.85) < 1e-6
+
+
+# -----------------------------------------------------------------------------
 #  Refused inputs
 # -----------------------------------------------------------------------------
 
@@ -580,11 +950,12 @@ def replace_field(row, column, text):
 
 DRIVE_FAULTS = {
     "missing_column": (drop_column("vmid"), "missing columns: vmid"),
-    "garbled_line":   (replace_field(2000, 3, "0.3x1"), "vout is not a number"),
+    "garbled_line":   (replace_field(2000, 4, "0.3x1"), "vout is not a number"),
     "short_row":      (lambda lines: lines[:2000] + [" ".join(lines[2000].split()[:-1])]
-                       + lines[2001:], "17 fields"),
-    "nan_value":      (replace_field(2000, 3, "nan"), "vout is nan"),
+                       + lines[2001:], "21 fields"),
+    "nan_value":      (replace_field(2000, 4, "nan"), "vout is nan"),
     "short_record":   (lambda lines: lines[:3400], "window needs"),
+    "cut_in_window":  (lambda lines: lines[:len(lines) * 85 // DRIVE_RECORD], "window needs"),
     "coarse_steps":   (lambda lines: lines[:1] + lines[1:-1:8] + lines[-1:], "samples in the window"),
     "time_reversed":  (lambda lines: lines[:3000] + lines[3001:3002] + lines[3000:3001]
                        + lines[3002:], "not monotonic"),
@@ -615,3 +986,40 @@ def test_record_short_of_second_window_refused(tmp_path):
     result, _ = run_post("function", tmp_path)
     assert_refused(result)
     assert "window" in result.stderr
+
+
+NEW_BENCHES = {
+    "park":  (write_park, "park_rail_100.dat", "itop"),
+    "burst": (write_burst, "burst_wake.dat", "vrail"),
+    "start": (lambda folder: write_burst_record(os.path.join(folder, "start.dat")),
+              "start.dat", "va2"),
+}
+
+
+@pytest.mark.parametrize("fault", ["missing_file", "missing_column", "garbled"])
+@pytest.mark.parametrize("bench", sorted(NEW_BENCHES))
+def test_bad_record_of_new_bench_refused(tmp_path, bench, fault):
+    write, file_name, column = NEW_BENCHES[bench]
+    write(tmp_path)
+    path = tmp_path / file_name
+    if fault == "missing_file":
+        path.unlink()
+        reason = "file not found"
+    elif fault == "missing_column":
+        corrupt(path, drop_column(column))
+        reason = f"missing columns: {column}"
+    else:
+        corrupt(path, replace_field(50, 2, "0.3x1"))
+        reason = "is not a number (0.3x1)"
+    result, _ = run_post(bench, tmp_path)
+    assert_refused(result)
+    assert file_name in result.stderr
+    assert reason in result.stderr
+
+
+@pytest.mark.parametrize("skip", ["carrier_105", "held_100"])
+def test_park_needs_every_case(tmp_path, skip):
+    write_park(tmp_path, skip=skip)
+    result, _ = run_post("park", tmp_path)
+    assert_refused(result)
+    assert f"{skip}.dat" in result.stderr

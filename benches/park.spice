@@ -1,0 +1,113 @@
+park : supply current and stress with en low
+* =============================================================================
+*  park.spice : park current and stress, pad low, at the rail or driven
+* =============================================================================
+
+.include pa/pa_top.spice
+
+.param period  = 416.6667p
+.param scale   = 1
+.param at_rail = 0
+.param driven  = 0
+.param enable  = 0
+.param pad_low = {at_rail*vdd}
+.param pad_top = {at_rail*vdd + driven*1.2}
+
+* -----------------------------------------------------------------------------
+*  Enable, 1 kohm
+* -----------------------------------------------------------------------------
+* en stays low in park. The held case raises it with a 100 ps edge to show
+* the current that a pad at the rail draws through M1.
+ven     en_s   0       pwl(0 0 100p {enable*vdd})
+ren     en_s   en      1k
+
+* -----------------------------------------------------------------------------
+*  Source, 50 ohm and 30 ps edges
+* -----------------------------------------------------------------------------
+vsrc    src    0       pulse({pad_low} {pad_top} 0 30p 30p {period/2 - 30p} {period})
+rsrc    src    in      50
+
+* -----------------------------------------------------------------------------
+*  Supplies through bond wires
+* -----------------------------------------------------------------------------
+vddsrc  vdd_s  0       {vdd}
+rdd     vdd_s  vdd_b   0.1
+ldd     vdd_b  vdd12   1n
+vbotsrc vbot_s 0       {vbot*scale}
+rbot    vbot_s vbot_b  0.1
+lbot    vbot_b vbot    1n
+vtopsrc vtop_s 0       {vtop*scale}
+rtop    vtop_s vtop_b  0.1
+ltop    vtop_b vtop    1n
+
+* -----------------------------------------------------------------------------
+*  Amplifier and load
+* -----------------------------------------------------------------------------
+xpa     in     en      out     vdd12   vbot   vtop   0   pa_top
+rload   out    0       50
+
+.control
+save all @r.xpa.rwgnd[i]
+set wr_singlescale
+set wr_vecnames
+
+* Cases 0 to 5 park with the pad at 0 V, at the rail and driven, at 100 and
+* 105 % drain supplies. Case 6 raises en with the pad held at the rail.
+foreach case 0 1 2 3 4 5 6
+  alterparam scale = 1
+  alterparam at_rail = 0
+  alterparam driven = 0
+  alterparam enable = 0
+  set name = park_low_100
+  if $case = 1
+    alterparam at_rail = 1
+    set name = park_rail_100
+  end
+  if $case = 2
+    alterparam driven = 1
+    set name = park_carrier_100
+  end
+  if $case = 3
+    alterparam scale = 1.05
+    set name = park_low_105
+  end
+  if $case = 4
+    alterparam scale = 1.05
+    alterparam at_rail = 1
+    set name = park_rail_105
+  end
+  if $case = 5
+    alterparam scale = 1.05
+    alterparam driven = 1
+    set name = park_carrier_105
+  end
+  if $case = 6
+    alterparam at_rail = 1
+    alterparam enable = 1
+    set name = held_100
+  end
+  reset
+  tran 2p 25n 0 5p
+
+  let vsrc  = v(src)
+  let ven   = v(en)
+  let vgbot = v(xpa.gbot)
+  let vmid  = v(xpa.mid)
+  let vdtop = v(xpa.dtop)
+  let vgtop = v(xpa.gtop)
+  let vgnd  = v(xpa.vssc)
+  let vdrv  = v(xpa.drv)
+  let va2   = v(xpa.xpre.a2)
+  let vrail = v(vdd12)
+  let im1   = @r.xpa.rwgnd[i]
+  let ibot  = -i(vbotsrc)
+  let itop  = -i(vtopsrc)
+  let idd   = -i(vddsrc)
+  let vbot  = v(vbot_s)
+  let vtop  = v(vtop_s)
+  let vdd   = v(vdd_s)
+  wrdata {$name}.dat vsrc ven vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop idd vbot vtop vdd
+end
+.endc
+
+.end
