@@ -318,7 +318,14 @@ def document(corners, results, restricted):
               "signoff/pa.toml, where every row is held. The branch rows of the",
               "network are design checks at nominal capacitors and are held at tt",
               "alone. The amplifier rows on the drive bench judge the capacitor",
-              "corners."]
+              "corners.", "",
+              "The park current at ff_hot_low (ff, 85 C) is listed, not mended. It is",
+              "the subthreshold leakage of the parked devices, about 2.7 uA of M1's",
+              "from vbot and 3.1 to 3.4 uA from vdd12 through the predriver, the last",
+              "inverter and the bias block. It lies above the 5 uA that the row park_current",
+              "holds at the sign-off corners. That figure is an aim stated at tt,",
+              "where the park current is 0.28 uA, and cutting the leakage at 85 C",
+              "would take a power switch in the predriver's rail."]
     return "\n".join(lines) + "\n"
 
 

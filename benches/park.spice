@@ -52,7 +52,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Cases 0 to 5 park with the pad at 0 V, at the rail and driven, at 100 and
-* 105 % drain supplies. Case 6 raises en with the pad held at the rail.
+* 105 % of the drain supplies that the row sets. Case 6 raises en with the
+* pad held at the rail.
 foreach case 0 1 2 3 4 5 6
   alterparam scale = 1
   alterparam at_rail = 0

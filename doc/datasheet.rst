@@ -20,21 +20,25 @@ intermediate node, Lft to vtop at the top drain) and a series resonator
 merged into its match. The matches M_A and M_B join both outputs at one 50
 ohm load. M2 is a common-gate switch whose gate is held at 0.75 of the rail
 by an rppd divider, and the capacitor Cg from the top gate to ground sets
-how far that gate follows the intermediate node.
+how far that gate follows the intermediate node. An enable, en, parks the
+amplifier: with en low the first stage holds M1 off, the divider is opened
+and the top gate is pulled to ground, so the supplies see only leakage.
 
 The four blocks and the nets between them are shown below.
 
 ::
 
-    vdd12 ------+----------------------+--------------------+
-                |                      |                    |
-           +----+---------+      +-----+------------+   +---+-----+
-    in ----| pa_predriver |-drv->| pa_core          |<--| pa_bias |
-    (pad)  | R-C input    |      | last inverter    |   | rppd    |
-           | termination, |      | gbot -> M1       |   | divider |
-           | 3 inverters  |      | mid = M1 d, M2 s |   +---------+
-           +--------------+      | gtop -> M2, Cg   |      gtop
-                                 +---mid------dtop--+
+    vdd12 ------+----------------------+---------------------+
+                |                      |                     |
+           +----+---------+      +-----+------------+   +----+------+
+    in ----| pa_predriver |-drv->| pa_core          |<--| pa_bias   |
+    (pad)  | R-C input    |      | last inverter    |   | header,   |
+           | termination, |      | gbot -> M1       |   | rppd      |
+           | NAND and     |      | mid = M1 d, M2 s |   | divider,  |
+           | 2 inverters  |      | gtop -> M2, Cg   |   | pull-down |
+           +----+---------+      +---mid------dtop--+   +----+------+
+                |                    |         |             |
+    en ---------+--------------------|---------|-------------+
                                      |         |
                               +------+---------+------------+
                vbot --------->| pa_network                  |
@@ -53,16 +57,18 @@ sizes are those of the netlists.
      - Contents
      - Drawn
    * - pa_predriver
-     - R-C input termination (50 ohm rppd and 8.1 pF cap_cmim), three
-       inverters, rail decoupling
+     - R-C input termination (50 ohm rppd and 49 pF cap_cmim), enable filter
+       (5 kohm rppd and 2 pF cap_cmim), a NAND of the pad and en, two
+       inverters, rail decoupling (304 pF direct, 608 pF through 1.8 ohm)
      - no
    * - pa_core
      - last inverter (NMOS 250 um, PMOS 560 um), M1 (1800 um, 180 fingers),
        M2 (360 um, 36 fingers), Cg (1.5 pF) with a 50 ohm series rppd
      - yes
    * - pa_bias
-     - four equal 1.8 kohm rppd units from the rail and a 100 ohm series
-       rppd to the top gate
+     - en inverter, PMOS header (160 um), four equal 1.8 kohm rppd units
+       from the rail, a 100 ohm series rppd to the top gate, NMOS pull-down
+       (4 um) on the top gate
      - no
    * - pa_network
      - feed inductors, class-E shunt trims, M_A (T section), M_B (series
@@ -70,8 +76,8 @@ sizes are those of the netlists.
        inductors with a Q of 15
      - no
 
-At tt with nominal supplies the output is 9.14 dBm, the drain supplies take
-15.4 mW and the predriver takes 21.8 mW (drive bench, extracted core,
+At tt with nominal supplies the output is 9.16 dBm, the drain supplies take
+15.5 mW and the predriver takes 22.1 mW (drive bench, extracted core,
 ``signoff run signoff/pa.toml --release``).
 
 2 Pins
@@ -93,6 +99,11 @@ subcircuit order.
      - 0 to 1.2 V square wave at 2.4 GHz from 50 ohm, 0 V at rest
      - pad (100 fF estimate), R-C termination and first inverter of
        pa_predriver
+   * - en
+     - input
+     - 1.2 V CMOS, high to transmit, low to park
+     - first stage of pa_predriver through a 5 kohm and 2 pF filter, en
+       inverter of pa_bias (10 fF route estimate)
    * - out
      - output
      - 50 ohm load
@@ -118,7 +129,9 @@ subcircuit order.
 
 The input is DC-coupled, and its termination passes no DC, so the pad rests
 at the source's level. The inverter count from the pad to M1's gate is even,
-so M1 is off while the input rests at 0 V.
+so M1 is off while the input rests at 0 V. With en high the pad must carry
+the carrier or rest low (section 6.7). With en low the pad may rest at 0 V,
+sit at the rail or carry the carrier (section 6.4).
 
 3 Operating conditions
 ======================
@@ -180,12 +193,29 @@ below. Both drain supplies are scaled together by the supply modulator.
      - 50
      -
      - ohm
+   * - en high level
+     - 0.9 x vdd12
+     - vdd12
+     -
+     - V
+   * - en low level
+     -
+     - 0
+     - 0.1 x vdd12
+     - V
+   * - Drain supply ramp, zero to full scale
+     - 20
+     -
+     -
+     - ns
 
 Every testbench feeds each supply through 0.1 ohm and 1 nH, as a bond wire,
 into the on-chip decoupling. The drain supplies are 0.304 and 0.608 V, 0.32
 and 0.64 V, or 0.336 and 0.672 V as each row states (95, 100 and 105 % of
 nominal). The rail follows the corner (1.14 V at the slow corners, 1.2 V at
-tt and 1.26 V at fast_cold).
+tt and 1.26 V at fast_cold). Every testbench drives en from a 1.2 V source
+through 1 kohm with 100 ps edges. The burst sequence and its timing are in
+section 6.5.
 
 4 Electrical characteristics
 ============================
@@ -223,19 +253,19 @@ row holds the harmonics.
      - Third (dBc)
    * - tt
      - -21.0
-     - -37.8
+     - -37.9
    * - slow_hot
      - -22.9
-     - -38.9
+     - -38.8
    * - slow_cold
      - -22.8
-     - -38.5
+     - -38.3
    * - fast_cold
      - -19.0
-     - -35.9
+     - -36.3
    * - slow_hot_bcs
      - -20.0
-     - -36.3
+     - -36.1
 
 5 Typical curves
 ================
@@ -273,11 +303,12 @@ bench on transistors.
 6.1 Rest current
 ----------------
 
-With the input at rest M1 is off, but M2 conducts from vtop into vbot. The
-vbot modulator must therefore sink that current whenever both supplies are
-up, and it should park both supplies at zero when the amplifier is idle. The
-table below gives the rest currents printed by the quiet bench (input at
-rest, output open, the corner's nominal supplies, extracted core,
+With en high and the input at rest M1 is off, but M2 conducts from vtop into
+vbot. The vbot modulator must therefore sink that current whenever en is
+high and both supplies are up. With en low the top gate is pulled to ground
+and nothing flows from vtop into vbot (section 6.4). The table below gives
+the rest currents with en high printed by the quiet bench (input at rest,
+output open, the corner's nominal supplies, extracted core,
 ``signoff run signoff/pa.toml --release``).
 
 .. list-table::
@@ -288,19 +319,19 @@ rest, output open, the corner's nominal supplies, extracted core,
      - vtop into vbot (mA)
      - vdd12 (mA)
    * - tt
-     - 4.79
+     - 4.71
      - 0.167
    * - slow_hot
-     - 2.52
+     - 2.46
      - 0.143
    * - slow_cold
-     - 0.767
+     - 0.740
      - 0.146
    * - fast_cold
-     - 8.12
+     - 8.01
      - 0.196
    * - slow_hot_bcs
-     - 2.52
+     - 2.45
      - 0.174
 
 6.2 Supply currents over the sweep
@@ -332,24 +363,219 @@ corner are listed below (function bench, extracted core,
    * - Corner
      - Step (dB)
    * - tt
-     - 6.179
+     - 6.160
    * - slow_hot
-     - 6.057
+     - 6.036
    * - slow_cold
-     - 5.862
+     - 5.854
    * - fast_cold
-     - 6.217
+     - 6.210
    * - slow_hot_bcs
-     - 6.068
+     - 6.056
+
+6.4 Park mode
+-------------
+
+With en low the first stage, a NAND of the pad and en, holds drv high, so the
+last inverter holds M1's gate low whatever the pad does. In pa_bias a PMOS
+header opens the divider and an NMOS pulls the top gate to ground, so M2 is
+off too. Every node then sits at a rail and each supply delivers only
+leakage. The park bench holds en low with the pad at 0 V, at the rail and
+driven by the carrier, at nominal and at 105 % drain supplies, and takes each
+supply's mean current over the last ten carrier cycles of a 25 ns
+transient. The table below gives the worst sum of the three supply currents
+over those six cases, and the largest terminal pair of any device (park
+bench, extracted core, ``signoff run signoff/pa.toml --release``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26
+
+   * - Corner
+     - Park current (uA)
+     - Largest pair (V)
+   * - tt
+     - 0.277
+     - 1.204
+   * - slow_hot
+     - 0.302
+     - 1.145
+   * - slow_cold
+     - 0.149
+     - 1.144
+   * - fast_cold
+     - 0.238
+     - 1.263
+   * - slow_hot_bcs
+     - 0.321
+     - 1.144
+
+The project row park_current holds the park current to 5 uA at every corner,
+and park_stress holds every pair to 1.32 V. A pad that carries the carrier
+adds about 0.17 uA from vdd12 at tt, because its edges charge the first
+stage's gates. The park current at ff and 85 C is recorded in Block benches
+at the crossings of the specification's ranges.
+
+6.5 Burst sequence
+------------------
+
+A burst starts in park with both drain supplies at zero. The steps and their
+least spacing are listed below. The drive bench runs every transistor row in
+this order from rest, with each spacing at its least value, and the burst
+bench runs the whole sequence at 105 % drain supplies at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Step
+     - Event
+     - Timing
+   * - 1
+     - en rises
+     - the top gate is within 1 % of its bias after 14 ns at tt
+   * - 2
+     - the carrier starts at the pad
+     - at least 15 ns after step 1
+   * - 3
+     - both drain supplies ramp from zero to the envelope
+     - at least 5 ns after step 2, ramp of at least 20 ns
+   * - 4
+     - hold, with the supplies following the envelope
+     - any length
+   * - 5
+     - both drain supplies ramp to zero
+     - ramp of at least 20 ns
+   * - 6
+     - the carrier stops
+     - after step 5 ends
+   * - 7
+     - en falls
+     - after step 6
+
+A ramp shorter than 20 ns pumps the top gate through M2's gate capacitance
+and lifts M2's drain-source peak. At fast_cold with 105 % supplies it read
+1.366 V with a 5 ns ramp against 1.193 V with 20 ns (drive bench runs
+outside the sign-off, before the predriver's last sizes, Design failures and
+their fixes, section 7.3). The waveforms of the whole sequence at tt are
+shown below.
+
+.. figure:: burst.png
+
+   Burst sequence at tt with 105 % drain supplies: en and the carrier source,
+   both drain supplies, the output, and M2's drain-source voltage with its
+   gate (burst bench, extracted core, ``signoff run signoff/pa.toml
+   --release``).
+
+The burst bench also raises en while the carrier runs and both supplies are
+already at 105 %. Its wake time runs from en rising until the output stays
+within 1 dB of its settled amplitude and the top gate's cycle mean stays
+within 2 % of 0.75 of the rail. The table below gives the wake time and the
+largest terminal pair over both runs (burst bench, extracted core,
+``signoff run signoff/pa.toml --release``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 22
+
+   * - Corner
+     - Wake (ns)
+     - Largest pair (V)
+     - Drain to bulk (V)
+   * - tt
+     - 12.3
+     - 1.255
+     - 1.848
+   * - slow_hot
+     - 15.2
+     - 1.216
+     - 1.641
+   * - slow_cold
+     - 15.7
+     - 1.243
+     - 1.573
+   * - fast_cold
+     - 10.2
+     - 1.317
+     - 2.019
+   * - slow_hot_bcs
+     - 11.5
+     - 1.220
+     - 1.747
+
+The top gate sets the wake time at every corner. The largest pair belongs
+to the last inverter at every corner, and at fast_cold it is its gate to
+drain during the wake (1.312 V through the sequence). The project rows wake_time
+(50 ns), burst_stress (1.32 V) and burst_bulk (2.7 V) hold these at every
+corner.
+
+6.6 Carrier start with the supplies up
+--------------------------------------
+
+A carrier that starts while both drain supplies are already up is outside
+the burst sequence, but it is held too. While the input termination's 49 pF
+charges, the pad swings about a threshold that moves to its settled place,
+so the first gate pulses are short and the networks ring up gently. At 105 %
+drain supplies the start bench gives the largest pairs below (start bench,
+extracted core, ``signoff run signoff/pa.toml --release``), so the carrier
+may start at any drain supply up to 105 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 22
+
+   * - Corner
+     - M2 drain to source (V)
+     - Largest pair (V)
+     - Drain to bulk (V)
+   * - tt
+     - 1.045
+     - 1.253
+     - 1.808
+   * - slow_hot
+     - 0.774
+     - 1.212
+     - 1.589
+   * - slow_cold
+     - 0.667
+     - 1.236
+     - 1.494
+   * - fast_cold
+     - 1.280
+     - 1.312
+     - 1.985
+   * - slow_hot_bcs
+     - 0.858
+     - 1.218
+     - 1.705
+
+With the 8.1 pF termination of the first cut the same start peaked at
+1.435 V on M2 at fast_cold. The project rows carrier_start and
+carrier_start_bulk hold these at every corner.
+
+6.7 Input held at the rail
+--------------------------
+
+The input is DC-coupled, so with en high the pad must carry the carrier or
+rest low. A pad held at the rail holds M1 on. At fast_cold with nominal
+drain supplies M1 then carries 303 mA, 254 mA from vbot and 49 mA from vtop
+(park bench, held case, extracted core, ``signoff sim signoff/pa.toml park
+--corner fast_cold``), above the 234 mA that the core's ground band is drawn
+for. Releasing the pad from the rail, or lowering en while it is held, also
+discharges the feed inductor's current into the drains. Holding the pad at
+the rail with en high is therefore not a permitted condition of use. With en
+low the pad may sit at the rail (section 6.4).
 
 7 Stress
 ========
 
-The peak terminal voltages of both switches are held with both drain
-supplies at 105 % and the corner's own rail. The table below gives each peak
-at every corner, with its limit and the least margin, which is at fast_cold
-for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml --release``).
-Values are in volts.
+The peak terminal voltages of every device are held with both drain supplies
+at 105 % and the corner's own rail. Each peak is the largest over the whole
+run from rest, which starts parked and goes through the burst sequence of
+section 6.5 before the settled cycles. The table below gives each peak at
+every corner, with its limit and the least margin, which is at fast_cold
+for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml
+--release``). Values are in volts.
 
 .. list-table::
    :header-rows: 1
@@ -364,78 +590,101 @@ Values are in volts.
      - Limit
      - Margin
    * - M1 gate to source
-     - 1.228
-     - 1.168
-     - 1.181
-     - 1.288
-     - 1.168
+     - 1.237
+     - 1.172
+     - 1.186
+     - 1.299
+     - 1.173
      - 1.32
-     - 0.032
+     - 0.021
    * - M1 gate to drain
-     - 1.193
-     - 1.123
-     - 1.146
-     - 1.260
-     - 1.128
+     - 1.238
+     - 1.163
+     - 1.180
+     - 1.299
+     - 1.168
      - 1.32
-     - 0.060
+     - 0.021
    * - M1 drain to source
-     - 0.930
-     - 0.886
+     - 0.936
+     - 0.888
      - 0.915
-     - 0.971
-     - 0.920
+     - 0.981
+     - 0.923
      - 1.32
-     - 0.349
+     - 0.339
    * - M2 gate to source
-     - 0.787
-     - 0.749
-     - 0.756
-     - 0.823
-     - 0.740
+     - 0.951
+     - 0.895
+     - 0.903
+     - 1.009
+     - 0.910
      - 1.32
-     - 0.497
+     - 0.311
    * - M2 gate to drain
-     - 0.752
-     - 0.655
-     - 0.644
-     - 0.839
-     - 0.705
+     - 0.951
+     - 0.895
+     - 0.903
+     - 1.008
+     - 0.909
      - 1.32
-     - 0.481
+     - 0.312
    * - M2 drain to source
-     - 0.990
-     - 0.772
-     - 0.661
-     - 1.162
-     - 0.864
+     - 1.028
+     - 0.823
+     - 0.721
+     - 1.200
+     - 0.900
      - 1.32
-     - 0.158
+     - 0.120
    * - Drain or source to bulk
-     - 1.810
-     - 1.598
-     - 1.517
-     - 1.976
-     - 1.714
+     - 1.848
+     - 1.641
+     - 1.573
+     - 2.019
+     - 1.747
      - 2.7
-     - 0.724
+     - 0.681
+   * - Last inverter, largest pair (project row)
+     - 1.255
+     - 1.216
+     - 1.243
+     - 1.312
+     - 1.219
+     - 1.32
+     - 0.008
+   * - Predriver's last stage, largest pair (project row)
+     - 1.237
+     - 1.172
+     - 1.185
+     - 1.300
+     - 1.174
+     - 1.32
+     - 0.020
 
 The bulk of both switches is the grounded substrate, so the top drain's
 whole swing appears across its junction to bulk, and that row reads the
 larger of the intermediate node and the top drain to ground. M1's gate to
-source peak is the rail, 1.26 V at fast_cold, plus the gate's overshoot.
+source peak is the rail, 1.26 V at fast_cold, plus the gate's overshoot. The
+peaks of M1's gate to drain and of M2's gate come from the first carrier
+cycles and the supply ramp, where they stand 0.02 to 0.17 V above their
+settled values. The last inverter's largest pair is the gate to drain
+(|drv - gbot|) at fast_cold, where drv overshoots the rail as its input
+rises and gbot dips below ground as the intermediate node falls (Design
+failures and their fixes, section 7.2).
 
 Neither switch turns on at zero voltage. At tt with nominal supplies M1
-turns on with 0.262 V on the intermediate node and M2 with 0.928 V across
+turns on with 0.261 V on the intermediate node and M2 with 0.923 V across
 it (drive bench, extracted core). A turn-on spike sets the peak current in
 the core's switch ground, which carries M1's source current. That peak is
-186.1 mA at fast_cold with 105 % supplies, where the mean is 53.0 mA (drive
-bench, extracted core). The drawn metal is
-sized for 53 mA mean and 187 mA peak (section 8). The retunes tried toward
-zero-voltage turn-on are recorded in Design failures and their fixes,
-sections 3.2 and 3.3. The bottom gate lifts by up to 127 mV while the drain
-rises at slow_hot with 105 % supplies (drive bench, schematic), which is
-open in section 1.5 of that document.
+185.7 mA at fast_cold with 105 % supplies, where the mean is 53.7 mA (drive
+bench, extracted core). The drawn metal is sized for 53 mA mean and 187 mA
+peak (section 8). At 53.7 mA each column's Metal1 carries 0.30 mA against
+its 0.36 mA limit, and the bands are to be widened before the loads are
+lowered (signoff/pending, metal_bands). The retunes tried toward zero-voltage turn-on are recorded in
+Design failures and their fixes, sections 3.2 and 3.3. The bottom gate
+lifts by up to 127 mV while the drain rises at slow_hot with 105 % supplies
+(drive bench, schematic), which is open in section 1.5 of that document.
 
 8 Layout
 ========
@@ -662,13 +911,18 @@ simulates no mismatch.
 
 Each block's shortest bench was run once, outside CI, at four crossings of
 the specification's ranges (ss_cold, ff_hot_low, ss_hot_bcs and
-ff_cold_wcs), with the extracted core and the other blocks as schematics.
-The figures are in Block benches at the crossings of the specification's
-ranges, section 2. signoff printed no missed row for the predriver, bias
-and drive benches at any crossing. The four network rows missed at every
-crossing, where the capacitors sit at their corners. They are design checks
-of the match at nominal capacitors and are held at tt alone, and the drive
-rows judge the amplifier at the capacitor corners.
+ff_cold_wcs), with the extracted core and the other blocks as schematics,
+and so was the park bench. The figures are in Block benches at the
+crossings of the specification's ranges, section 2. signoff printed no
+missed row for the predriver, bias and drive benches at any crossing. The
+four network rows missed at every crossing, where the capacitors sit at
+their corners. They are design checks of the match at nominal capacitors
+and are held at tt alone, and the drive rows judge the amplifier at the
+capacitor corners. The park current at ff_hot_low (ff, 85 C) is 6.18 uA,
+above the 5 uA that park_current holds at the sign-off corners. It is the
+leakage of the parked devices (2.7 uA of it M1's from vbot), and it is
+listed in signoff/pending rather than mended, because the 5 uA aim is
+stated at tt.
 
 10.4 Planted faults
 -------------------
@@ -768,20 +1022,33 @@ The following are not checked by any run of the project:
   small-signal runs at 2.4 GHz, and its M1 gate follows a fixed trapezoid,
   so the predriver's own timing at each corner is not in the model.
 - Logic. The design has none, so it has no logic bench or flow.
+- en falling while the carrier runs with the drain supplies up, and en
+  toggling within a burst. The burst bench lowers en only after the carrier
+  and the supplies have stopped, as section 6.5 asks.
+- The en levels of section 3 between the rails. Every bench drives en from
+  0 V or the rail.
+- The signoff's own per-finger extraction. Every transistor row ran on the
+  project's merged extraction, which read 0.22 dB of output power above the
+  per-finger netlist at slow_hot_bcs with 95 % supplies before the park mode
+  (signoff/pending, per_finger_netlist).
 
 10.6 Open items
 ---------------
 
 The pending list, which CI prints, holds no row of the specification. It
 names the stretch row model_line10, which is missed on the model at three of
-five corners (worst 1.130 dB at slow_hot_bcs, 0.952 dB at tt, against 1 dB)
-and gates nothing. Below about 20 % supply the output no longer falls in
-proportion to the supplies, and at 10 % it stands 1.35 to 1.90 dB above the
-line through the full-supply point (model bench, model_sweep.csv of each
-corner). The bottom gate's swing feeds through M1's gate-drain capacitance
-into the intermediate node, and three neutralisation attempts that fixed
-the line on the model cost drain efficiency and put the gate's duty cycle
-outside its row, so none was kept (Design failures and their fixes, section
-6.3). The design notes still open are
-the bottom gate lift and the hard turn-on of M2, in Design failures and
-their fixes, sections 1.5, 3.2 and 3.3.
+five corners (worst 1.128 dB at slow_hot_bcs, against 1 dB) and gates
+nothing. Below about 20 % supply the output no longer falls in proportion to
+the supplies, because the bottom gate's swing feeds through M1's gate-drain
+capacitance into the intermediate node. Three neutralisation attempts that
+fixed the line on the model cost drain efficiency and put the gate's duty
+cycle outside its row, so none was kept (Design failures and their fixes,
+section 6.3).
+
+The list also names work that is not built yet: the comparison of the merged
+and per-finger extractions (per_finger_netlist), a model fit whose
+parameters may not end on their grid's edge (model_fit_grid), wider metal
+bands for more output current (metal_bands), and the drawn predriver and
+bias divider (pa_predriver_layout, pa_bias_layout). The design notes still
+open are the bottom gate lift and the hard turn-on of M2, in Design failures
+and their fixes, sections 1.5, 3.2 and 3.3.

@@ -11,7 +11,10 @@ hand, with no simulation. Every finding was fixed in the plan before the first
 circuit was written. No limit of the specification was eased. A second reading
 of the plan added cases S1 to S5. A review of the first schematic landing,
 which read its netlists, benches and drive waveforms with short scratch runs,
-added L1 to L5, and a review of the verification plan added V1 to V4.
+added L1 to L5, and a review of the verification plan added V1 to V4. A
+review of the signed-off design, with scratch runs of burst start, an input
+held at the rail, a sine input, load mismatch and the per-finger extraction,
+added D1 to D7, and a review of the plan's later sections added P1 to P5.
 
 2 Findings
 ==========
@@ -105,12 +108,15 @@ that covers it.
        network_*). The drive rows judge the corners.
    * - R8
      - With the input at rest M1 is off, but M2 conducts from vtop into vbot,
-       about 35 mA, which a supply modulator may not sink.
+       which a supply modulator may not sink. The review estimated about
+       35 mA; the quiet bench measures 4.79 mA at tt and 8.12 mA at
+       fast_cold before the park mode.
      - serious
-     - The datasheet states the current and that the modulator parks both
-       supplies at zero when idle. An enable that pulls the top gate low is
-       the first mode to add.
-     - quiet bench (prints the current from vtop into vbot).
+     - The datasheet states the current with en high. The park mode (en low)
+       pulls the top gate to ground and opens the divider, so nothing flows
+       from vtop into vbot.
+     - quiet bench (prints the current from vtop into vbot with en high),
+       park bench (project row park_current).
    * - S1
      - Every binding row sits in the configuration of kind models, whose
        decks take the schematic core. A drawn core with more capacitance at
@@ -242,3 +248,113 @@ that covers it.
        (3.11 dB at slow_hot), not at fast_cold (0.48 dB).
      - [[fault]] last_inverter_quarter in signoff/pa.toml, which must fail
        model_psat; datasheet section 10.4.
+   * - D1
+     - The drive bench started the carrier with the drain supplies already at
+       105 % and judged cycles 30 to 40 only. At fast_cold M2's drain-source
+       voltage reached 1.412 to 1.454 V in carrier cycles 2 to 4 and settled
+       to 1.162 V, so the stress rows read the settled peak alone.
+     - serious
+     - Every peak is taken over the whole run from rest. The drive bench
+       runs the burst order (en, carrier, supplies ramped from zero in
+       20 ns). The input termination's capacitor, now 49 pF, widens the
+       first gate pulses gently, so a carrier that starts with the supplies
+       up peaks at 1.280 V on M2 at fast_cold and 105 %. The datasheet
+       states the sequence and its timing.
+     - drive bench from rest (the locked stress rows), burst bench (project
+       rows burst_stress and burst_bulk), start bench (project rows
+       carrier_start and carrier_start_bulk), every corner at 105 %.
+   * - D2
+     - At fast_cold with 105 % supplies |drv - gbot|, the gate-drain voltage
+       of both last inverter devices, reached 1.323 V, because drv
+       overshoots the on-chip rail. No row or saved node covered it.
+     - moderate
+     - drive saves drv, the predriver's a2 and the on-chip rail and prints
+       every pair of the last inverter and the predriver's last stage. The
+       rail's direct bank was tripled to 304 pF, and en reaches the first
+       stage through a 5 kohm and 2 pF filter so that a wake does not ring
+       the rail. The pair now peaks at 1.312 V settled and 1.317 V at wake.
+     - drive bench (project rows inverter_stress and predriver_stress) and
+       burst bench (burst_stress), every corner at 105 %.
+   * - D3
+     - The input was DC-coupled with no enable. A pad held at the rail put
+       316 mA through M1 at fast_cold, above the 234 mA that the ground band
+       is drawn for, and a 50 ohm sine of 0.15 to 0.3 V held or toggled M1
+       with M2's drain-source at 1.66 V.
+     - serious
+     - Park mode. With en low a NAND in the first stage holds gbot low, a
+       PMOS header opens the divider and an NMOS pulls gtop to ground. The
+       datasheet states that with en high the pad must carry the carrier or
+       rest low, with the current of a pad held at the rail (316 mA at
+       fast_cold).
+     - park bench with the pad at 0 V, at the rail and driven, at 100 and
+       105 % (project rows park_current and park_stress), its held case for
+       the stated current, and [[fault]] gtop_pulldown_on_en.
+   * - D4
+     - At slow_hot_bcs with 95 % supplies the project's merged extraction
+       gives 8.13 dBm and signoff's per-finger extraction 7.91 dBm, under
+       the pout row.
+     - serious
+     - None yet. The cause (finger merging against the kit's pre_layout) is
+       not traced, and the sign-off netlist is still the merged one. The
+       item stands in signoff/pending.
+     - signoff/pending (per_finger_netlist).
+   * - D5
+     - The model's junction grading mj ends on its grid edge at every corner,
+       M1's alpha at the slow corners, and the fit puts constant wiring
+       capacitance into the junction's shape.
+     - minor
+     - None yet. The constant-plus-junction fit and an error on a grid-edge
+       fit stand in signoff/pending.
+     - signoff/pending (model_fit_grid).
+   * - D6
+     - The model's gate is a trapezoid, so the planted quarter inverter moves
+       only the transistor side of model_psat.
+     - minor
+     - None required. Design failures and their fixes, section 6, and the
+       datasheet's fault table say which side moves.
+     - [[fault]] last_inverter_quarter.
+   * - D7
+     - Row R8 gave about 35 mA of rest current against 4.79 mA measured at
+       tt, and the extraction script said that merged fingers use the M
+       multiplier while the port script writes ng.
+     - minor
+     - Both notes corrected.
+     - quiet bench at every corner; layout/extract.tcl and layout/ports.py.
+   * - P1
+     - An AC-coupled, self-biased input held M1 on for 16 cycles at carrier
+       start at fast_cold and 105 % (318 mA), and the feed inductor's energy
+       then took M2's drain-source voltage to 3.69 V.
+     - serious
+     - The input stays DC-coupled. The burst sequence puts the carrier
+       before the drain supplies, and a carrier that starts with the
+       supplies up is held at 105 % (D1).
+     - burst and start benches at every corner.
+   * - P2
+     - With the self-biased front end the bottom gate's duty cycle was still
+       drifting (58.6 to 55.1 %) in the drive bench's measured window.
+     - serious
+     - None needed, because the input stays DC-coupled.
+     - project row gbot_duty on the drive bench.
+   * - P3
+     - A self-biased first stage draws 1.12 mA at tt and 2.76 mA at ff 85 C,
+       four hundred times the 5 uA park aim.
+     - serious
+     - The first stage is a NAND of the pad and en, so park leaves every node
+       at a rail. The park current is 0.15 to 0.32 uA at the five corners.
+     - park bench (project row park_current) at every corner and at the
+       crossings, ff 85 C among them.
+   * - P4
+     - With an AC-coupled front end the stability bench's pad servo has no DC
+       path and leaves gbot at 0 V.
+     - serious
+     - None needed, because the input stays DC-coupled. The stability bench
+       holds en high through 1 kohm.
+     - project row stability_bias.
+   * - P5
+     - 8.5 dBm at fixed supplies needs about 1.15 times today's current,
+       which lifts M1's peak to about 214 mA against a 188 mA intermediate
+       band, and every margin aim could not hold at once.
+     - moderate
+     - The aims are ranked, and the bands are to be widened before the loads
+       are lowered. Neither the redesign nor the wider bands are built yet.
+     - signoff/pending (metal_bands).

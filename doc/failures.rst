@@ -258,3 +258,83 @@ node. None was kept.
 A neutralising capacitor driven from a buffer of its own, so that drv keeps
 its load, has not been tried. It would add predriver power, so the DC power
 row would lose margin in any case.
+
+7 Park mode and burst
+=====================
+
+7.1 Duty cycle after the enable NAND
+------------------------------------
+The bottom gate's duty cycle fell to 48.4 % at tt and 47.3 % at fast_cold
+once the first stage became a NAND of the pad and en. The en device in
+series with the pad NMOS degenerates its source, so the threshold rose
+against a pad that swings only 0.27 to 0.93 V. The larger rail bank of 7.2
+and the larger input termination of 7.4 each lowered the duty cycle again,
+by up to 1.4 and 0.8 points at the slow corners. The pad NMOS was widened
+from 39 to 50 um, which lifts every corner and the slow ones most, and xn3
+from 210 to 240 um, whose earlier drv fall lifts fast_cold most. The duty
+cycle now lies between 49.0 and 52.0 % and the edge under 67.1 ps at the
+five corners (drive bench, extracted core, signoff run of signoff/pa.toml).
+The output power at slow_hot_bcs with 95 % supplies is 8.10 dBm, against
+8.13 dBm before the park mode; a pad NMOS of 46 um gave 8.06 dBm.
+
+7.2 Last inverter's gate to drain at fast_cold
+----------------------------------------------
+With both drain supplies at 105 %, |drv - gbot| reached 1.322 V at fast_cold
+against the 1.32 V limit. As a2 starts to rise, the last stage's gate
+capacitance couples it into drv before xn3 conducts, and drv is kicked about
+32 mV above the rail. At that moment the rail sits 18 mV above its mean at
+the top of its carrier-rate ripple, and mid's fall through M1's gate-drain
+capacitance pulls gbot 15 to 40 mV below ground. A wider xp3 or a weaker
+second stage cut the kick only by slowing a2. That cost 1.9 ps of gbot rise
+for 3 mV, and a 275 um xp3 lowered the output at slow_hot_bcs by 0.25 dB.
+The direct rail bank was tripled to 304 pF, with the damped bank and its
+resistor scaled to match, and the pair now peaks at 1.312 V (drive bench,
+extracted core, 105 % supplies, scratch runs of the committed deck, then the
+signoff run).
+
+When en rose with the carrier already running, the predriver's current step
+rang the rail (1 nH against 0.9 nF, near 220 MHz) and the same pair reached
+1.322 V eight cycles later. Halving the damping resistor gave 1.324 V. An
+R-C of 5 kohm and 2 pF on en at the first stage lets the NAND's pull-down
+grow over a few cycles, and the wake now peaks at 1.317 V. A 21 ns filter gave 1.312 V, the settled figure, but left the
+first stage short of full strength in the measured cycles of the drive
+bench (burst bench, fast_cold, 105 %).
+
+7.3 Supply ramp lifting M2 at burst start
+-----------------------------------------
+With the carrier running and both drain supplies ramped from zero in 5 ns,
+M2's drain-source voltage peaked at 1.366 V at fast_cold with 105 %
+supplies, against 1.154 V settled. The ramp pumps the top gate through M2's
+gate capacitance (its mean rose from 0.89 to 0.94 V at tt), and the gate
+settles back only with the divider's 2.2 ns time constant. A 20 ns ramp
+gives 1.193 V, so the datasheet states 20 ns as the shortest ramp and the
+drive bench uses it (drive bench, fast_cold, 105 %, scratch runs).
+
+7.4 Carrier start with the supplies up
+--------------------------------------
+With the drain supplies already at 105 %, a carrier that started at once
+took M2's drain-source voltage to 1.435 V at fast_cold in the third carrier
+cycle (start bench, scratch run). The networks ring up from rest with M2
+fully on. Three sizes of the input termination's capacitor were tried,
+because its charging sets how fast the first gate pulses widen.
+
+1. Shorter charging, 2.0 and 4.1 pF instead of 8.1 pF, gave 1.475 and
+   1.466 V. The short first pulses were already softening the start.
+2. Longer charging, 16 and 32 pF, gave 1.392 and 1.301 V.
+3. 49 and 65 pF gave 1.249 and 1.218 V. 49 pF (4.9 ns with the source's
+   50 ohm) was kept. The settled drive changes little, because the
+   capacitor's reactance at the carrier falls from 8 to 1.4 ohm beside the
+   50 ohm resistor.
+
+With the final predriver the carrier start peaks at 1.280 V on M2 and 1.312
+V on the last inverter at fast_cold (start bench, extracted core, signoff
+run of signoff/pa.toml), so the carrier may start at any drain supply up to
+105 %. Benches that judge only settled cycles (amlin, function, model,
+predriver) start the termination at the carrier's mean.
+
+7.5 Top gate lowered by the header
+----------------------------------
+A 40 um header on the divider dropped the top gate by 8 mV at slow_hot_bcs
+and cost 0.07 dB of output power at 95 % supplies. The header is in series
+with the whole divider, so the gate falls by 0.75 of the header's drop. A
+160 um header leaves 2 mV (drive bench, slow_hot_bcs, scratch runs).

@@ -33,6 +33,8 @@ SWEEP_PERCENT  = 10.0 + 2.5 * np.arange(37)
 POINTS_PERCENT = np.array([25.0, 50.0, 75.0, 100.0])
 WAVE_COLUMNS   = "vgbot vmid vdtop vgtop vgnd".split()
 WAVE_CYCLES    = 2
+BURST          = "tt_vbot_0.336_vtop_0.672"
+BURST_COLUMNS  = "vsrc ven vout vmid vdtop vgtop vbot vtop".split()
 
 # -----------------------------------------------------------------------------
 #  Figure format
@@ -123,6 +125,12 @@ def read_waves(run):
         times, samples = window.piece(table[name] - ground)
         waves[name] = (times - window.start, samples)
     return waves
+
+
+def read_burst(run):
+    path = os.path.join(run, "spec", "burst", BURST, "burst_sequence.dat")
+    table = measure.read_table(path, "time", BURST_COLUMNS)
+    return {name: table[name] for name in BURST_COLUMNS} | {"time": table.scale}
 
 
 def describe(run):
@@ -220,6 +228,31 @@ def draw_waves(waves, source):
            "waveforms.png")
 
 
+def draw_burst(burst, source):
+    figure, axes = plt.subplots(4, 1, figsize=(6.0, 5.0), sharex=True)
+    time = burst["time"] * 1e9
+    traces = (
+        (("ven", "en"), ("vsrc", "carrier source")),
+        (("vbot", "vbot"), ("vtop", "vtop")),
+        (("vout", "out"),),
+        (("m2_vds", "M2 drain to source"), ("vgtop", "gtop")),
+    )
+    burst = dict(burst, m2_vds=burst["vdtop"] - burst["vmid"])
+    labels = ("Control (V)", "Supplies (V)", "Output (V)", "Top switch (V)")
+
+    for axis, group, label in zip(axes, traces, labels):
+        for name, legend in group:
+            axis.plot(time, burst[name], linewidth=0.6, label=legend)
+        axis.set_ylabel(label, fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.4)
+        axis.legend(fontsize=6, loc="upper right")
+
+    axes[-1].set_xlabel("Time (ns)")
+    axes[0].set_title("Burst sequence at tt, drain supplies at 105 %", fontsize=9)
+    finish(figure, f"{source}, burst bench at {BURST}.\n{TRANSISTOR_NOTE}", "burst.png")
+
+
 # -----------------------------------------------------------------------------
 #  Main
 # -----------------------------------------------------------------------------
@@ -238,6 +271,7 @@ def main(arguments):
     try:
         model = read_model(run)
         waves = read_waves(run)
+        burst = read_burst(run)
     except (PlotError, measure.MeasureError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
@@ -245,6 +279,7 @@ def main(arguments):
     draw_pout_de(model, source)
     draw_phase(model, source)
     draw_waves(waves, source)
+    draw_burst(burst, source)
     return 0
 
 

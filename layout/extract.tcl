@@ -2,9 +2,11 @@
 #  extract.tcl : capacitance extraction of pa_core, fingers merged
 # =============================================================================
 # Magic gives every finger of a PCell its own device, about 300 in all, which
-# makes one drive run fifty times slower. Parallel fingers with the same
-# terminals are merged into one instance with M, which the kit's model
-# passes on as its multiplier, and the mismatch sigma scales with M too.
+# makes one drive run fifty times slower. Magic merges parallel fingers with
+# the same terminals into one instance with M, and layout/ports.py then
+# writes each merged device as the schematic does, with its total width, ng
+# fingers and summed areas, because the M form simulated differently from the
+# separate fingers.
 
 crashbackups stop
 drc off

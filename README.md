@@ -8,15 +8,17 @@ top). The two outputs are combined into one 50 ohm load. The output amplitude
 follows the two modulated drain supplies with no predistortion or trim.
 
 ```
- vdd12 ------+----------------------+--------------------+
-             |                      |                    |
-        +----+---------+      +-----+------------+   +---+-----+
- in ----| pa_predriver |-drv->| pa_core          |<--| pa_bias |
- (pad)  | R-C input    |      | last inverter    |   | rppd    |
-        | termination, |      | gbot -> M1       |   | divider |
-        | 3 inverters  |      | mid = M1 d, M2 s |   +---------+
-        +--------------+      | gtop -> M2, Cg   |      gtop
-                              +---mid------dtop--+
+ vdd12 ------+----------------------+---------------------+
+             |                      |                     |
+        +----+---------+      +-----+------------+   +----+------+
+ in ----| pa_predriver |-drv->| pa_core          |<--| pa_bias   |
+ (pad)  | R-C input    |      | last inverter    |   | header,   |
+        | termination, |      | gbot -> M1       |   | rppd      |
+        | NAND and     |      | mid = M1 d, M2 s |   | divider,  |
+        | 2 inverters  |      | gtop -> M2, Cg   |   | pull-down |
+        +----+---------+      +---mid------dtop--+   +----+------+
+             |                    |         |             |
+ en ---------+--------------------|---------|-------------+
                                   |         |
                            +------+---------+------------+
             vbot --------->| pa_network                  |
