@@ -340,12 +340,12 @@ output open, the corner's nominal supplies, extracted core,
 The mean currents of both drain supplies over the supply sweep come from the
 model bench's fine sweep and are given in section 9.3. M2 stays on for the
 whole cycle at low supply, so the top path feeds the intermediate node and
-vbot sinks current below about 14 % at tt on the model (0.20 mA at 10 %).
+vbot sinks current below about 13 % at tt on the model (0.16 mA at 10 %).
 The drain efficiency, taken from the net power of both supplies, reads high
-there (53 % at 10 %), because the vbot supply takes power back. At the four points of
-the amlin bench on transistors (25, 50, 75 and 100 %), vbot sinks current at
-one point only, 0.108 mA at fast_cold and 25 % (amlin bench, extracted core,
-``signoff run signoff/pa.toml --release``).
+there (53 % at 10 %), because the vbot supply takes power back. At the four
+points of the amlin bench on transistors (25, 50, 75 and 100 %) vbot sources
+current at every corner, least at fast_cold and 25 % (0.049 mA) (amlin
+bench, extracted core, ``signoff run signoff/pa.toml --release``).
 
 6.3 Envelope response
 ---------------------
@@ -751,7 +751,7 @@ which a capacitance-only extraction leaves out.
 ``signoff run signoff/pa_core.toml --release`` passes DRC with no violation, matches
 LVS with 6 devices and 7 ports, and extracts 821.5 fF of wiring capacitance.
 Its row on the core bench holds the bottom gate's 10 to 90 % edge to 70 ps,
-with 68.08 ps at slow_hot (extracted core driven by the predriver into the
+with 66.71 ps at slow_hot (extracted core driven by the predriver into the
 load networks). The transistor benches of ``signoff run signoff/pa.toml --release``
 load the project's own extraction (Magic, capacitance only), in which the
 parallel fingers of each device are merged into one device of ng fingers.
@@ -943,24 +943,38 @@ same runs of both configurations.
      - Cg's series rppd returns to the intermediate node instead of ground,
        in the schematic and the layout alike
      - pout
-     - 6.680 dBm at slow_hot, 4 of 5 corners below the limit
+     - 6.662 dBm at slow_cold, 4 of 5 corners below the limit
        (``signoff run signoff/pa.toml --release``)
    * - gate_bars_metal5
      - gate bars stacked to Metal5 instead of Metal2, which LVS cannot see
      - gbot_edge
-     - 72.28 ps at slow_hot_bcs, 2 of 5 corners above the limit
+     - 70.30 ps at slow_hot_bcs, 1 of 5 corners above the limit, by 0.3 ps
        (``signoff run signoff/pa.toml --release``)
    * - last_inverter_quarter
      - last inverter at a quarter of its fingers (NMOS 60 um, PMOS 140 um),
        in the schematic and the layout alike
      - model_psat
-     - 3.11 dB at slow_hot, 4 of 5 corners above the limit
+     - 3.21 dB at slow_hot, 4 of 5 corners above the limit
+       (``signoff run signoff/pa.toml --release``)
+   * - gtop_pulldown_on_en
+     - the top gate's park pull-down driven by en instead of its inverse
+     - wake_time
+     - the top gate stays near 0.1 V and never reaches its bias, so the
+       wake time reads the whole 59.8 ns after en at all 5 corners
        (``signoff run signoff/pa.toml --release``)
    * - open_m2_source
      - M2's source cuts to the intermediate-node band left out
      - LVS
      - 9 nets in the layout against 8 in the schematic
        (``signoff run signoff/pa_core.toml --release``)
+
+The gate-bar fault adds about 3.2 ps to the bottom gate's edge. The
+predriver retuned for the park mode made the clean edge 1.8 ps faster, so
+the fault now exceeds the 70 ps row at slow_hot_bcs alone, by 0.3 ps
+(69.88 ps at slow_hot). With the faulty pull-down the output still settles
+about 1.1 dB low at tt with 105 % supplies (burst bench, run outside the
+sign-off), so the wake row catches it through the top gate's bias, not
+through the output.
 
 The model keeps the design's gate edge, so the weak last inverter shows up
 only as the transistors' loss of output power. A clean model error that
@@ -977,29 +991,30 @@ bench, psat_signed_db, model less transistors).
      - With the fault (dB)
      - Caught
    * - tt
-     - +0.131
-     - +1.062
+     - +0.113
+     - +1.038
      - yes
    * - slow_hot
-     - +0.226
-     - +3.112
+     - +0.247
+     - +3.205
      - yes
    * - slow_cold
-     - +0.079
-     - +2.806
+     - +0.129
+     - +2.902
      - yes
    * - fast_cold
-     - +0.151
-     - +0.479
+     - +0.090
+     - +0.431
      - no
    * - slow_hot_bcs
-     - +0.113
-     - +2.865
+     - +0.136
+     - +2.946
      - yes
 
 Every clean error is positive, so none masks the fault. At fast_cold the
 faulty inverter still drives M1's gate in 113 ps (drive bench at nominal
-supplies, run outside the sign-off), and the transistors lose only 0.32 dB.
+supplies, run outside the sign-off before the park mode and not repeated
+since), and the transistors lose only 0.32 dB.
 
 10.5 What is not checked
 ------------------------

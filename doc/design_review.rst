@@ -72,7 +72,7 @@ that covers it.
      - The model's top switch keeps its gate node with Cgs and Cgd charge and
        the real Cg and divider.
      - model bench, project rows model_amlin_db and model_amlin_deg at
-       every corner (worst 0.226 dB and 0.49 deg, signoff run of
+       every corner (worst 0.247 dB and 0.58 deg, signoff run of
        signoff/pa.toml).
    * - R5
      - With only the first inverter self-biased, a few millivolts of offset
