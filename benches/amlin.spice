@@ -11,8 +11,10 @@ amlin : output against drain supply scale at 2.4 GHz
 * -----------------------------------------------------------------------------
 *  Enable, 1 kohm and 100 ps edges
 * -----------------------------------------------------------------------------
-* The run starts parked and en rises at once. The top gate is within 1 % of
-* its level after 10 ns, well before the measured cycles.
+* The run starts parked and en rises at once. The top gate comes within 1 %
+* of its level about 14 ns after en at tt, early in the measured cycles
+* (12.5 to 16.7 ns), and measuring 20 cycles later moved the amlin phase by
+* 0.05 deg at tt.
 ven     en_s   0       pwl(0 0 100p {vdd})
 ren     en_s   en      1k
 

@@ -213,9 +213,10 @@ Every testbench feeds each supply through 0.1 ohm and 1 nH, as a bond wire,
 into the on-chip decoupling. The drain supplies are 0.304 and 0.608 V, 0.32
 and 0.64 V, or 0.336 and 0.672 V as each row states (95, 100 and 105 % of
 nominal). The rail follows the corner (1.14 V at the slow corners, 1.2 V at
-tt and 1.26 V at fast_cold). Every testbench drives en from a 1.2 V source
-through 1 kohm with 100 ps edges. The burst sequence and its timing are in
-section 6.5.
+tt and 1.26 V at fast_cold). Every testbench drives en at the corner's rail
+through 1 kohm, with 100 ps edges where it switches. The quiet bench ramps
+it with the rail, and the stability bench holds it high. The burst sequence
+and its timing are in section 6.5.
 
 4 Electrical characteristics
 ============================

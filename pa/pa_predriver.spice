@@ -15,7 +15,7 @@
 * networks ring up gently. With the 8 pF first cut the carrier start peaked
 * at 1.44 V on M2 at fast_cold and 105 %.
 xrterm   in    term  vss   rppd      w=8u   l=1.28u         $ 260*1.28/8 + 70/8 = 50 ohm
-xcterm   term  vss         cap_cmim  w=52u  l=52u   m=12    $ 49 pF, 1.4 ohm at 2.4 GHz, 1.25 V on M2 at carrier start
+xcterm   term  vss         cap_cmim  w=52u  l=52u   m=12    $ 49 pF, 1.4 ohm at 2.4 GHz, M2 peaks at 1.28 V at carrier start
 
 * -----------------------------------------------------------------------------
 *  Inverter taper
