@@ -159,7 +159,11 @@ takes about 2.5 min of CPU at each corner (5 s of characterisation, four
 transistor points and 37 model points), and the model_psat bench about
 18 s. `signoff run signoff/pa.toml --release` took 5 min 49 s of wall time
 (33.9 min of CPU) on this machine's 8 cores, and `signoff run
-signoff/pa_core.toml --release` took 25 s.
+signoff/pa_core.toml --release` took 25 s. The whole of `.ci/run` on a
+clean clone, with an empty HOME and the Python packages installed afresh,
+took 7 min 19 s of wall time on the same machine (194 tests passed, both
+configurations SIGNOFF PASS, every planted fault caught), and its values
+equal those of the release run above.
 
 ## Layout of the repository
 
