@@ -35,6 +35,6 @@ xrseries tap   gtop  vss   rppd  w=2u  l=0.5u    $ 260*0.5/2 + 70/2 = 100 ohm
 * -----------------------------------------------------------------------------
 *  Park pull-down
 * -----------------------------------------------------------------------------
-xnpull   gtop  enb   vss   vss   sg13_lv_nmos  w=4u    l=0.13u        $ discharges Cg in about 1 ns
+xnpull   gtop  enb   vss   vss   sg13_lv_nmos  w=4u    l=0.13u        $ gtop to 10 % in 1.9 ns at tt, 2.6 ns at ss 85 C
 
 .ends pa_bias
