@@ -506,12 +506,29 @@ PARK_PADS     = ("low", "rail", "carrier")
 PARK_SUPPLIES = ("100", "105")
 PARK_COLUMNS  = ("vsrc ven vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop "
                  "idd vbot vtop vdd").split()
-HELD_COLUMNS  = "im1 ibot itop idd".split()
+HELD_COLUMNS  = "ven vdd im1 ibot itop idd".split()
+
+# en counts as low or high over a window when its mean is within a tenth of
+# the rail of 0 V or of the rail
+ENABLE_BAND   = 0.1
 
 
 def late_window(table):
     stop = float(table.scale[-1])
     return Window(table, stop - LATE_CYCLES * PERIOD, stop, MIN_PER_CYCLE * LATE_CYCLES)
+
+
+def require_enable(table, window, high):
+    """A record whose en is not at the state its case names was run wrong."""
+    rail = window.mean(table["vdd"])
+    level = window.mean(table["ven"])
+    if rail <= 0:
+        raise MeasureError(f"{table.path}: vdd averages {rail:.6g} V")
+    wrong = level < (1 - ENABLE_BAND) * rail if high else level > ENABLE_BAND * rail
+    if wrong:
+        raise MeasureError(
+            f"{table.path}: en averages {level:.6g} V late in the run, "
+            f"expected {'high' if high else 'low'} against a {rail:.6g} V rail")
 
 
 def park(folder):
@@ -524,6 +541,7 @@ def park(folder):
             table = read_table(os.path.join(folder, f"park_{case}.dat"), "time",
                                PARK_COLUMNS)
             window = late_window(table)
+            require_enable(table, window, high=False)
             total = 0.0
             for name in ("idd", "ibot", "itop"):
                 current = window.mean(table[name]) * 1e6
@@ -543,6 +561,7 @@ def park(folder):
     # pad held at the rail with en high, so M1 conducts
     table = read_table(os.path.join(folder, "held_100.dat"), "time", HELD_COLUMNS)
     window = late_window(table)
+    require_enable(table, window, high=True)
     for name in ("idd", "ibot", "itop", "im1"):
         figures[f"held_{name}_ma"] = window.mean(table[name]) * 1e3
     return figures
@@ -586,6 +605,10 @@ def wake(table):
         raise MeasureError(
             f"{table.path}: en rises at {enabled:.6g} s, after the start of the "
             f"last {LATE_CYCLES} whole cycles")
+
+    # en must still be high where the settled reference is taken
+    require_enable(table, Window(table, (count - LATE_CYCLES) * PERIOD, count * PERIOD,
+                                 MIN_PER_CYCLE * LATE_CYCLES), high=True)
 
     # carrier cycles from t = 0
     amplitudes, gates, rails = np.zeros(count), np.zeros(count), np.zeros(count)

@@ -219,7 +219,7 @@ def write_park(folder, currents=None, spikes=None, skip=None, held_overrides=Non
                           seed=21 + index, **(spikes or {}).get(case, {}))
     if skip != "held_100":
         write_park_record(os.path.join(folder, "held_100.dat"), HELD_CURRENTS, seed=29,
-                          **(held_overrides or {}))
+                          **dict({"ven": lambda times: 1.2 + 0 * times}, **(held_overrides or {})))
 
 
 # The wake record's carrier runs from t = 0, en crosses half of vdd at cycle
@@ -853,6 +853,28 @@ def test_wake_refuses_without_en_rise(tmp_path, enable, reason):
     result, _ = run_post("burst", tmp_path)
     assert_refused(result)
     assert reason in result.stderr
+
+
+def test_wake_refuses_en_low_at_the_end(tmp_path):
+    write_burst(tmp_path, ven=lambda times: enable_ramp(times)
+                * (times < (WAKE_RECORD - 5) * PERIOD))
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert "expected high" in result.stderr
+
+
+def test_park_refuses_en_high(tmp_path):
+    write_park(tmp_path, spikes={"rail_105": {"ven": lambda times: 1.2 + 0 * times}})
+    result, _ = run_post("park", tmp_path)
+    assert_refused(result)
+    assert "park_rail_105.dat" in result.stderr and "expected low" in result.stderr
+
+
+def test_held_refuses_en_low(tmp_path):
+    write_park(tmp_path, held_overrides={"ven": lambda times: 0 * times})
+    result, _ = run_post("park", tmp_path)
+    assert_refused(result)
+    assert "held_100.dat" in result.stderr and "expected high" in result.stderr
 
 
 @pytest.mark.parametrize("first, second", [("sequence", "wake"), ("wake", "sequence")])
