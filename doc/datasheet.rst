@@ -399,7 +399,7 @@ bench, extracted core, ``signoff run signoff/pa.toml --release``).
      - 0.277
      - 1.204
    * - slow_hot
-     - 0.302
+     - 0.303
      - 1.145
    * - slow_cold
      - 0.149
@@ -408,7 +408,7 @@ bench, extracted core, ``signoff run signoff/pa.toml --release``).
      - 0.238
      - 1.263
    * - slow_hot_bcs
-     - 0.321
+     - 0.323
      - 1.144
 
 The project row park_current holds the park current to 5 uA at every corner,
