@@ -161,7 +161,7 @@ transistor points and 37 model points), and the model_psat bench about
 (33.9 min of CPU) on this machine's 8 cores, and `signoff run
 signoff/pa_core.toml --release` took 25 s. The whole of `.ci/run` on a
 clean clone, with an empty HOME and the Python packages installed afresh,
-took 7 min 19 s of wall time on the same machine (194 tests passed, both
+took 8 min 7 s of wall time on the same machine (197 tests passed, both
 configurations SIGNOFF PASS, every planted fault caught), and its values
 equal those of the release run above.
 
