@@ -2,11 +2,8 @@
 #  extract.tcl : capacitance extraction of pa_core, fingers merged
 # =============================================================================
 # Magic gives every finger of a PCell its own device, about 300 in all, which
-# makes one drive run fifty times slower. Magic merges parallel fingers with
-# the same terminals into one instance with M, and layout/ports.py then
-# writes each merged device as the schematic does, with its total width, ng
-# fingers and summed areas, because the M form simulated differently from the
-# separate fingers.
+# makes one drive run fifty times slower. layout/ports.py joins the parallel
+# fingers of each device into one instance of m copies.
 
 crashbackups stop
 drc off
@@ -31,7 +28,6 @@ if {[catch {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice merge aggressive
     ext2spice -o pa_core_flat.spice
 } problem]} {
     puts "extract.tcl: $problem"

@@ -12,8 +12,9 @@ PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-# Summed over the fingers of a merged device
-SUMMED = ("w", "as", "ad", "ps", "pd")
+# Junction areas and perimeters, averaged over the fingers of a merged device
+AREAS = ("ad", "as", "pd", "ps")
+DRAIN_SIDE = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class PortError(Exception):
@@ -43,38 +44,58 @@ def value(text, where):
     return float(match.group(1)) * SCALES[match.group(2).lower()]
 
 
-# Magic gives a merged device as one finger with M copies. The kit's model
-# takes M as a multiplier, but its transient then differs from the fingers
-# drawn apart, so the device is written as the schematic writes it: total
-# width, ng fingers and the summed junction areas and perimeters.
-def fingers(text, where):
+# Each finger is its own device in Magic's netlist. Fingers that share model,
+# size and nets are written as one device of m copies, with the junction areas
+# and perimeters of the copies averaged, so the netlist simulates as the
+# fingers drawn apart do. One device of ng fingers would not: the kit divides
+# the outer fringe capacitance cfrw by ng, so merging into ng drops about
+# 1.8 fF of drain capacitance a finger. pre_layout = 0 takes the kit's
+# estimated overlap out, because the extraction holds the wiring.
+def device(text, where):
     fields = text.split()
+    if len(fields) < 6:
+        raise PortError(f"{where}: too few fields: {text}")
+    name, drain, gate, source, bulk, model = fields[:6]
     values = {}
-    kept = []
-    for field in fields[1:]:
+    for field in fields[6:]:
         match = PARAMETER.match(field)
-        if match:
-            values[match.group(1).lower()] = match.group(2)
-        else:
-            kept.append(field)
-    copies = values.pop("m", "1")
-    try:
-        count = int(copies)
-    except ValueError:
-        raise PortError(f"{where}: M={copies} is not a whole number") from None
-    if count < 1:
-        raise PortError(f"{where}: M={copies}")
-    if count == 1:
-        return text
-    if "ng" in values:
-        raise PortError(f"{where}: both M and ng")
-    for name in SUMMED:
-        if name not in values:
-            raise PortError(f"{where}: merged device has no {name}")
-        values[name] = f"{value(values[name], where) * count:.6g}"
-    values["ng"] = str(count)
-    parameters = [f"{name}={values[name]}" for name in values]
-    return " ".join([fields[0]] + kept + parameters)
+        if not match:
+            raise PortError(f"{where}: {field} is not a parameter")
+        values[match.group(1).lower()] = match.group(2)
+    if "m" in values or "ng" in values:
+        raise PortError(f"{where}: a finger with m or ng")
+    for key in ("w", "l") + AREAS:
+        if key not in values:
+            raise PortError(f"{where}: finger has no {key}")
+    areas = {key: value(values[key], where) for key in AREAS}
+    # a finger drawn the other way round is the same device with its sides swapped
+    if drain > source:
+        drain, source = source, drain
+        areas = {DRAIN_SIDE[key]: area for key, area in areas.items()}
+    others = {key: text for key, text in values.items() if key not in AREAS}
+    width, length = value(values["w"], where), value(values["l"], where)
+    key = (model, drain, gate, source, bulk, round(width * 1e9), round(length * 1e9),
+           tuple(sorted((k, v) for k, v in others.items() if k not in ("w", "l"))))
+    return name, key, values["w"], values["l"], areas
+
+
+def merge(devices):
+    groups = {}
+    for name, key, width, length, areas in devices:
+        group = groups.setdefault(key, {"name": name, "w": width, "l": length,
+                                        "count": 0, "sums": dict.fromkeys(AREAS, 0.0)})
+        group["count"] += 1
+        for area in AREAS:
+            group["sums"][area] += areas[area]
+    lines = []
+    for key, group in groups.items():
+        model, drain, gate, source, bulk = key[:5]
+        count = group["count"]
+        mean = " ".join(f"{area}={group['sums'][area] / count:.9g}" for area in AREAS)
+        extra = "".join(f" {k}={v}" for k, v in key[7])
+        lines.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} "
+                     f"w={group['w']} l={group['l']} {mean}{extra} m={count} pre_layout=0")
+    return lines
 
 
 def rename(schematic, extracted):
@@ -87,6 +108,7 @@ def rename(schematic, extracted):
             f"{' '.join(order)}")
 
     body = []
+    devices = []
     ends = 0
     for count, line in enumerate(extracted, 1):
         text = FLOATING.sub("", line.rstrip())
@@ -97,11 +119,13 @@ def rename(schematic, extracted):
             continue
         if not ELEMENT.match(text):
             raise PortError(f"extraction:{count}: not a device or capacitor: {text}")
-        if text[0] in "Xx":
-            text = fingers(text, f"extraction:{count}")
+        if text[0] in "Xx" and text.split()[5:6] and text.split()[5].startswith("sg13_"):
+            devices.append(device(text, f"extraction:{count}"))
+            continue
         body.append(text)
     if ends != 1:
         raise PortError(f"extraction: {ends} .ends lines, expected 1")
+    body = merge(devices) + body
     if not any(text[0] in "Xx" for text in body):
         raise PortError("extraction: no devices")
 
@@ -117,7 +141,7 @@ def rename(schematic, extracted):
         raise PortError("extraction: no vss port to hold floating nets")
     body += [f"Rfloat{index} {net} vss 1e15" for index, net in enumerate(floating)]
 
-    header = [f"* {CELL}, extracted by Magic with parallel fingers merged",
+    header = [f"* {CELL}, extracted by Magic, parallel fingers as m copies",
               f".subckt {CELL} {' '.join(order)}"]
     return header + body + [f".ends {CELL}"]
 

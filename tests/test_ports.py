@@ -20,7 +20,7 @@ def run_ports(extracted, output):
         capture_output=True, text=True)
 
 
-def test_ports_in_schematic_order_and_fingers_merged(tmp_path):
+def test_ports_in_schematic_order_and_fingers_as_copies(tmp_path):
     output = tmp_path / "pa_core.spice"
     result = run_ports("ports_magic.spice", output)
     assert result.returncode == 0, result.stderr
@@ -29,19 +29,24 @@ def test_ports_in_schematic_order_and_fingers_merged(tmp_path):
     assert lines[1] == ".subckt pa_core drv gbot mid dtop gtop vdd12 vss"
     assert lines[-1] == ".ends pa_core"
 
-    # three 10 um fingers become one device of 30 um in three fingers
+    # three 10 um fingers, one drawn the other way round, become one device
+    # of three copies with the mean areas of each side
     merged = lines[2].split()
-    assert merged[:6] == ["X0", "vss", "gbot", "mid", "vss", "sg13_lv_nmos"]
+    assert merged[:6] == ["X0", "mid", "gbot", "vss", "vss", "sg13_lv_nmos"]
     values = dict(field.split("=") for field in merged[6:])
-    assert float(values["w"]) == pytest.approx(30e-6)
-    assert float(values["ad"]) == pytest.approx(5.7e-12)
-    assert float(values["ps"]) == pytest.approx(31.14e-6)
-    assert values["ng"] == "3"
-    assert "M" not in values and "m" not in values
+    assert values["w"] == "10u" and values["l"] == "0.13u"
+    assert values["m"] == "3"
+    assert values["pre_layout"] == "0"
+    assert "ng" not in values
+    # the drain (mid) side of X0 is its source side as written: 3.4p
+    assert float(values["ad"]) == pytest.approx((3.4 + 1.9 + 1.9) / 3 * 1e-12)
+    assert float(values["as"]) == pytest.approx(1.9e-12)
+    assert float(values["pd"]) == pytest.approx((20.68 + 10.38 + 10.38) / 3 * 1e-6)
+    assert float(values["ps"]) == pytest.approx(10.38e-6)
 
     # a lone finger, the resistor and the capacitors pass unchanged
-    assert lines[3] == ("X1 vdd12 drv gbot vdd12 sg13_lv_pmos ad=1.9p pd=10.38u "
-                        "as=1.9p ps=10.38u w=10u l=0.13u")
+    assert lines[3] == ("X1 gbot drv vdd12 vdd12 sg13_lv_pmos w=10u l=0.13u ad=1.9e-12 "
+                        "as=1.9e-12 pd=1.038e-05 ps=1.038e-05 m=1 pre_layout=0")
     assert "C16 drv vss 28.6595f" in lines
     assert not any("FLOATING" in line for line in lines)
 
@@ -51,7 +56,8 @@ def test_ports_in_schematic_order_and_fingers_merged(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["ports_garbled.spice", "ports_missing_port.spice",
-                                  "ports_bad_count.spice", "no_such_file.spice"])
+                                  "ports_bad_count.spice", "ports_finger_with_m.spice",
+                                  "no_such_file.spice"])
 def test_ports_refuses_bad_input(tmp_path, case):
     output = tmp_path / "pa_core.spice"
     result = run_ports(case, output)
