@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/pa.toml
 CORE   := signoff/pa_core.toml
 
-.PHONY: all tables layout layout-plot model plots sim crossings unit signoff pending test clean
+.PHONY: all tables layout layout-plot model plots sim compare crossings unit signoff pending test clean
 
 all: test
 
@@ -62,6 +62,21 @@ plots:
 # -----------------------------------------------------------------------------
 sim: layout model
 	signoff sim $(CONFIG) drive --corner tt
+
+# the sign-off netlist against signoff's per-finger extraction, outside CI
+COMPARE_AT := --corner slow_hot_bcs --at vbot=0.304 --at vtop=0.608 --samples 0
+
+compare: layout model
+	rm -rf build/compare
+	mkdir -p build/compare
+	grep -v '^extracted' $(CONFIG) > build/compare/pa_per_finger.toml
+	signoff sim $(CONFIG) drive $(COMPARE_AT) --out build/compare/signoff
+	signoff sim build/compare/pa_per_finger.toml drive $(COMPARE_AT) --out build/compare/per_finger
+	$(PYTHON) doc/compare_netlists.py build/compare/signoff build/compare/per_finger \
+	    doc/netlist_comparison.rst \
+	    "signoff sim $(CONFIG) drive $(COMPARE_AT)" \
+	    "signoff sim build/compare/pa_per_finger.toml drive $(COMPARE_AT)" \
+	    "(build/compare/pa_per_finger.toml is $(CONFIG) without its extracted key)"
 
 # block benches at the crossings of the ranges, outside CI
 crossings: layout
