@@ -51,11 +51,13 @@ model:
 # -----------------------------------------------------------------------------
 #  Datasheet plots and tables
 # -----------------------------------------------------------------------------
-# drawn from the last sign-off run in build/signoff/pa, which is not repeated here
+# drawn from the last sign-off runs in build/signoff/pa and build/signoff/pa_core,
+# which are not repeated here
 plots:
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/characteristics.py
 	$(PYTHON) doc/model_tables.py
+	$(PYTHON) doc/areas.py build/signoff/pa_core/report.json doc/areas.rst
 
 # -----------------------------------------------------------------------------
 #  Benches

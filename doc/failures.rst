@@ -168,8 +168,8 @@ that netlist took about 4 minutes of CPU against 5 s on the schematic. The
 project's extraction (make layout) merges parallel fingers into one device
 of ng fingers with the summed junction areas, as the schematic writes it.
 A first merge kept Magic's M multiplier, whose transient differed from the
-separate fingers (a 72 against 53 ps gate rise on a core alone), so M is no
-longer used. At tt with nominal supplies the merged netlist gives 9.20 dBm,
+separate fingers (a 72 against 53 ps gate rise on a core alone), so M was
+dropped for ng. Note 4.4 traces that difference to pre_layout. At tt with nominal supplies the merged netlist gives 9.20 dBm,
 53.8 % and a 53.9 ps gate rise, and Magic's separate fingers give 9.05 dBm,
 53.5 % and 52.3 ps (drive bench). Single-finger devices carry more gate and
 edge capacitance in the kit's model, so the separate fingers read slightly
@@ -183,6 +183,28 @@ module under a fixed name in the temporary folder and removes it after
 loading, so two fault copies building their layouts at once removed each
 other's file. make layout now gives KLayout a temporary folder under build/
 (signoff run of signoff/pa.toml, faults).
+
+4.4 Merged fingers read 0.23 dB high
+------------------------------------
+At slow_hot_bcs with 95 % supplies the project's netlist, with every finger
+array written as one device of ng fingers, gave 8.099 dBm, and signoff's own
+per-finger extraction of the same GDS gave 7.867 dBm, under the 8 dBm row
+(drive bench). Two settings of the kit's MOS model account for it. With
+rfmode = 0 the kit divides the outer fringe capacitance cfrw by ng, so one
+device of ng fingers carries about 1.8 fF less gate-to-diffusion fringe a
+finger than ng single-finger devices, about 0.3 pF at M1's 180 fingers.
+Merging therefore read about 0.35 dB high. The kit's default pre_layout = 1
+lengthens the gate overlap (lov) and the charge length (dlq) to stand in for
+wiring that a schematic lacks, while signoff's per-finger netlist writes
+pre_layout = 0 on every finger. That read 0.13 dB low, and it is also why
+the M form of note 4.2 differed from the separate fingers. Every finger has
+its own poly edges beside its own source and drain, so the per-finger
+reading is the physical one. layout/ports.py now writes each array as m
+copies of one finger, with the mean junction areas of each side and
+pre_layout = 0. Both netlists then give 7.8671 dBm and a 66.50 ps gate rise
+at that corner, and one drive run takes 19 s of CPU against 3.5 min
+(make compare, Netlist comparison). The design then had to be retuned for
+output power (section 8).
 
 5 Benches
 =========
