@@ -1,30 +1,32 @@
-burst : burst sequence and wake from park at 2.4 GHz
+burst : burst sequence, en edges with the carrier running, wake from park
 * =============================================================================
-*  burst.spice : burst sequence and wake, stress from rest
+*  burst.spice : burst sequence and en edges, stress from rest
 * =============================================================================
 
 .include pa/pa_top.spice
 
 .param period = 416.6667p
 .param ramp   = 20n
-.param late   = 1
 
-* Run 1 (wake = 0) is the datasheet's burst: en, carrier, supplies up, hold,
-* supplies down, carrier off, en low. Run 2 (wake = 1) parks with the
-* carrier and both supplies already up, then raises en.
-.param wake      = 0
-.param t_en_on   = {100p + wake*60*period}
-.param t_en_off  = {232*period + wake*late}
-.param t_car_on  = {36*period*(1 - wake)}
-.param t_car_off = {220*period + wake*late}
-.param t_up      = {48*period}
-.param t_down    = {148*period + wake*late}
-.param rest      = {wake}
+* Event times are in carrier cycles and are set for each run below, with
+* 1e9 for an event that never comes. en starts at en_start and flips at each
+* of its two edges.
+.param en_start  = 0
+.param en_first  = 0.24
+.param en_second = 232
+.param car_on    = 36
+.param car_off   = 220
+.param rest      = 0
+.param up        = 48
+.param down      = 148
 
 * -----------------------------------------------------------------------------
 *  Enable, 1 kohm and 100 ps edges
 * -----------------------------------------------------------------------------
-ven     en_s   0       pwl(0 0 {t_en_on} 0 {t_en_on + 100p} {vdd} {t_en_off} {vdd} {t_en_off + 100p} 0)
+.param en_a = {en_start*vdd}
+.param en_b = {(1 - en_start)*vdd}
+ven     en_s   0       pwl(0 {en_a} {en_first*period} {en_a} {en_first*period + 100p} {en_b}
++                          {en_second*period} {en_b} {en_second*period + 100p} {en_a})
 ren     en_s   en      1k
 
 * -----------------------------------------------------------------------------
@@ -33,7 +35,7 @@ ren     en_s   en      1k
 * The gate opens and closes on cycle boundaries, where the square wave is
 * low, so it adds no edge of its own.
 vclock  clock  0       pulse(0 1.2 0 30p 30p {period/2 - 30p} {period})
-bsrc    src    0       v = v(clock)*(time > {t_car_on} - 1p)*(time < {t_car_off} - 1p)
+bsrc    src    0       v = v(clock)*(time > {car_on*period - 1p})*(time < {car_off*period - 1p})
 rsrc    src    in      50
 
 * -----------------------------------------------------------------------------
@@ -42,10 +44,12 @@ rsrc    src    in      50
 vddsrc  vdd_s  0       {vdd}
 rdd     vdd_s  vdd_b   0.1
 ldd     vdd_b  vdd12   1n
-vbotsrc vbot_s 0       pwl(0 {rest*vbot} {t_up} {rest*vbot} {t_up + ramp} {vbot} {t_down} {vbot} {t_down + ramp} {rest*vbot})
+vbotsrc vbot_s 0       pwl(0 {rest*vbot} {up*period} {rest*vbot} {up*period + ramp} {vbot}
++                          {down*period} {vbot} {down*period + ramp} {rest*vbot})
 rbot    vbot_s vbot_b  0.1
 lbot    vbot_b vbot    1n
-vtopsrc vtop_s 0       pwl(0 {rest*vtop} {t_up} {rest*vtop} {t_up + ramp} {vtop} {t_down} {vtop} {t_down + ramp} {rest*vtop})
+vtopsrc vtop_s 0       pwl(0 {rest*vtop} {up*period} {rest*vtop} {up*period + ramp} {vtop}
++                          {down*period} {vtop} {down*period + ramp} {rest*vtop})
 rtop    vtop_s vtop_b  0.1
 ltop    vtop_b vtop    1n
 
@@ -59,18 +63,62 @@ rload   out    0       50
 set wr_singlescale
 set wr_vecnames
 
-foreach mode 0 1
-  if $mode = 1
+* Run sequence is the datasheet's burst: en, carrier, supplies up, hold,
+* supplies down, carrier off, en low. Run wake parks with the carrier and
+* both supplies already up, then raises en. Runs fall and toggle start
+* with en high and the carrier, ramp both supplies up as in the burst, and
+* after 30 settled cycles lower en for good or for 12 cycles. The envelope
+* floor is read in the sequence, after the supplies are down and before the
+* carrier stops.
+foreach case 0 1 2 3
+  alterparam en_start = 0
+  alterparam en_first = 0.24
+  alterparam en_second = 232
+  alterparam car_on = 36
+  alterparam car_off = 220
+  alterparam rest = 0
+  alterparam up = 48
+  alterparam down = 148
+  set run = sequence
+  set stop = 106.6667n
+  if $case = 1
+    alterparam en_first = 60.24
+    alterparam en_second = 1e9
+    alterparam car_on = 0
+    alterparam car_off = 1e9
+    alterparam rest = 1
+    alterparam down = 1e9
     set run = wake
-    alterparam wake = 1
-    reset
-*   en rises at cycle 60 and the last 10 of 204 cycles are the settled output
-    tran 1p 85n 0 2p
-  else
-    set run = sequence
-*   en low at cycle 232, then 24 cycles of park
-    tran 1p 106.6667n 0 2p
+*   the last 10 of 204 cycles are the settled output
+    set stop = 85n
   end
+  if $case = 2
+    alterparam en_start = 1
+    alterparam en_first = 90
+    alterparam en_second = 1e9
+    alterparam car_on = 0
+    alterparam car_off = 1e9
+    alterparam up = 12
+    alterparam down = 1e9
+    set run = fall
+*   the top gate parks up to 33 ns after en falls at cycle 90
+    set stop = 80n
+  end
+  if $case = 3
+    alterparam en_start = 1
+    alterparam en_first = 90
+    alterparam en_second = 102
+    alterparam car_on = 0
+    alterparam car_off = 1e9
+    alterparam up = 12
+    alterparam down = 1e9
+    set run = toggle
+*   48 cycles after en rises again
+    set stop = 62.5n
+  end
+  reset
+  tran 1p $stop 0 2p
+
   let vsrc  = v(src)
   let ven   = v(en)
   let vout  = v(out)

@@ -571,7 +571,18 @@ def park(folder):
 #  Bench: burst
 # -----------------------------------------------------------------------------
 
-BURST_COLUMNS = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd".split()
+BURST_COLUMNS  = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd".split()
+SUPPLY_COLUMNS = ["vbot", "vtop"]
+BURST_RUNS     = ("sequence", "wake", "fall", "toggle")
+
+# The floor is taken in the sequence after the supplies have ramped down and
+# before the carrier stops, against the full output late in the hold.
+FLOOR_CYCLES         = (206, 216)
+FULL_CYCLES          = (138, 148)
+FLOOR_SUPPLY_CYCLES  = 8
+FLOOR_CARRIER_CYCLES = 48        # four of the input termination's time constants
+CARRIER_STEADY       = 0.9
+ZERO_SUPPLY_V        = 1e-6
 
 
 def enable_time(table):
@@ -641,21 +652,84 @@ def wake(table):
     return figures
 
 
+def envelope_floor(table):
+    """Output with the carrier running and both drain supplies at zero."""
+    first, last = FLOOR_CYCLES
+
+    # sources at exactly zero, the drains rung down
+    supplies = Window(table, (first - FLOOR_SUPPLY_CYCLES) * PERIOD, last * PERIOD,
+                      MIN_PER_CYCLE * (last - first + FLOOR_SUPPLY_CYCLES))
+    for name in ("vbot", "vtop"):
+        level = float(np.max(np.abs(supplies.piece(table[name])[1])))
+        if level > ZERO_SUPPLY_V:
+            raise MeasureError(
+                f"{table.path}: {name} reaches {level:.6g} V in cycles "
+                f"{first - FLOOR_SUPPLY_CYCLES} to {last}, the floor needs it at zero")
+
+    # carrier steady since the input termination charged
+    carrier = [abs(CycleWindow(table, k, k + 1).fundamental(table["vsrc"]))
+               for k in range(first - FLOOR_CARRIER_CYCLES, last)]
+    if max(carrier) <= 0 or min(carrier) < CARRIER_STEADY * max(carrier):
+        raise MeasureError(
+            f"{table.path}: carrier is not steady in cycles "
+            f"{first - FLOOR_CARRIER_CYCLES} to {last}")
+
+    window = CycleWindow(table, first, last)
+    require_enable(table, window, high=True)
+    floor_amplitude = abs(window.fundamental(table["vout"]))
+    if floor_amplitude == 0:
+        raise MeasureError(f"{table.path}: vout has no fundamental at the floor")
+
+    # full output, supplies flat at their settled level
+    full = CycleWindow(table, *FULL_CYCLES)
+    for name in ("vbot", "vtop"):
+        if full.spread(table[name]) > ZERO_SUPPLY_V or full.mean(table[name]) <= 0:
+            raise MeasureError(
+                f"{table.path}: {name} is not flat and positive in cycles "
+                f"{FULL_CYCLES[0]} to {FULL_CYCLES[1]}")
+    full_amplitude = abs(full.fundamental(table["vout"]))
+    if full_amplitude == 0:
+        raise MeasureError(f"{table.path}: vout has no fundamental at full supply")
+
+    return {"floor_dbm": dbm(load_power(floor_amplitude)),
+            "floor_db": 20.0 * math.log10(full_amplitude / floor_amplitude)}
+
+
+def require_start_high(table):
+    require_enable(table, Window(table, 0.0, LATE_CYCLES * PERIOD,
+                                 MIN_PER_CYCLE * LATE_CYCLES), high=True)
+
+
+def require_dip(table):
+    rail = float(np.mean(table["vdd"]))
+    if not np.any(table["ven"] < 0.5 * rail):
+        raise MeasureError(f"{table.path}: en never falls through half of vdd")
+
+
 def burst(folder):
     figures = {}
     pairs, bulks = [], []
     tables = {}
 
-    for run in ("sequence", "wake"):
-        table = read_table(os.path.join(folder, f"burst_{run}.dat"), "time", BURST_COLUMNS)
+    for run in BURST_RUNS:
+        table = read_table(os.path.join(folder, f"burst_{run}.dat"), "time",
+                           BURST_COLUMNS + SUPPLY_COLUMNS)
         peaks = stress(table)
         figures.update({f"{run}_{name}": value for name, value in peaks.items()})
         pairs.append(peaks["pair_v"])
         bulks.append(peaks["vbulk_v"])
         tables[run] = table
 
+    # en as each run names it
+    for run in ("fall", "toggle"):
+        require_start_high(tables[run])
+    require_enable(tables["fall"], late_window(tables["fall"]), high=False)
+    require_enable(tables["toggle"], late_window(tables["toggle"]), high=True)
+    require_dip(tables["toggle"])
+
     figures["pair_v"] = max(pairs)
     figures["bulk_v"] = max(bulks)
+    figures.update(envelope_floor(tables["sequence"]))
     figures.update(wake(tables["wake"]))
     return figures
 

@@ -34,7 +34,9 @@ POINTS_PERCENT = np.array([25.0, 50.0, 75.0, 100.0])
 WAVE_COLUMNS   = "vgbot vmid vdtop vgtop vgnd".split()
 WAVE_CYCLES    = 2
 BURST          = "tt_vbot_0.336_vtop_0.672"
-BURST_COLUMNS  = "vsrc ven vout vmid vdtop vgtop vbot vtop".split()
+BURST_COLUMNS  = "vsrc ven vout vmid vdtop vgtop vdd".split()
+EDGE_RUNS      = (("fall", False), ("wake", True))
+EDGE_SPAN_NS   = (-5.0, 35.0)
 
 # -----------------------------------------------------------------------------
 #  Figure format
@@ -127,10 +129,35 @@ def read_waves(run):
     return waves
 
 
+def enable_edge(table, rising):
+    level = 0.5 * float(np.mean(table["vdd"]))
+    ven = table["ven"]
+    if rising:
+        found = np.nonzero((ven[:-1] < level) & (ven[1:] >= level))[0]
+    else:
+        found = np.nonzero((ven[:-1] > level) & (ven[1:] <= level))[0]
+    if found.size == 0:
+        raise PlotError(f"{table.path}: en never {'rises' if rising else 'falls'} "
+                        f"through {level:.3g} V")
+    k = int(found[0])
+    return measure.crossing(table.scale[k], table.scale[k + 1], ven[k], ven[k + 1], level)
+
+
 def read_burst(run):
-    path = os.path.join(run, "spec", "burst", BURST, "burst_sequence.dat")
-    table = measure.read_table(path, "time", BURST_COLUMNS)
-    return {name: table[name] for name in BURST_COLUMNS} | {"time": table.scale}
+    folder = os.path.join(run, "spec", "burst", BURST)
+    edges = {}
+    for name, rising in EDGE_RUNS:
+        table = measure.read_table(os.path.join(folder, f"burst_{name}.dat"), "time",
+                                   BURST_COLUMNS)
+        time = (table.scale - enable_edge(table, rising)) * 1e9
+        if time[0] > EDGE_SPAN_NS[0] or time[-1] < EDGE_SPAN_NS[1]:
+            raise PlotError(f"{table.path}: record runs {time[0]:.3g} to {time[-1]:.3g} ns "
+                            f"about the en edge, the plot needs {EDGE_SPAN_NS[0]:g} to "
+                            f"{EDGE_SPAN_NS[1]:g} ns")
+        shown = (time >= EDGE_SPAN_NS[0]) & (time <= EDGE_SPAN_NS[1])
+        edges[name] = {column: table[column][shown] for column in BURST_COLUMNS}
+        edges[name]["time"] = time[shown]
+    return edges
 
 
 def describe(run):
@@ -229,28 +256,35 @@ def draw_waves(waves, source):
 
 
 def draw_burst(burst, source):
-    figure, axes = plt.subplots(4, 1, figsize=(6.0, 5.0), sharex=True)
-    time = burst["time"] * 1e9
+    figure, axes = plt.subplots(3, 2, figsize=(6.0, 5.0), sharex=True, sharey="row")
+    # the carrier is drawn faint and first, so that en stays visible over it
     traces = (
-        (("ven", "en"), ("vsrc", "carrier source")),
-        (("vbot", "vbot"), ("vtop", "vtop")),
-        (("vout", "out"),),
-        (("m2_vds", "M2 drain to source"), ("vgtop", "gtop")),
+        (("vsrc", "carrier source", 0.3), ("ven", "en", 1.0)),
+        (("vout", "out", 1.0),),
+        (("m2_vds", "M2 drain to source", 1.0), ("vgtop", "gtop", 1.0)),
     )
-    burst = dict(burst, m2_vds=burst["vdtop"] - burst["vmid"])
-    labels = ("Control (V)", "Supplies (V)", "Output (V)", "Top switch (V)")
+    labels = ("Control (V)", "Output (V)", "Top switch (V)")
+    titles = {"fall": "en falls", "wake": "en rises from park"}
 
-    for axis, group, label in zip(axes, traces, labels):
-        for name, legend in group:
-            axis.plot(time, burst[name], linewidth=0.6, label=legend)
-        axis.set_ylabel(label, fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.4)
-        axis.legend(fontsize=6, loc="upper right")
+    for column, (name, _) in enumerate(EDGE_RUNS):
+        run = dict(burst[name], m2_vds=burst[name]["vdtop"] - burst[name]["vmid"])
+        for row, (group, label) in enumerate(zip(traces, labels)):
+            axis = axes[row][column]
+            for trace, legend, alpha in group:
+                axis.plot(run["time"], run[trace], linewidth=0.6, alpha=alpha, label=legend)
+            axis.tick_params(labelsize=7)
+            axis.grid(True, linewidth=0.4)
+            if column == 0:
+                axis.set_ylabel(label, fontsize=8)
+            else:
+                axis.legend(fontsize=6, loc="upper right")
+        axes[0][column].set_title(titles[name], fontsize=9)
+        axes[-1][column].set_xlabel("Time from the en edge (ns)", fontsize=8)
 
-    axes[-1].set_xlabel("Time (ns)")
-    axes[0].set_title("Burst sequence at tt, drain supplies at 105 %", fontsize=9)
-    finish(figure, f"{source}, burst bench at {BURST}.\n{TRANSISTOR_NOTE}", "burst.png")
+    figure.suptitle("en edges with the carrier running, tt, drain supplies at 105 %",
+                    fontsize=9)
+    finish(figure, f"{source}, burst bench at {BURST}, runs fall and wake.\n"
+           f"{TRANSISTOR_NOTE}", "burst.png")
 
 
 # -----------------------------------------------------------------------------

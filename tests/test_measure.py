@@ -249,7 +249,7 @@ def carrier(times):
 def write_burst_record(path, cycles=WAKE_RECORD, output=OUTPUT_STEPS, gate=GATE_STEPS,
                        seed=31, **overrides):
     times = time_grid(cycles, 64, seed=seed)
-    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20)
+    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20, vbot=0.336, vtop=0.672)
     columns = level_columns(times, levels, {
         "vsrc":  lambda times: 0.6 + 0.6 * carrier(times),
         "ven":   enable_ramp,
@@ -259,10 +259,55 @@ def write_burst_record(path, cycles=WAKE_RECORD, output=OUTPUT_STEPS, gate=GATE_
     write_dat(path, "time", columns, times)
 
 
-def write_burst(folder, sequence=None, **wake):
-    write_burst_record(os.path.join(folder, "burst_sequence.dat"), seed=37,
-                       **(sequence or {}))
+# The sequence record follows the bench: carrier from cycle 36 to 220, both
+# supplies ramped up over cycles 48 to 96 and down over 148 to 196. vout
+# holds its full amplitude in the hold and its floor amplitude only in the
+# floor window, with other levels on either side.
+SEQUENCE_RECORD = 224
+FULL_AMPLITUDE  = 0.95
+FLOOR_AMPLITUDE = 0.1            # 0.1 mW into 50 ohm, -10 dBm
+SUPPLY_CORNERS  = [0, 48, 96, 148, 196]
+
+
+def supply_ramp(level, corners=SUPPLY_CORNERS):
+    return lambda times: np.interp(times / PERIOD, corners + [SEQUENCE_RECORD],
+                                   [0, 0, level, level, 0, 0])
+
+
+def write_sequence_record(path, floor=FLOOR_AMPLITUDE, full=FULL_AMPLITUDE, start=36,
+                          **overrides):
+    output = [(0, 0.0), (start, 0.5), (96, full), (148, 0.5), (196, 0.3),
+              (206, floor), (216, 0.05)]
+    # the simulator steps onto the corners of the supplies' ramps
+    times = time_grid(SEQUENCE_RECORD, 32, [cycle * PERIOD for cycle in SUPPLY_CORNERS],
+                      seed=37)
+    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20, ven=1.20)
+    columns = level_columns(times, levels, {
+        "vsrc":  lambda times: steps(times, [(start, 1.0), (220, 0.0)])
+                               * (0.6 + 0.6 * carrier(times)),
+        "vout":  lambda times: steps(times, output) * carrier(times),
+        "vgtop": lambda times: 0.9 + 0.3 * carrier(times),
+        "vbot":  supply_ramp(0.336),
+        "vtop":  supply_ramp(0.672),
+        **overrides})
+    write_dat(path, "time", columns, times)
+
+
+def falling(times):
+    return 1.2 - enable_ramp(times)
+
+
+def toggled(times):
+    return falling(times) + enable_ramp(times - 12 * PERIOD)
+
+
+def write_burst(folder, sequence=None, fall=None, toggle=None, **wake):
+    write_sequence_record(os.path.join(folder, "burst_sequence.dat"), **(sequence or {}))
     write_burst_record(os.path.join(folder, "burst_wake.dat"), **wake)
+    write_burst_record(os.path.join(folder, "burst_fall.dat"), seed=41,
+                       **dict({"ven": falling}, **(fall or {})))
+    write_burst_record(os.path.join(folder, "burst_toggle.dat"), seed=43,
+                       **dict({"ven": toggled}, **(toggle or {})))
 
 
 def cycles_ns(cycles):
@@ -877,24 +922,95 @@ def test_held_refuses_en_low(tmp_path):
     assert "held_100.dat" in result.stderr and "expected high" in result.stderr
 
 
-@pytest.mark.parametrize("first, second", [("sequence", "wake"), ("wake", "sequence")])
-def test_burst_stress_of_both_records(tmp_path, first, second):
-    def spikes(va2, vdtop):
-        return {**spiked("va2", va2), **spiked("vdtop", vdtop, cycle=4)}
-    records = {first: spikes(-2.0, 1.2), second: spikes(-1.5, 0.9)}
-    write_burst(tmp_path, sequence=records["sequence"], **records["wake"])
+# Each run has its own peaks, and the worst pair and the worst bulk sit in
+# different runs, taken in turn from first to last.
+@pytest.mark.parametrize("worst", range(len(measure.BURST_RUNS)))
+def test_burst_stress_worst_of_every_run(tmp_path, worst):
+    runs = measure.BURST_RUNS
+    bulk_worst = (worst + 1) % len(runs)
+    pair_heights, bulk_heights, records = {}, {}, {}
+    for index, run in enumerate(runs):
+        pair_heights[run] = -2.4 if index == worst else -2.0 + 0.1 * index
+        bulk_heights[run] = 1.3 if index == bulk_worst else 0.8 - 0.1 * index
+        records[run] = {**spiked("va2", pair_heights[run]),
+                        **spiked("vdtop", bulk_heights[run], cycle=4)}
+    write_burst(tmp_path, sequence=records["sequence"], fall=records["fall"],
+                toggle=records["toggle"], **records["wake"])
     result, figures = run_post("burst", tmp_path)
     assert result.returncode == 0, result.stderr
 
     # va2 against a 1.10 V rail, vdtop against a 0.20 V ground
-    assert abs(figures[f"{first}_pair_v"] - 2.7) < 1e-6
-    assert abs(figures[f"{second}_pair_v"] - 2.2) < 1e-6
-    assert abs(figures[f"{first}_vbulk_v"] - 1.6) < 1e-6
-    assert abs(figures[f"{second}_vbulk_v"] - 1.3) < 1e-6
-    assert abs(figures["pair_v"] - 2.7) < 1e-6
-    assert abs(figures["bulk_v"] - 1.6) < 1e-6
-    for run in ("sequence", "wake"):
+    for run in runs:
+        assert abs(figures[f"{run}_pair_v"] - (0.70 - pair_heights[run])) < 1e-6, run
+        assert abs(figures[f"{run}_vbulk_v"] - (0.40 + bulk_heights[run])) < 1e-6, run
         assert all(f"{run}_{name}" in figures for name in STRESS_ANSWERS)
+    assert abs(figures["pair_v"] - 3.1) < 1e-6
+    assert abs(figures["bulk_v"] - 1.7) < 1e-6
+
+
+# -----------------------------------------------------------------------------
+#  Envelope floor
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("floor, answer", [(FLOOR_AMPLITUDE, -10.0),
+                                           (2 * FLOOR_AMPLITUDE, -3.979)])
+def test_floor_of_known_sine(tmp_path, floor, answer):
+    write_burst(tmp_path, sequence={"floor": floor})
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["floor_dbm"] - answer) < 0.05
+    assert abs(figures["floor_db"] - 20 * math.log10(FULL_AMPLITUDE / floor)) < 0.05
+
+
+def test_floor_refers_to_the_hold(tmp_path):
+    write_burst(tmp_path, sequence={"full": 2 * FULL_AMPLITUDE})
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["floor_dbm"] + 10.0) < 0.05
+    assert abs(figures["floor_db"] - 25.575) < 0.05
+
+
+@pytest.mark.parametrize("overrides, reason", [
+    ({"vbot": supply_ramp(0.336, [0, 48, 96, 154, 202])}, "vbot reaches"),
+    ({"vtop": lambda times: 0.672 + 0 * times}, "vtop reaches"),
+    ({"vtop": supply_ramp(0.672, [0, 48, 96, 140, 196])}, "vtop is not flat"),
+    ({"start": 180}, "carrier is not steady"),
+    ({"ven": lambda times: 1.2 * (times < 200 * PERIOD)}, "expected high"),
+])
+def test_floor_refuses_a_wrong_sequence(tmp_path, overrides, reason):
+    write_burst(tmp_path, sequence=overrides)
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert "burst_sequence.dat" in result.stderr and reason in result.stderr
+
+
+@pytest.mark.parametrize("run, enable, reason", [
+    ("fall", lambda times: 1.2 + 0 * times, "expected low"),
+    ("fall", enable_ramp, "expected high"),
+    ("toggle", lambda times: 1.2 + 0 * times, "never falls"),
+    ("toggle", falling, "expected high"),
+])
+def test_burst_refuses_en_out_of_its_run(tmp_path, run, enable, reason):
+    write_burst(tmp_path, **{run: {"ven": enable}})
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert f"burst_{run}.dat" in result.stderr and reason in result.stderr
+
+
+@pytest.mark.parametrize("fault", ["missing_file", "garbled"])
+@pytest.mark.parametrize("run", measure.BURST_RUNS)
+def test_bad_burst_run_refused(tmp_path, run, fault):
+    write_burst(tmp_path)
+    path = tmp_path / f"burst_{run}.dat"
+    if fault == "missing_file":
+        path.unlink()
+        reason = "file not found"
+    else:
+        corrupt(path, replace_field(50, 2, "0.3x1"))
+        reason = "is not a number (0.3x1)"
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert path.name in result.stderr and reason in result.stderr
 
 
 # -----------------------------------------------------------------------------
