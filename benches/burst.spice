@@ -60,6 +60,7 @@ xpa     in     en      out     vdd12   vbot   vtop   0   pa_top
 rload   out    0       50
 
 .control
+save all @r.xpa.rwgnd[i]
 set wr_singlescale
 set wr_vecnames
 
@@ -131,10 +132,11 @@ foreach case 0 1 2 3
   let va2   = v(xpa.xpre.a2)
   let vrail = v(vdd12)
   let vdd   = v(vdd_s)
+  let im1   = @r.xpa.rwgnd[i]
   let vbot  = v(vbot_s)
   let vtop  = v(vtop_s)
   wrdata burst_{$run}.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd
-+ vbot vtop
++ vbot vtop im1
 end
 .endc
 

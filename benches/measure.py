@@ -573,6 +573,7 @@ def park(folder):
 
 BURST_COLUMNS  = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd".split()
 SUPPLY_COLUMNS = ["vbot", "vtop"]
+M1_COLUMNS     = ["im1"]
 BURST_RUNS     = ("sequence", "wake", "fall", "toggle")
 
 # The floor is taken in the sequence after the supplies have ramped down and
@@ -711,13 +712,17 @@ def burst(folder):
     pairs, bulks = [], []
     tables = {}
 
+    currents = []
+
     for run in BURST_RUNS:
         table = read_table(os.path.join(folder, f"burst_{run}.dat"), "time",
-                           BURST_COLUMNS + SUPPLY_COLUMNS)
+                           BURST_COLUMNS + SUPPLY_COLUMNS + M1_COLUMNS)
         peaks = stress(table)
         figures.update({f"{run}_{name}": value for name, value in peaks.items()})
         pairs.append(peaks["pair_v"])
         bulks.append(peaks["vbulk_v"])
+        currents.append(record_peak(table, table["im1"]) * 1e3)
+        figures[f"{run}_im1_peak_ma"] = currents[-1]
         tables[run] = table
 
     # en as each run names it
@@ -729,6 +734,11 @@ def burst(folder):
 
     figures["pair_v"] = max(pairs)
     figures["bulk_v"] = max(bulks)
+
+    # M1's current for the drawn metal: peak over every run, mean in the hold
+    figures["im1_peak_ma"] = max(currents)
+    figures["im1_hold_ma"] = CycleWindow(tables["sequence"], *FULL_CYCLES).mean(
+        tables["sequence"]["im1"]) * 1e3
     figures.update(envelope_floor(tables["sequence"]))
     figures.update(wake(tables["wake"]))
     return figures
@@ -739,7 +749,10 @@ def burst(folder):
 # -----------------------------------------------------------------------------
 
 def start(folder):
-    return stress(read_table(os.path.join(folder, "start.dat"), "time", BURST_COLUMNS))
+    table = read_table(os.path.join(folder, "start.dat"), "time", BURST_COLUMNS + M1_COLUMNS)
+    figures = stress(table)
+    figures["im1_peak_ma"] = record_peak(table, table["im1"]) * 1e3
+    return figures
 
 
 BENCHES = {

@@ -45,6 +45,7 @@ rload   out    0       50
 .tran 1p 31.66667n 0 2p
 
 .control
+save all @r.xpa.rwgnd[i]
 run
 let vsrc  = v(src)
 let ven   = v(en)
@@ -58,9 +59,11 @@ let vdrv  = v(xpa.drv)
 let va2   = v(xpa.xpre.a2)
 let vrail = v(vdd12)
 let vdd   = v(vdd_s)
+* current in the switch ground wire of pa_top
+let im1   = @r.xpa.rwgnd[i]
 set wr_singlescale
 set wr_vecnames
-wrdata start.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd
+wrdata start.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd im1
 .endc
 
 .end

@@ -249,7 +249,7 @@ def carrier(times):
 def write_burst_record(path, cycles=WAKE_RECORD, output=OUTPUT_STEPS, gate=GATE_STEPS,
                        seed=31, **overrides):
     times = time_grid(cycles, 64, seed=seed)
-    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20, vbot=0.336, vtop=0.672)
+    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20, vbot=0.336, vtop=0.672, im1=0.06)
     columns = level_columns(times, levels, {
         "vsrc":  lambda times: 0.6 + 0.6 * carrier(times),
         "ven":   enable_ramp,
@@ -281,7 +281,7 @@ def write_sequence_record(path, floor=FLOOR_AMPLITUDE, full=FULL_AMPLITUDE, star
     # the simulator steps onto the corners of the supplies' ramps
     times = time_grid(SEQUENCE_RECORD, 32, [cycle * PERIOD for cycle in SUPPLY_CORNERS],
                       seed=37)
-    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20, ven=1.20)
+    levels = dict(STRESS_LEVELS, vrail=1.10, vdd=1.20, ven=1.20, im1=0.06)
     columns = level_columns(times, levels, {
         "vsrc":  lambda times: steps(times, [(start, 1.0), (220, 0.0)])
                                * (0.6 + 0.6 * carrier(times)),
@@ -948,6 +948,49 @@ def test_burst_stress_worst_of_every_run(tmp_path, worst):
     assert abs(figures["bulk_v"] - 1.7) < 1e-6
 
 
+# M1's current: the peak of every run against a 60 mA level, the worst run
+# taken in turn, and the hold's mean from the sequence alone
+def im1_spike(height, cycle):
+    return {"im1": lambda times: 0.06 + spike(times, cycle, height)}
+
+
+@pytest.mark.parametrize("worst", range(len(measure.BURST_RUNS)))
+def test_burst_m1_peak_worst_of_every_run(tmp_path, worst):
+    runs = measure.BURST_RUNS
+    heights = {run: (0.25 if index == worst else 0.10 + 0.02 * index)
+               for index, run in enumerate(runs)}
+    records = {run: im1_spike(heights[run], cycle=5) for run in runs}
+    write_burst(tmp_path, sequence=records["sequence"], fall=records["fall"],
+                toggle=records["toggle"], **records["wake"])
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for run in runs:
+        assert abs(figures[f"{run}_im1_peak_ma"] - 1e3 * (0.06 + heights[run])) < 1e-6, run
+    assert abs(figures["im1_peak_ma"] - 310.0) < 1e-6
+    assert abs(figures["im1_hold_ma"] - 60.0) < 1e-6
+
+
+def test_burst_m1_hold_mean_is_the_sequence_hold(tmp_path):
+    hold = {"im1": lambda times: np.where((times > 130 * PERIOD) & (times < 150 * PERIOD),
+                                          0.12, 0.03)}
+    write_burst(tmp_path, sequence=hold)
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["im1_hold_ma"] - 120.0) < 1e-6
+
+
+def test_burst_refuses_record_without_m1_current(tmp_path):
+    write_burst(tmp_path)
+    path = tmp_path / "burst_toggle.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "im1"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert "burst_toggle.dat" in result.stderr
+
+
 # -----------------------------------------------------------------------------
 #  Envelope floor
 # -----------------------------------------------------------------------------
@@ -1021,7 +1064,8 @@ def test_start_stress_from_rest(tmp_path):
     write_burst_record(tmp_path / "start.dat", **spiked("va2", -2.0))
     result, figures = run_post("start", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert sorted(figures) == sorted(STRESS_ANSWERS)
+    assert sorted(figures) == sorted(list(STRESS_ANSWERS) + ["im1_peak_ma"])
+    assert abs(figures["im1_peak_ma"] - 60.0) < 1e-6
     assert abs(figures["pre_p_vgs_v"] - 2.7) < 1e-6
     assert abs(figures["pair_v"] - 2.7) < 1e-6
     assert abs(figures["vbulk_v"] - 0.85) < 1e-6
