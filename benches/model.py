@@ -230,7 +230,11 @@ def parameter_figures(parameters):
         values = parameters[device]
         figures[f"{device}_ron_ohm"] = values["ron"]
         figures[f"{device}_vth_v"] = values["vth"]
+        figures[f"{device}_alpha"] = values["alpha"]
+        figures[f"{device}_cconst_ff"] = values["cconst"] * 1e15
         figures[f"{device}_cj0_ff"] = values["cj0"] * 1e15
+        figures[f"{device}_phi_v"] = values["phi"]
+        figures[f"{device}_mj"] = values["mj"]
     figures["m2_kbody"] = parameters["m2"]["kbody"]
     return figures
 

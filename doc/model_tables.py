@@ -26,7 +26,9 @@ PARAMETERS = (
     ("mj",     "m2", 1.0,   ""),    ("covs", "m2", 1e15, "fF"), ("covd", "m2", 1e15, "fF"),
     ("cch",    "m2", 1e15,  "fF"),
 )
-CORE_PARAMETERS = (("model_cmutual", "mid to dtop", 1e15, "fF"),
+CORE_PARAMETERS = (("model_cmid", "mid to ground", 1e15, "fF"),
+                   ("model_cdtop", "dtop to ground", 1e15, "fF"),
+                   ("model_cmutual", "mid to dtop", 1e15, "fF"),
                    ("model_cdrv", "drv to ground", 1e15, "fF"),
                    ("model_cgtop", "gtop to ground", 1e15, "fF"))
 AGREEMENT = ("err_db_25", "err_db_50", "err_db_75", "err_db_100",

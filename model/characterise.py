@@ -25,14 +25,18 @@ CAP_STEP    = 0.1
 M2_CURVES   = (0.5, 0.6, 0.7, 0.8, 0.9, 1.05, 1.2)
 
 # fit grids
+# At ss the fit puts alpha at 3 to 6. There vcrit sets the saturation voltage
+# and alpha only shapes the knee of the curves near threshold, so its grid
+# runs to 10. mj stays below 1, the bound the Verilog-A sets.
 VT_GRID     = np.arange(0.10, 0.80, 0.002)
 VSUB_GRID   = np.arange(0.010, 0.200, 0.002)
-ALPHA_GRID  = np.arange(0.1, 3.01, 0.1)
+ALPHA_GRID  = np.arange(0.1, 10.01, 0.1)
 VCRIT_GRID  = np.geomspace(0.05, 5.0, 31)
 LAMBDA_GRID = np.arange(0.0, 1.01, 0.05)
 FINE_STEPS  = 11                               # second pass, across one coarse step
 PHI_GRID    = np.arange(0.10, 3.00, 0.01)
 MJ_GRID     = np.arange(0.02, 0.95, 0.005)
+EDGE        = 1e-9                             # of a grid's span
 
 
 class CharacteriseError(Exception):
@@ -75,6 +79,11 @@ def junction_cap(v, cj0, phi, mj):
     return cj0 / (1.0 + np.asarray(v, dtype=float) / phi) ** mj
 
 
+def node_cap(v, cconst, cj0, phi, mj):
+    """Wiring to ground in parallel with the drain junction."""
+    return cconst + junction_cap(v, cj0, phi, mj)
+
+
 def gate_cap(vgs, low, cch, vt, vsub):
     """Small-signal gate capacitance, both channel ends moving together."""
     return low + cch * sigmoid((np.asarray(vgs, dtype=float) - vt) / vsub)
@@ -96,6 +105,17 @@ def _checked(name, *arrays, least=5):
     return arrays
 
 
+def inside(name, value, grid, floor=False):
+    """value, unless it lies on an end of its grid. With floor set, the low
+    end is a physical bound and may be taken."""
+    low, high = float(grid[0]), float(grid[-1])
+    tolerance = EDGE * (high - low)
+    if value >= high - tolerance or (value <= low + tolerance and not floor):
+        raise CharacteriseError(f"{name} = {value:.6g} ends on its grid, "
+                                f"{low:.6g} to {high:.6g}")
+    return value
+
+
 def _scale_fit(shapes, data, weight):
     """Least-squares factor k in data = k * shape for each row of shapes,
     with its weighted error."""
@@ -109,23 +129,50 @@ def _scale_fit(shapes, data, weight):
     return factors, errors
 
 
-def fit_triode(vgs, current, vds, saturation, vt_grid=VT_GRID):
+def _offset_fit(shapes, data, weight):
+    """Least-squares constant a >= 0 and factor b > 0 in data = a + b * shape
+    for each row of shapes, with the weighted error."""
+    shapes = np.atleast_2d(shapes)
+    s0 = np.sum(weight)
+    s1 = shapes @ weight
+    s2 = (shapes * shapes) @ weight
+    t0 = np.sum(weight * data)
+    t1 = shapes @ (weight * data)
+    determinant = s0 * s2 - s1 * s1
+    with np.errstate(divide="ignore", invalid="ignore"):
+        constants = (s2 * t0 - s1 * t1) / determinant
+        factors = (s0 * t1 - s1 * t0) / determinant
+    free = (determinant > 1e-12 * s0 * s2) & (constants >= 0)
+
+    # A negative constant is no wiring, so those rows are fitted with none.
+    floored, _ = _scale_fit(shapes, data, weight)
+    constants = np.where(free, constants, 0.0)
+    factors = np.where(free, factors, floored)
+    errors = ((data - constants[:, None] - factors[:, None] * shapes) ** 2) @ weight
+    errors = np.where(factors > 0, errors, np.inf)
+    return constants, factors, errors
+
+
+def fit_triode(vgs, current, vds, saturation, name="switch"):
     """Threshold, turn-on width and beta from a small-vds gate sweep."""
-    vgs, current = _checked("triode sweep", vgs, current)
+    vgs, current = _checked(f"{name} triode sweep", vgs, current)
     if np.max(current) <= 0:
-        raise CharacteriseError("triode sweep: the switch never conducts")
+        raise CharacteriseError(f"{name} triode sweep: the switch never conducts")
     # relative error, floored at 1 % of the largest current
     weight = 1.0 / np.maximum(np.abs(current), 0.01 * np.max(current)) ** 2
     best = (math.inf, None)
     for vsub in VSUB_GRID:
-        shapes = channel_current(vgs[None, :], vds, vt_grid[:, None], vsub, 1.0, saturation)
+        shapes = channel_current(vgs[None, :], vds, VT_GRID[:, None], vsub, 1.0, saturation)
         betas, errors = _scale_fit(shapes, current, weight)
         errors = np.where(betas > 0, errors, np.inf)
         index = int(np.argmin(errors))
         if errors[index] < best[0]:
-            best = (errors[index], (float(vt_grid[index]), float(vsub), float(betas[index])))
+            best = (errors[index], (float(VT_GRID[index]), float(vsub), float(betas[index])))
     if best[1] is None:
-        raise CharacteriseError("triode sweep: no fit")
+        raise CharacteriseError(f"{name} triode sweep: no fit")
+    vt, vsub, beta = best[1]
+    inside(f"{name} vt", vt, VT_GRID)
+    inside(f"{name} vsub", vsub, VSUB_GRID)
     return best[1]
 
 
@@ -152,31 +199,46 @@ def _around(grid, value):
     return np.linspace(low, high, 2 * FINE_STEPS - 1)
 
 
-def fit_saturation(curves, vt, vsub, beta):
+def fit_saturation(curves, vt, vsub, beta, name="switch"):
     """(alpha, vcrit, lambda) from output curves [(vgs, vds, current)], each
     curve weighted by its largest current. A coarse grid, then a fine one
     around its best point."""
-    checked = [(gate, *_checked("output sweep", vds, current)) for gate, vds, current in curves]
+    checked = [(gate, *_checked(f"{name} output sweep", vds, current))
+               for gate, vds, current in curves]
     alpha, vcrit, clm = _saturation_search(checked, vt, vsub, beta,
                                            ALPHA_GRID, VCRIT_GRID, LAMBDA_GRID)
-    return _saturation_search(checked, vt, vsub, beta, _around(ALPHA_GRID, alpha),
-                              _around(VCRIT_GRID, vcrit),
-                              np.maximum(_around(LAMBDA_GRID, clm), 0.0))
+    alpha, vcrit, clm = _saturation_search(checked, vt, vsub, beta,
+                                           _around(ALPHA_GRID, alpha),
+                                           _around(VCRIT_GRID, vcrit),
+                                           np.maximum(_around(LAMBDA_GRID, clm), 0.0))
+
+    # Zero is the floor of lambda, because a current that falls in
+    # saturation is no channel-length modulation.
+    inside(f"{name} alpha", alpha, ALPHA_GRID)
+    inside(f"{name} vcrit", vcrit, VCRIT_GRID)
+    inside(f"{name} lambda", clm, LAMBDA_GRID, floor=True)
+    return alpha, vcrit, clm
 
 
-def fit_junction(voltage, capacitance):
-    """cj0, phi and mj of C(V) = cj0 / (1 + V / phi)^mj."""
-    voltage, capacitance = _checked("junction sweep", voltage, capacitance)
+def fit_junction(voltage, capacitance, name="node"):
+    """cconst, cj0, phi and mj of C(V) = cconst + cj0 / (1 + V / phi)^mj,
+    by relative error."""
+    voltage, capacitance = _checked(f"{name} capacitance sweep", voltage, capacitance)
     if np.any(capacitance <= 0):
-        raise CharacteriseError("junction sweep: capacitance is not positive")
+        raise CharacteriseError(f"{name} capacitance sweep: capacitance is not positive")
     weight = 1.0 / capacitance ** 2
     best = (math.inf, None)
     for phi in PHI_GRID:
         shapes = junction_cap(voltage[None, :], 1.0, phi, MJ_GRID[:, None])
-        factors, errors = _scale_fit(shapes, capacitance, weight)
+        constants, factors, errors = _offset_fit(shapes, capacitance, weight)
         index = int(np.argmin(errors))
         if errors[index] < best[0]:
-            best = (errors[index], (float(factors[index]), float(phi), float(MJ_GRID[index])))
+            best = (errors[index], (float(constants[index]), float(factors[index]),
+                                    float(phi), float(MJ_GRID[index])))
+    if best[1] is None:
+        raise CharacteriseError(f"{name} capacitance sweep: no fit with a junction")
+    inside(f"{name} phi", best[1][2], PHI_GRID)
+    inside(f"{name} mj", best[1][3], MJ_GRID)
     return best[1]
 
 
@@ -409,6 +471,36 @@ def capacitance_deck(header, netlist, vdd):
 #  Characterisation
 # -----------------------------------------------------------------------------
 
+def fit_channel(gate, current, curves, name):
+    """Triode and saturation fits, twice, so the threshold sees the fitted
+    saturation."""
+    saturation = (0.5, 1.0, 0.0)
+    for _ in range(2):
+        vt, vsub, beta = fit_triode(gate, current, TRIODE_VDS, saturation, name)
+        saturation = fit_saturation(curves, vt, vsub, beta, name)
+    return vt, vsub, beta, saturation
+
+
+def fit_threshold(vgs, current, vsub, beta, saturation, grid, name):
+    """Threshold alone, the other channel parameters held."""
+    vgs, current = _checked(f"{name} triode sweep", vgs, current)
+    weight = 1.0 / np.maximum(np.abs(current), 0.01 * np.max(current)) ** 2
+    model = channel_current(vgs[None, :], TRIODE_VDS, grid[:, None], vsub, beta, saturation)
+    errors = ((model - current) ** 2) @ weight
+    return inside(f"{name} vt", float(grid[int(np.argmin(errors))]), grid)
+
+
+def node_fits(cmid, cdtop):
+    """Wiring and junction of mid (on M1) and dtop (on M2), from the echoed
+    rows of both nodes with the switches off."""
+    # The overlaps to the gates and across M2 are taken out point by point,
+    # because their own fall with bias (about 110 fF on mid at tt) has no
+    # junction's shape and bends phi and mj to the ends of their grids.
+    mid = cmid[:, 1] - cmid[:, 2] - cmid[:, 3] - cmid[:, 4]
+    dtop = cdtop[:, 1] - cdtop[:, 2] - cdtop[:, 3]
+    return fit_junction(cmid[:, 0], mid, "M1"), fit_junction(cdtop[:, 0], dtop, "M2")
+
+
 def characterise(folder, header, netlist, vdd):
     run_deck(folder, "conduction", conduction_deck(header, netlist, vdd))
     caps = run_deck(folder, "capacitance", capacitance_deck(header, netlist, vdd))
@@ -417,36 +509,27 @@ def characterise(folder, header, netlist, vdd):
     path = lambda name: os.path.join(folder, name)
 
     # M1 channel
-    m1_gate, m1_current = read_sweep(path("m1_triode.dat"))
-    curves = [(gate, *read_sweep(path(f"m1_output_{index}.dat")))
-              for index, gate in enumerate(m1_curves(vdd))]
-    saturation = (0.5, 1.0, 0.0)
-    for _ in range(2):
-        vt1, vsub1, beta1 = fit_triode(m1_gate, m1_current, TRIODE_VDS, saturation)
-        saturation = fit_saturation(curves, vt1, vsub1, beta1)
-    saturation1 = saturation
+    gate, current = read_sweep(path("m1_triode.dat"))
+    curves = [(level, *read_sweep(path(f"m1_output_{index}.dat")))
+              for index, level in enumerate(m1_curves(vdd))]
+    vt1, vsub1, beta1, saturation1 = fit_channel(gate, current, curves, "M1")
 
     # M2 channel: threshold at each source level gives the body coefficient
-    m2_gate, m2_current = read_sweep(path("m2_triode_0.dat"))
-    curves = [(gate, *read_sweep(path(f"m2_output_{index}.dat")))
-              for index, gate in enumerate(M2_CURVES)]
-    saturation = (0.5, 1.0, 0.0)
-    for _ in range(2):
-        vt2, vsub2, beta2 = fit_triode(m2_gate, m2_current, TRIODE_VDS, saturation)
-        saturation = fit_saturation(curves, vt2, vsub2, beta2)
-    saturation2 = saturation
+    gate, current = read_sweep(path("m2_triode_0.dat"))
+    curves = [(level, *read_sweep(path(f"m2_output_{index}.dat")))
+              for index, level in enumerate(M2_CURVES)]
+    vt2, vsub2, beta2, saturation2 = fit_channel(gate, current, curves, "M2")
     thresholds = []
     for index, source in enumerate(M2_SOURCES):
         gate, current = read_sweep(path(f"m2_triode_{index}.dat"))
         grid = np.arange(vt2 - 0.1, vt2 + 0.4, 0.001)
-        thresholds.append(_threshold_only(gate - source, current, vsub2, beta2,
-                                          saturation2, grid))
+        thresholds.append(fit_threshold(gate - source, current, vsub2, beta2, saturation2,
+                                        grid, f"M2 (source at {source:g} V)"))
     vth2, kbody2 = fit_line(M2_SOURCES, thresholds)
 
-    # capacitances
-    # The gate overlaps are their means over each node's swing with the
-    # switches off. The channel takes the rest of the gate's on-state charge,
-    # and each node's junction takes what the model's overlaps leave.
+    # gate overlaps
+    # The overlaps are their means over each node's swing with the switches
+    # off. The channel takes the rest of the gate's on-state charge.
     cmid = tagged(caps, "cmid", 5)
     cdtop = tagged(caps, "cdtop", 4)
     cgate1 = tagged(caps, "cgate1", 2)
@@ -466,31 +549,23 @@ def characterise(folder, header, netlist, vdd):
         totals.append(low + channel)
     cch2 = float(np.mean(totals)) - covs2 - covd2
 
-    cj1 = fit_junction(cmid[:, 0], cmid[:, 1] - cmutual - covd1 - covs2)
-    cj2 = fit_junction(cdtop[:, 0], cdtop[:, 1] - cmutual - covd2)
+    # node wiring and junctions
+    (cconst1, cj1, phi1, mj1), (cconst2, cj2, phi2, mj2) = node_fits(cmid, cdtop)
 
     return {
         "m1": {"ron": ron_at(vdd, vt1, vsub1, beta1), "von": vdd, "vth": vt1,
                "kbody": 0.0, "vsub": vsub1, "alpha": saturation1[0],
                "vcrit": saturation1[1], "lambda": saturation1[2],
-               "cj0": cj1[0], "phi": cj1[1], "mj": cj1[2], "covs": covd1, "covd": covd1,
-               "cch": cch1},
+               "cj0": cj1, "phi": phi1, "mj": mj1, "covs": covd1, "covd": covd1,
+               "cch": cch1, "cconst": cconst1},
         "m2": {"ron": ron_at(M2_ON_GATE, vth2, vsub2, beta2), "von": M2_ON_GATE,
                "vth": vth2, "kbody": kbody2, "vsub": vsub2, "alpha": saturation2[0],
                "vcrit": saturation2[1], "lambda": saturation2[2],
-               "cj0": cj2[0], "phi": cj2[1], "mj": cj2[2], "covs": covs2, "covd": covd2,
-               "cch": cch2},
+               "cj0": cj2, "phi": phi2, "mj": mj2, "covs": covs2, "covd": covd2,
+               "cch": cch2, "cconst": cconst2},
         "core": {"cmutual": cmutual, "cdrv": float(np.mean(cdrv[:, 1])),
                  "cgtop": ground_cap(extracted, "pa_core", "gtop")},
     }
-
-
-def _threshold_only(vgs, current, vsub, beta, saturation, grid):
-    vgs, current = _checked("threshold sweep", vgs, current)
-    weight = 1.0 / np.maximum(np.abs(current), 0.01 * np.max(current)) ** 2
-    model = channel_current(vgs[None, :], TRIODE_VDS, grid[:, None], vsub, beta, saturation)
-    errors = ((model - current) ** 2) @ weight
-    return float(grid[int(np.argmin(errors))])
 
 
 # -----------------------------------------------------------------------------
@@ -513,6 +588,8 @@ def model_card(parameters, roff=1e6):
         fields = " ".join(f"{key}={values[key]:.6g}" for key in SWITCH_KEYS)
         lines.append(f".model pa_{name} pa_switch {fields} roff={roff:g}")
     core = parameters["core"]
+    lines.append(f".param model_cmid    = {parameters['m1']['cconst']:.6g}")
+    lines.append(f".param model_cdtop   = {parameters['m2']['cconst']:.6g}")
     lines.append(f".param model_cmutual = {core['cmutual']:.6g}")
     lines.append(f".param model_cdrv    = {core['cdrv']:.6g}")
     lines.append(f".param model_cgtop   = {core['cgtop']:.6g}")

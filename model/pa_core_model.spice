@@ -24,6 +24,8 @@ cdrv    drv   vss   {model_cdrv}                  $ last inverter's input
 * -----------------------------------------------------------------------------
 nm1     mid   gbot  vss   vss   pa_m1
 nm2     dtop  gtop  mid   vss   pa_m2
+cmid    mid   vss   {model_cmid}                  $ constant part of the node, mostly wiring
+cdtop   dtop  vss   {model_cdtop}                 $ the same on the top drain
 cmutual mid   dtop  {model_cmutual}               $ M2's drain-source and strap overlap
 cgtop   gtop  vss   {model_cgtop}                 $ extracted wiring
 

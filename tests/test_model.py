@@ -77,17 +77,165 @@ def test_triode_fit_refuses_a_dead_switch():
         characterise.fit_triode(gate, np.zeros_like(gate), 0.02, SATURATION)
 
 
+@pytest.mark.parametrize("vt, vsub, parameter", [(0.90, 0.06, "vt"), (0.05, 0.06, "vt"),
+                                                 (0.45, 0.30, "vsub"), (0.45, 0.005, "vsub")])
+def test_triode_fit_beyond_its_grid_is_refused(vt, vsub, parameter):
+    gate = np.arange(0.0, 1.6001, 0.01)
+    current = characterise.channel_current(gate, 0.02, vt, vsub, 2.0, SATURATION)
+    with pytest.raises(Error, match=f"M1 {parameter} = .* ends on its grid"):
+        characterise.fit_triode(gate, current, 0.02, SATURATION, "M1")
+
+
+def output_curves(saturation):
+    drain = np.arange(0.0, 1.2001, 0.02)
+    return [(gate, drain, characterise.channel_current(gate, drain, 0.45, 0.06, 2.0, saturation))
+            for gate in (0.6, 0.8, 1.0, 1.2)]
+
+
+@pytest.mark.parametrize("saturation, parameter", [((20.0, 0.3, 0.25), "alpha"),
+                                                   ((0.03, 50.0, 0.25), "alpha"),
+                                                   ((1.2, 10.0, 0.25), "vcrit"),
+                                                   ((1.2, 0.3, 1.6), "lambda")])
+def test_saturation_fit_beyond_its_grid_is_refused(saturation, parameter):
+    with pytest.raises(Error, match=f"M2 {parameter} = "):
+        characterise.fit_saturation(output_curves(saturation), 0.45, 0.06, 2.0, "M2")
+
+
+@pytest.mark.parametrize("clm", [0.0, -0.1])
+def test_lambda_may_rest_on_its_floor(clm):
+    fitted = characterise.fit_saturation(output_curves((1.2, 0.3, clm)), 0.45, 0.06, 2.0)
+    assert fitted[2] == 0.0
+
+
+def test_threshold_beyond_its_grid_is_refused():
+    gate = np.arange(0.0, 1.6001, 0.01)
+    current = characterise.channel_current(gate, 0.02, 0.62, 0.06, 2.0, SATURATION)
+    grid = np.arange(0.40, 0.60, 0.001)
+    with pytest.raises(Error, match="vt = "):
+        characterise.fit_threshold(gate, current, 0.06, 2.0, SATURATION, grid, "M2")
+    inner = np.arange(0.50, 0.70, 0.001)
+    assert characterise.fit_threshold(gate, current, 0.06, 2.0, SATURATION, inner,
+                                      "M2") == pytest.approx(0.62, abs=0.002)
+
+
+@pytest.mark.parametrize("value", [0.1, 3.0])
+def test_both_ends_of_a_grid_are_refused(value):
+    grid = np.arange(0.1, 3.01, 0.1)
+    with pytest.raises(Error, match=r"M1 alpha = .* 0\.1 to 3"):
+        characterise.inside("M1 alpha", value, grid)
+
+
+def test_a_floor_may_be_taken_but_not_the_far_end():
+    grid = np.arange(0.0, 1.01, 0.05)
+    assert characterise.inside("lambda", 0.0, grid, floor=True) == 0.0
+    assert characterise.inside("lambda", 0.95, grid) == 0.95
+    with pytest.raises(Error):
+        characterise.inside("lambda", 1.0, grid, floor=True)
+
+
 # -----------------------------------------------------------------------------
 #  Capacitance fits
 # -----------------------------------------------------------------------------
 
-def test_junction_fit_recovers_its_parameters():
-    voltage = np.arange(0.0, 2.6001, 0.1)
-    capacitance = characterise.junction_cap(voltage, 1e-12, 0.8, 0.4)
-    cj0, phi, mj = characterise.fit_junction(voltage, capacitance)
-    assert cj0 == pytest.approx(1e-12, rel=0.01)
-    assert phi == pytest.approx(0.8, abs=0.02)
-    assert mj == pytest.approx(0.4, abs=0.01)
+MID_SWEEP  = np.arange(0.0, 1.4001, 0.1)
+DTOP_SWEEP = np.arange(0.0, 2.6001, 0.1)
+
+
+@pytest.mark.parametrize("voltage, cconst, cj0, phi, mj", [
+    (MID_SWEEP, 300e-15, 600e-15, 0.70, 0.35),
+    (MID_SWEEP, 600e-15, 300e-15, 0.90, 0.45),
+    (DTOP_SWEEP, 5e-15, 90e-15, 0.65, 0.30),
+    (DTOP_SWEEP, 0.0, 1e-12, 0.80, 0.40),
+])
+def test_node_fit_recovers_constant_and_junction(voltage, cconst, cj0, phi, mj):
+    capacitance = characterise.node_cap(voltage, cconst, cj0, phi, mj)
+    fitted = characterise.fit_junction(voltage, capacitance)
+    assert fitted[0] == pytest.approx(cconst, abs=0.01 * cj0)
+    assert fitted[1] == pytest.approx(cj0, rel=0.01)
+    assert fitted[2] == pytest.approx(phi, abs=0.01)
+    assert fitted[3] == pytest.approx(mj, abs=0.005)
+
+
+def test_node_fit_between_grid_points():
+    capacitance = characterise.node_cap(MID_SWEEP, 150e-15, 80e-15, 0.655, 0.3325)
+    cconst, cj0, phi, mj = characterise.fit_junction(MID_SWEEP, capacitance)
+    assert cconst == pytest.approx(150e-15, rel=0.03)
+    assert cj0 == pytest.approx(80e-15, rel=0.05)
+    assert phi == pytest.approx(0.655, abs=0.03)
+    assert mj == pytest.approx(0.3325, abs=0.02)
+
+
+def test_negative_constant_is_floored():
+    shape = characterise.junction_cap(MID_SWEEP, 1.0, 0.70, 0.35)
+    capacitance = -50e-15 + 600e-15 * shape
+    weight = 1.0 / capacitance ** 2
+    constants, factors, _ = characterise._offset_fit(shape, capacitance, weight)
+    assert constants[0] == 0.0
+    assert factors[0] == pytest.approx(550e-15, rel=0.03)
+    assert characterise.fit_junction(MID_SWEEP, capacitance)[0] >= 0.0
+
+
+@pytest.mark.parametrize("cconst, cj0, phi, mj, parameter", [
+    (300e-15, 600e-15, 0.70, 1.30, "mj"),
+    (0.0, 600e-15, 6.00, 0.50, "phi"),
+    (100e-15, 600e-15, 0.05, 0.30, "phi"),
+])
+def test_node_fit_beyond_its_grid_is_refused(cconst, cj0, phi, mj, parameter):
+    capacitance = characterise.node_cap(MID_SWEEP, cconst, cj0, phi, mj)
+    with pytest.raises(Error, match=f"M1 {parameter} = .* ends on its grid"):
+        characterise.fit_junction(MID_SWEEP, capacitance, "M1")
+
+
+def echoed_nodes(cconst1, cconst2):
+    """Echo rows of both nodes, with overlaps that fall with bias as the
+    extracted core's do."""
+    mid = MID_SWEEP
+    dtop = DTOP_SWEEP
+    overlap_mid = (900e-15 - 80e-15 * mid, 180e-15 - 16e-15 * mid)
+    overlap_dtop = 180e-15 - 14e-15 * dtop
+    cmid = np.column_stack((mid, 64e-15 + overlap_mid[0] + overlap_mid[1]
+                            + characterise.node_cap(mid, cconst1, 580e-15, 0.62, 0.235),
+                            np.full_like(mid, 64e-15), *overlap_mid))
+    cdtop = np.column_stack((dtop, 64e-15 + overlap_dtop
+                             + characterise.node_cap(dtop, cconst2, 84e-15, 0.69, 0.295),
+                             np.full_like(dtop, 64e-15), overlap_dtop))
+    return cmid, cdtop
+
+
+def test_node_fits_take_the_overlaps_out_point_by_point():
+    cmid, cdtop = echoed_nodes(220e-15, 5e-15)
+    (cconst1, cj1, phi1, mj1), (cconst2, cj2, phi2, mj2) = characterise.node_fits(cmid, cdtop)
+    assert cconst1 == pytest.approx(220e-15, rel=0.01)
+    assert cj1 == pytest.approx(580e-15, rel=0.01)
+    assert (phi1, mj1) == pytest.approx((0.62, 0.235), abs=0.006)
+    assert cconst2 == pytest.approx(5e-15, abs=1e-15)
+    assert cj2 == pytest.approx(84e-15, rel=0.01)
+    assert (phi2, mj2) == pytest.approx((0.69, 0.295), abs=0.006)
+
+
+def test_node_fits_of_the_extracted_core():
+    rows = open(os.path.join(CASES, "model_capacitance.log")).read()
+    fits = characterise.node_fits(characterise.tagged(rows, "cmid", 5),
+                                  characterise.tagged(rows, "cdtop", 4))
+    (cconst1, cj1, phi1, mj1), (cconst2, cj2, phi2, mj2) = fits
+    assert cconst1 == pytest.approx(222e-15, rel=0.02)
+    assert cj1 == pytest.approx(587e-15, rel=0.02)
+    assert (phi1, mj1) == pytest.approx((0.62, 0.235), abs=0.006)
+    assert cconst2 == pytest.approx(0.0, abs=1e-15)
+    assert (phi2, mj2) == pytest.approx((0.69, 0.295), abs=0.006)
+
+
+def test_garbled_node_rows_are_refused():
+    rows = open(os.path.join(CASES, "model_capacitance_garbled.log")).read()
+    with pytest.raises(Error):
+        characterise.tagged(rows, "cdtop", 4)
+
+
+def test_node_rows_with_a_gap_are_refused():
+    cmid, cdtop = echoed_nodes(220e-15, 5e-15)
+    cmid[4, 3] = math.nan
+    with pytest.raises(Error):
+        characterise.node_fits(cmid, cdtop)
 
 
 def test_gate_fit_splits_overlap_and_channel():
@@ -292,6 +440,29 @@ def test_agreement_needs_the_transistor_points():
 def test_relative_needs_a_full_supply_point():
     with pytest.raises(model.BenchError):
         model.relative(entries([0, 0], [0, 0], (25.0, 50.0)))
+
+
+def test_model_card_carries_the_node_constants():
+    switch = {key: 1.0 for key in characterise.SWITCH_KEYS}
+    parameters = {"m1": dict(switch, cconst=222e-15), "m2": dict(switch, cconst=0.0),
+                  "core": {"cmutual": 64e-15, "cdrv": 850e-15, "cgtop": 21e-15}}
+    card = characterise.model_card(parameters)
+    assert ".param model_cmid    = 2.22e-13" in card
+    assert ".param model_cdtop   = 0\n" in card
+    assert "cconst" not in card
+
+
+def test_fit_on_a_grid_end_fails_the_bench(monkeypatch, capsys):
+    def characterised(*arguments):
+        characterise.inside("M1 mj", 0.945, characterise.MJ_GRID)
+    monkeypatch.setattr(characterise, "characterise", characterised)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "unused")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert model.main(["psat"]) == 1
+    captured = capsys.readouterr()
+    assert "M1 mj = 0.945 ends on its grid, 0.02 to 0.945" in captured.err
+    assert "=" not in captured.out
 
 
 def test_bench_without_its_environment_fails():

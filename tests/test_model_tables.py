@@ -14,11 +14,12 @@ sys.path.insert(0, os.path.join(ROOT, "doc"))
 import model_tables  # noqa: E402
 
 CARD = (".model pa_m1 pa_switch ron=0.3226 von=1.2 vth=0.498 kbody=0 vsub=0.06 alpha=1.9 "
-        "vcrit=0.1648 lambda=0.53 cj0=9.147e-13 phi=2.2 mj=0.945 covs=6.85e-13 covd=6.85e-13 "
+        "vcrit=0.1648 lambda=0.53 cj0=5.868e-13 phi=0.62 mj=0.235 covs=6.85e-13 covd=6.85e-13 "
         "cch=1.5e-12 roff=1e+06\n"
         ".model pa_m2 pa_switch ron=3.0 von=0.9 vth=0.4852 kbody=0.106 vsub=0.056 alpha=1.48 "
-        "vcrit=0.198 lambda=0.45 cj0=1.283e-13 phi=0.89 mj=0.945 covs=1.42e-13 covd=1.27e-13 "
+        "vcrit=0.198 lambda=0.45 cj0=8.418e-14 phi=0.69 mj=0.295 covs=1.42e-13 covd=1.27e-13 "
         "cch=3.13e-13 roff=1e+06\n"
+        ".param model_cmid    = 2.223e-13\n.param model_cdtop   = 0\n"
         ".param model_cmutual = 6.38e-14\n.param model_cdrv    = 9.74e-13\n"
         ".param model_cgtop   = 2.07e-14\n")
 SWEEP = ["line_err_db = 0.22", "phase_deg = 16.5", "line10_err_db = 0.95",
@@ -48,10 +49,10 @@ def fake_run(root, skip=None):
 def test_tables_carry_the_run_figures(tmp_path):
     fake_run(tmp_path)
     text = model_tables.build(str(tmp_path))
-    assert "0.3226" in text and "128.3" in text
+    assert "0.3226" in text and "84.18" in text and "222.3" in text
     assert "-0.131" in text
     assert "+0.357" in text
-    assert text.count("   * - ") == 1 + 27 + 1 + 5 + 1 + 5 + 1 + 5 + 1 + 10
+    assert text.count("   * - ") == 1 + 29 + 1 + 5 + 1 + 5 + 1 + 5 + 1 + 10
 
 
 @pytest.mark.parametrize("skip", ["spec/model/slow_cold/model_card.spice",
@@ -60,6 +61,14 @@ def test_tables_carry_the_run_figures(tmp_path):
 def test_missing_input_fails(tmp_path, skip):
     fake_run(tmp_path, skip)
     with pytest.raises((model_tables.TableError, OSError)):
+        model_tables.build(str(tmp_path))
+
+
+def test_card_without_a_node_constant_fails(tmp_path):
+    fake_run(tmp_path)
+    card = tmp_path / "spec" / "model" / "fast_cold" / "model_card.spice"
+    card.write_text(card.read_text().replace(".param model_cdtop   = 0\n", ""))
+    with pytest.raises(model_tables.TableError, match="model_cdtop"):
         model_tables.build(str(tmp_path))
 
 
