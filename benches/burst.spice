@@ -60,7 +60,6 @@ xpa     in     en      out     vdd12   vbot   vtop   0   pa_top
 rload   out    0       50
 
 .control
-save all @r.xpa.rwgnd[i]
 set wr_singlescale
 set wr_vecnames
 
@@ -118,6 +117,8 @@ foreach case 0 1 2 3
     set stop = 62.5n
   end
   reset
+* the ground wire's current is saved again after every reset
+  save all @r.xpa.rwgnd[i]
   tran 1p $stop 0 2p
 
   let vsrc  = v(src)

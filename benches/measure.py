@@ -739,6 +739,9 @@ def burst(folder):
     figures["im1_peak_ma"] = max(currents)
     figures["im1_hold_ma"] = CycleWindow(tables["sequence"], *FULL_CYCLES).mean(
         tables["sequence"]["im1"]) * 1e3
+    if figures["im1_hold_ma"] <= 0:
+        raise MeasureError(f"{tables['sequence'].path}: im1 averages "
+                           f"{figures['im1_hold_ma']:.6g} mA at full supply")
     figures.update(envelope_floor(tables["sequence"]))
     figures.update(wake(tables["wake"]))
     return figures

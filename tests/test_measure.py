@@ -979,6 +979,13 @@ def test_burst_m1_hold_mean_is_the_sequence_hold(tmp_path):
     assert abs(figures["im1_hold_ma"] - 120.0) < 1e-6
 
 
+def test_burst_refuses_m1_current_that_never_flows(tmp_path):
+    write_burst(tmp_path, sequence={"im1": lambda times: 0 * times})
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert "burst_sequence.dat" in result.stderr and "im1 averages" in result.stderr
+
+
 def test_burst_refuses_record_without_m1_current(tmp_path):
     write_burst(tmp_path)
     path = tmp_path / "burst_toggle.dat"
