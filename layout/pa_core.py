@@ -217,17 +217,19 @@ def tie(kind, x0, x1, y0):
 # -----------------------------------------------------------------------------
 Y_ROW = 0.0                        # inverter and M1 share one row
 X_PMOS = 0.0
-X_NMOS = X_PMOS + 56 * PITCH + 0.30 + 3.0
-X_GBOT = X_NMOS + 25 * PITCH + 0.30 + 0.5
+X_NMOS = X_PMOS + 68 * PITCH + 0.30 + 3.0
+X_GBOT = X_NMOS + 30 * PITCH + 0.30 + 0.5
 X_M1 = X_GBOT + 2.5
-M1_END = X_M1 + 180 * PITCH + 0.30
+M1_END = X_M1 + 216 * PITCH + 0.30
 M1_MID = (X_M1 + M1_END) / 2
 X_M2 = round((M1_MID - (36 * PITCH + 0.30) / 2) / 0.01) * 0.01
-Y_M2 = Y_ROW + 13.5
+Y_M2 = Y_ROW + 18.3                # intermediate band 4.8 um wider, M2 within LU.b of its tie
+MID_TOP = Y_M2 - 1.0
+GROUND_LOW = Y_ROW - 8.6
 M2_END = X_M2 + 36 * PITCH + 0.30
 X_GTOP = M2_END + 2.5
 X_CG = X_GTOP + 5.0
-Y_CG = 15.0
+Y_CG = MID_TOP + 2.5                # clear of the intermediate band
 CG = 31.6
 X_RG = M1_END + 3.0
 Y_RG = 2.0
@@ -235,9 +237,9 @@ Y_RG = 2.0
 # -----------------------------------------------------------------------------
 #  Last inverter
 # -----------------------------------------------------------------------------
-# MP1 as two 28-finger PCells, MN1 as one 25-finger PCell
-pmos_end = array("pmos", X_PMOS, Y_ROW, 2, 28, SPLIT)
-nmos_end = array("nmos", X_NMOS, Y_ROW, 1, 25, SPLIT)
+# MP1 as two 34-finger PCells, MN1 as one 30-finger PCell
+pmos_end = array("pmos", X_PMOS, Y_ROW, 2, 34, SPLIT)
+nmos_end = array("nmos", X_NMOS, Y_ROW, 1, 30, SPLIT)
 box("NWell", X_PMOS - 0.31, Y_ROW - 2.74, pmos_end + 0.31, Y_ROW + FINGER + 0.31)
 gate_bars(X_PMOS - 2.5, nmos_end, Y_ROW)
 gate_bus(X_PMOS - 2.5, X_PMOS - 0.5, Y_ROW, "Metal4")
@@ -254,9 +256,9 @@ for metal in ("Metal3", "Metal4", "Metal5"):
 # -----------------------------------------------------------------------------
 #  Bottom switch M1 and its gate bus
 # -----------------------------------------------------------------------------
-# Six 30-finger PCells share their outer source columns, so every finger
+# Six 36-finger PCells share their outer source columns, so every finger
 # sees the same column, stripe and band.
-array("nmos", X_M1, Y_ROW, 6, 30)
+array("nmos", X_M1, Y_ROW, 6, 36)
 gate_bars(X_GBOT, M1_END, Y_ROW)
 gate_bus(X_GBOT, X_GBOT + 2.0, Y_ROW, "Metal5")
 label("gbot", "Metal2", X_GBOT, Y_ROW + 1.0, X_GBOT + 2.0, Y_ROW + 3.0)
@@ -303,17 +305,17 @@ stack(X_RG + 0.02, Y_ROW - 3.0, X_RG + 2.6, Y_ROW - 1.0, "Metal2", "TopMetal1")
 box("TopMetal1", X_PMOS - 0.5, Y_ROW - 4.5, pmos_end, Y_ROW + 4.18)
 label("vdd12", "TopMetal1", X_PMOS - 0.5, Y_ROW - 4.5, pmos_end, Y_ROW - 2.5)
 
-box("TopMetal1", X_NMOS, Y_ROW - 4.5, X_RG + 4.0, Y_ROW + 4.18)
-box("TopMetal2", X_NMOS, Y_ROW - 4.5, X_RG + 4.0, Y_ROW + 2.0)
-cuts("TopVia2", X_NMOS + 0.5, Y_ROW - 4.0, X_RG + 3.5, Y_ROW + 1.5)
-label("vss", "TopMetal2", M1_MID - 5.0, Y_ROW - 4.5, M1_MID + 5.0, Y_ROW - 2.5)
+box("TopMetal1", X_NMOS, GROUND_LOW, X_RG + 4.0, Y_ROW + 4.18)
+box("TopMetal2", X_NMOS, GROUND_LOW, X_RG + 4.0, Y_ROW + 2.0)
+cuts("TopVia2", X_NMOS + 0.5, GROUND_LOW + 0.5, X_RG + 3.5, Y_ROW + 1.5)
+label("vss", "TopMetal2", M1_MID - 5.0, GROUND_LOW, M1_MID + 5.0, GROUND_LOW + 2.0)
 
-box("TopMetal1", X_M1, Y_ROW + 5.82, M1_END, Y_ROW + 12.5)
-box("TopMetal1", X_M2 - 0.5, Y_ROW + 12.5, M2_END + 0.5, Y_M2 + 4.18)
-box("TopMetal2", X_M1, Y_ROW + 7.0, M1_END, Y_ROW + 12.5)
-box("TopMetal2", X_M2 - 0.5, Y_ROW + 12.5, M2_END + 0.5, Y_M2 + 2.3)
+box("TopMetal1", X_M1, Y_ROW + 5.82, M1_END, MID_TOP)
+box("TopMetal1", X_M2 - 0.5, MID_TOP, M2_END + 0.5, Y_M2 + 4.18)
+box("TopMetal2", X_M1, Y_ROW + 7.0, M1_END, MID_TOP)
+box("TopMetal2", X_M2 - 0.5, MID_TOP, M2_END + 0.5, Y_M2 + 2.3)
 cuts("TopVia2", X_M1 + 0.5, Y_ROW + 7.5, M1_END - 0.5, Y_ROW + 12.0)
-label("mid", "TopMetal2", M1_END - 4.0, Y_ROW + 7.0, M1_END, Y_ROW + 12.5)
+label("mid", "TopMetal2", M1_END - 4.0, Y_ROW + 7.0, M1_END, MID_TOP)
 
 box("TopMetal1", X_M2 - 0.5, Y_M2 + 5.82, M2_END + 0.5, Y_M2 + 14.25)
 box("TopMetal2", X_M2 - 0.5, Y_M2 + 5.82, M2_END + 0.5, Y_M2 + 14.25)

@@ -7,13 +7,13 @@
 * -----------------------------------------------------------------------------
 *  Last inverter
 * -----------------------------------------------------------------------------
-XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=250u   l=0.13u  ng=25   $ 60 ps fall at ss 85 C against M1's Miller charge, extracted
-XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=560u   l=0.13u  ng=56   $ 68 ps rise into 3.6 pF of gate at ss 85 C, extracted
+XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=300u   l=0.13u  ng=30   $ 65 ps fall at ss 85 C against M1's Miller charge, extracted
+XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=680u   l=0.13u  ng=68   $ 67 ps rise into 4.3 pF of gate at ss 85 C, extracted
 
 * -----------------------------------------------------------------------------
 *  Switch pair
 * -----------------------------------------------------------------------------
-XM1   mid   gbot  vss    vss    sg13_lv_nmos  w=1800u  l=0.13u  ng=180  $ 0.44 ohm at ss 85 C (788 ohm um), 3.6 pF of gate
+XM1   mid   gbot  vss    vss    sg13_lv_nmos  w=2160u  l=0.13u  ng=216  $ 0.36 ohm at ss 85 C (788 ohm um), 4.3 pF of gate
 XM2   dtop  gtop  mid    vss    sg13_lv_nmos  w=360u   l=0.13u  ng=36   $ 0.29 pF of drain (0.81 fF/um) inside C2 = 0.44 pF
 
 * Cg from the top gate to ground sets how far gtop follows mid. The series

@@ -32,8 +32,8 @@ cwdtop   dtop  vss   20f      $ core to Lft and M_B, 100 um
 
 * Series resistance is the drawn strap's (layout script) plus 10 squares of
 * route, 0.011 ohm.
-rwmid    mid   midn  0.090    $ strap 0.079 ohm
+rwmid    mid   midn  0.065    $ strap 0.054 ohm
 rwdtop   dtop  dtopn 0.202    $ strap 0.191 ohm
-rwgnd    vssc  vss   0.057    $ strap 0.046 ohm
+rwgnd    vssc  vss   0.047    $ strap 0.036 ohm
 
 .ends pa_top
