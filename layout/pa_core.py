@@ -13,19 +13,22 @@
 #
 # Current densities are from the SG13G2 Process Specification, section 2.15
 # (Maximum Current Densities, 11 years at 105 C). They are electromigration
-# limits on the time-averaged current, so the mean M1 current of the drive
-# bench (53 mA at 105 % supplies, fast_cold) is held to them everywhere and
-# the peak (187 mA) is held to them on the bands as well.
+# limits on the time-averaged current, so the largest mean M1 current of the
+# drive and burst benches at 105 % supplies over the corners (64.5 mA,
+# fast_cold) is held to them everywhere, and the largest peak (331 mA, the
+# turn-on spike of the burst bench's en-falling run at fast_cold, against
+# 242 mA settled) is held to them on the bands as well.
 #
-#   per finger         53 mA / 180 = 0.29 mA mean, 187 mA / 180 = 1.04 mA peak
-#   column (2 fingers) 0.59 mA mean, 2.08 mA peak
+#   per finger         64.5 mA / 216 = 0.30 mA mean, 331 mA / 216 = 1.53 mA peak
+#   column (2 fingers) 0.60 mA mean, 3.06 mA peak
 #   contacts           29 per column x 0.3 mA          = 8.7 mA
 #   Via1, Via2         12 per column x 0.4 mA          = 4.8 mA each
-#   column Metal1      0.21 um, half the column current = 0.29 mA of 0.36 mA
-#   Via3, Via4         2304 per M1 stripe x 0.4 mA     = 922 mA
-#   TopVia1            432 per M1 stripe x 1.4 mA      = 605 mA
-#   ground band        TopMetal1 8.68 um x 15 + TopMetal2 6.5 um x 16 = 234 mA
-#   intermediate band  TopMetal1 6.68 um x 15 + TopMetal2 5.5 um x 16 = 188 mA
+#   column Metal1      0.21 um, half the column current = 0.30 mA of 0.36 mA
+#   Via3, Via4         2760 per M1 stripe x 0.4 mA     = 1104 mA
+#   TopVia1            520 per M1 stripe x 1.4 mA      = 728 mA
+#   ground band        TopMetal1 12.78 um x 15 + TopMetal2 10.6 um x 16 = 361 mA
+#   intermediate band  TopMetal1 11.48 um x 15 + TopMetal2 10.3 um x 16 = 337 mA
+#   TopVia2            345 (ground) and 280 (intermediate) x 10 mA, 2800 mA and more
 #
 # Series resistance of the straps uses the typical values of the SG13G2
 # Process Specification, sections 2.13 (Metal1 110, Metal2 to Metal5 88,
@@ -35,18 +38,18 @@
 # is on TopMetal2. Current enters a band evenly along the array, so a band
 # fed from one end counts a third of its end-to-end resistance.
 #
-#   rwmid   columns 0.25 / 90                            2.8 mohm
-#           Via1, Via2 9 / 1080 each                    16.7
-#           Via3, Via4 9 / 2304 each                     7.8
-#           TopVia1 2.2 / 432                            5.1
-#           band, 92.1 um / (6.68 / 0.018 + 5.5 / 0.011) / 3   35.2
-#           TopVia2 1.1 / 94                            11.7
-#           total                                       79 mohm
-#   rwgnd   columns to TopVia1 as rwmid (91 columns)    32.0 mohm
-#           band fed from its middle, two halves of 46 um,
-#           46 / (8.68 / 0.018 + 6.5 / 0.011) / 3 / 2     7.2
-#           TopVia2 1.1 / 174                            6.3
-#           total                                       46 mohm
+#   rwmid   columns 0.25 / 108                           2.3 mohm
+#           Via1, Via2 9 / 1296 each                    13.9
+#           Via3, Via4 9 / 2760 each                     6.5
+#           TopVia1 2.2 / 520                            4.2
+#           band, 110.5 um / (11.48 / 0.018 + 10.3 / 0.011) / 3   23.4
+#           TopVia2 1.1 / 280                            3.9
+#           total                                       54 mohm
+#   rwgnd   columns to TopVia1 as rwmid (109 columns)   26.8 mohm
+#           band fed from its middle, two halves of 55 um,
+#           55.2 / (12.78 / 0.018 + 10.6 / 0.011) / 3 / 2   5.5
+#           TopVia2 1.1 / 345                            3.2
+#           total                                       36 mohm
 #   rwdtop  columns 0.25 / 18                           13.9 mohm
 #           Via1, Via2 9 / 216 each                     83.3
 #           Via3, Via4 9 / 468 each                     38.5
