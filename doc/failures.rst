@@ -360,3 +360,130 @@ A 40 um header on the divider dropped the top gate by 8 mV at slow_hot_bcs
 and cost 0.07 dB of output power at 95 % supplies. The header is in series
 with the whole divider, so the gate falls by 0.75 of the header's drop. A
 160 um header leaves 2 mV (drive bench, slow_hot_bcs, scratch runs).
+
+7.6 Top gate parked under a swinging drain
+------------------------------------------
+When en fell with the carrier running and both supplies at 105 %, pa_bias's
+en inverter pulled gtop to ground in about 2 ns while the NAND still passed
+the carrier for about 11 ns through its enable filter. M2's gate-drain
+voltage rose from 1.008 V settled to 1.261 V at fast_cold, and the largest
+pair reached 1.319 V (burst bench, fall run, extracted core). The park
+signal is now a NOR of en and a delayed copy of en low. The delay is 32
+kohm of rppd into 1 pF of cap_cmim, so it tracks the enable filter's own
+passives, and gtop is parked 21 to 33 ns after en falls, once the drive has
+stopped (8 to 11 ns) and the output has rung down. en high empties the
+delay in under 1 ns, so en rising still lifts gtop at once and a short en
+low leaves gtop at its bias. M2's gate-drain peak in the fall run is now
+1.014 V at fast_cold, and the fall and toggle runs stress no pair more than
+the settled burst does (burst bench, five corners, scratch runs).
+
+8 Margin
+========
+
+The aims of this section are design targets beyond the specification's
+limits, ranked so that each gives way only to those above it: output power
+of at least 8.5 dBm at every corner with 95 % supplies, every stress pair at
+most 1.29 V, phase movement at most 18 deg, drain efficiency of at least 55 %
+at tt, M2 turning on under 0.3 V at tt, and total DC power of at most 42 mW
+at tt. Every figure below is from the drive or amlin bench on the extracted
+core with the other blocks as schematics, in scratch runs unless a signoff
+run is named.
+
+8.1 Output power on the per-finger netlist
+------------------------------------------
+Once the sign-off netlist agreed with the per-finger one (note 4.4), the
+output power at slow_hot_bcs with 95 % supplies was 7.867 dBm, under the
+8 dBm row, and the phase movement at slow_cold was 20.9 deg, over the
+20 deg row. Three steps brought both back.
+
+1. The drain loads were lowered from 11 and 103 ohm to 6.5 and 67 ohm, with
+   the feeds, trims and matches solved again for equal tuning. This gave
+   8.588 dBm and 14.9 deg, but the drain efficiency at tt fell from 53 to
+   45.6 %, total DC power rose to 43.1 mW, and M1's mean current at fast_cold
+   with 105 % supplies rose by 37 % to 71.5 mA. Half of each column's
+   current then ran in 0.21 um of Metal1 at 0.40 mA, over the 0.36 mA that
+   the SG13G2 Process Specification, section 2.15, allows. Loads of 0.75
+   and 0.65 of the old ones gave only 8.354 and 8.518 dBm, because more than
+   half of the drain power that a lower load adds is lost in M1 and the
+   Q = 15 inductors.
+2. M1 and the last inverter were widened by 1.2, to 216 and 30 plus 68
+   fingers. On the 6.5 and 67 ohm loads this gave 8.893 dBm and 46.8 % at
+   tt, for 3.5 mW more predriver power and 0.8 ps more gate edge.
+3. The loads were raised again to 8.8 and 70 ohm. The top match's series
+   inductor was cut from the 12 nH that balances the two branches' spread to
+   6 nH, which holds M_A within +6 and -7 % at the capacitor corners, and the
+   mid trim was raised to 1.35 times C1. The first is worth 0.12 dB at
+   slow_hot_bcs and the second lowers the phase movement at slow_cold from
+   19.4 to 18.2 deg, because M1's gate drive feeds through to mid at a level
+   that does not follow the supplies. R2 at 70 ohm rather than 82 ohm gives
+   another 0.4 deg. The result is 8.644 dBm at slow_hot_bcs, 51.9 % and
+   43.2 mW at tt, and 17.6 deg at slow_cold. Loads of 9.35 and 87.6 ohm gave
+   only 8.547 dBm.
+
+8.2 Stress pairs at 1.29 V (aim missed)
+---------------------------------------
+Every pair that the network sets stays at or under 1.20 V at fast_cold with
+105 % supplies, but the gate pairs do not reach the aim. M1's gate-source
+peak is 1.292 V and the last inverter's gate-drain peak 1.311 V settled and
+1.317 V when en rises with the carrier running, because drv overshoots the
+1.26 V rail by about 40 mV while mid's fall pulls gbot below ground. Three
+attempts were recorded on the predriver, each at fast_cold with 105 %
+supplies.
+
+1. The rail bank at half its size gave 1.320 V on the last inverter, and at
+   full size 1.315 V (the bank is recorded against this pair in the
+   datasheet's area table).
+2. The rail bank at twice its size, 608 pF direct and 1216 pF damped, gave
+   1.312 V for another 0.6 mm^2.
+3. A 10 ohm rppd between the predriver and the last inverter gave 1.307 V
+   and 1.290 V on M1's gate, but slowed the bottom gate's edge by 7 ps at
+   fast_cold, which the 70 ps edge row cannot afford at the slow corners.
+
+None was kept. The best figure is 1.307 V, and the kept design reads
+1.311 V settled.
+
+8.3 Drain efficiency at tt (aim missed)
+---------------------------------------
+The kept design gives 51.9 % at tt with nominal supplies, against the 55 %
+aim and 53.3 % before the loads were lowered. Three attempts around it were
+recorded. A mid trim of 1.5 times C1 gave 52.0 % but cost 0.07 dB at
+slow_hot_bcs and brought the bottom gate's edge to 68.2 ps. Shunt trims at
+1.10 and 1.15 times C1 and C2 gave 51.0 %, and R2 at 60 ohm gave 51.2 %.
+M1's conduction and the feed inductors take the rest. The bottom feed loses
+0.8 mW of DC and 0.85 mW of ripple at tt and is within 4 % of its loss
+minimum, so the aim gives way to output power.
+
+8.4 Zero-voltage turn-on of M2 (aim missed)
+-------------------------------------------
+M2 turns on with 0.73 V across it at tt in the kept design. A top trim of
+0.35 pF, the node at C2 alone, brought it to 0.24 V but cost 0.9 points of
+drain efficiency, and 0.71 pF gave 0.80 V with 0.7 points less. On the
+6.5 and 67 ohm loads a 0.38 pF trim gave 0.48 V for 0.2 points. Drain
+efficiency ranks above this aim, so the trim stays at 1.36 times C2.
+
+8.5 Total DC power at tt (aim missed)
+-------------------------------------
+The kept design draws 43.2 mW at tt, of which the predriver takes 24.6 mW
+for the wider M1's gate charge. A mid trim of 1.5 times C1 gave 42.9 mW, a
+top feed of 4.2 nH gave 42.9 mW on the 6.5 and 67 ohm loads, and a top trim
+of 0.71 pF gave 43.0 mW, each with less drain efficiency, which ranks above
+this aim.
+
+8.6 Tracking bias of the top gate on the pair
+---------------------------------------------
+One attempt was recorded with a bias that follows the envelope: a 100 um
+sg13_lv_nmos replica of M2, diode-connected with its source on vbot, fed
+300 uA through 1 kohm of rppd from the header, with 0.4 kohm in series, so
+gtop sits at vbot plus the replica's gate-source voltage plus 0.12 V. A
+first cut at 30 uA took 35 ns to charge its node, and without an R-C
+between the replica and gtop the diode rectified gtop's ripple and pulled
+its mean from 0.9 to 0.63 V. With 2 pF at the replica and 1 kohm to gtop it
+settled. On the kept design the supply currents then scale better (vtop's
+current rises from 5.7 to 9.3 mA from 25 to 100 % at tt, where the divider
+gives 10.2 and 9.5 mA) and the line improves at slow_cold from 0.38 to 0.10 dB, but the
+phase movement grows from 16.4 to 17.5 deg at tt and from 17.6 to 19.4 deg
+at slow_cold, over the 18 deg aim, and M2's least gate-source voltage at
+25 % is still 0.54 V at tt, above its threshold. The replica follows vbot
+with a slope of one, where about 1.3 is needed, and M2's overdrive at low
+supply falls. The divider stays on the pair. The variants need a tracking
+bias, and this attempt records what it costs here.
