@@ -15,6 +15,10 @@ added L1 to L5, and a review of the verification plan added V1 to V4. A
 review of the signed-off design, with scratch runs of burst start, an input
 held at the rail, a sine input, load mismatch and the per-finger extraction,
 added D1 to D7, and a review of the plan's later sections added P1 to P5.
+A review of the burst landing, with scratch runs of en falling and toggling,
+the output at zero supply and the per-finger extraction, added B1 to B4, and
+a review of the plan for a third device and a second antenna path added T1
+to T4.
 
 2 Findings
 ==========
@@ -291,21 +295,29 @@ that covers it.
        the stated current, and [[fault]] gtop_pulldown_on_en.
    * - D4
      - At slow_hot_bcs with 95 % supplies the project's merged extraction
-       gives 8.13 dBm and signoff's per-finger extraction 7.91 dBm, under
+       gave 8.13 dBm and signoff's per-finger extraction 7.91 dBm, under
        the pout row.
      - serious
-     - None yet. The cause (finger merging against the kit's pre_layout) is
-       not traced, and the sign-off netlist is still the merged one. The
-       item stands in signoff/pending.
-     - signoff/pending (per_finger_netlist).
+     - The kit divides the outer fringe capacitance by ng, and its default
+       pre_layout = 1 adds overlap that the extraction already holds
+       (Design failures and their fixes, note 4.4). The project's netlist
+       now writes each array as m copies of one finger with pre_layout = 0,
+       and agrees with the per-finger netlist to 0.1 mdB and 0.01 ps. The
+       loads were lowered and M1 widened until every row held on it
+       (section 8.1 of the same document).
+     - make compare (Netlist comparison), and every transistor row of
+       signoff run signoff/pa.toml --release, 8.69 dBm at slow_hot_bcs.
    * - D5
-     - The model's junction grading mj ends on its grid edge at every corner,
-       M1's alpha at the slow corners, and the fit puts constant wiring
-       capacitance into the junction's shape.
+     - The model's junction grading mj ended on its grid edge at every
+       corner, M1's alpha at the slow corners, and the fit put constant
+       wiring capacitance into the junction's shape.
      - minor
-     - None yet. The constant-plus-junction fit and an error on a grid-edge
-       fit stand in signoff/pending.
-     - signoff/pending (model_fit_grid).
+     - Each node is fitted as a constant plus a junction term, with M1's
+       bias-dependent gate-drain overlap taken out point by point, which
+       was what bent mj. A fitted parameter on its grid's edge fails the
+       model bench. mj is now 0.215 to 0.305 and phi 0.51 to 0.80 V.
+     - tests/test_model.py (known constant, grid edge), model and
+       model_psat benches at every corner.
    * - D6
      - The model's gate is a trapezoid, so the planted quarter inverter moves
        only the transistor side of model_psat.
@@ -355,6 +367,85 @@ that covers it.
        which lifts M1's peak to about 214 mA against a 188 mA intermediate
        band, and every margin aim could not hold at once.
      - moderate
-     - The aims are ranked, and the bands are to be widened before the loads
-       are lowered. Neither the redesign nor the wider bands are built yet.
-     - signoff/pending (metal_bands).
+     - The aims are ranked. The intermediate and ground bands now carry
+       337 and 361 mA, above the largest peak of the drive and burst
+       benches (331 mA, en falling at fast_cold), and M1's mean of 64.5 mA
+       is held on every column, contact and via (layout/pa_core.py).
+     - drive and burst benches' M1 current figures at every corner at
+       105 %, against the layout script's stated capacities.
+   * - B1
+     - en falling with the carrier running and the supplies at 105 % parked
+       the top gate in about 2 ns while the NAND passed the carrier for
+       about 11 ns. M2's gate-drain voltage rose from 1.008 to 1.261 V at
+       fast_cold. No bench ran this edge.
+     - serious
+     - The park signal is a NOR of en and a copy of en low delayed by 32
+       kohm and 1 pF, so gtop parks 21 to 33 ns after en falls, once the
+       drive has stopped and the drains have rung down, while en rising
+       lifts it at once. M2's gate-drain peak in that run is now 1.007 V.
+     - burst bench runs fall and toggle (en low for 12 cycles), rows
+       burst_stress and burst_bulk at every corner at 105 %.
+   * - B2
+     - With the carrier running and both drain supplies at zero the output
+       stays about 20 dB under full output, because the gate drive feeds
+       through M1's gate-drain capacitance.
+     - moderate
+     - Stated in the datasheet as the envelope's floor beside the model's
+       10 % line: -9.8 dBm at fast_cold and -10.2 dBm at tt, 19.3 to
+       20.4 dB under full output. The wider M1 raised it, and the stretch
+       row model_line10 is now missed at all five corners.
+     - burst bench, floor_dbm and floor_db at every corner.
+   * - B3
+     - The predriver's rail bank (912 pF, about 0.6 mm^2) is eighty times
+       the drawn core, sized by the last inverter's margin with no run at
+       another size.
+     - minor
+     - The datasheet states every block's area, and the bank is recorded
+       against the last inverter's largest pair: 1.320 V at half size,
+       1.315 V at full size and 1.312 V at twice the size.
+     - drive bench, project row inverter_stress; doc/areas.py.
+   * - B4
+     - Margins of millivolts, the per-finger netlist under the pout row, and
+       the gate-bar layout fault caught at one corner by 0.3 ps.
+     - moderate
+     - Output power now stands 0.69 dB above its row on the per-finger
+       netlist. The gate pairs stay near 1.31 V at fast_cold, set by drv's
+       overshoot of the 1.26 V rail, and three predriver attempts are
+       recorded (Design failures and their fixes, section 8.2). The
+       gate-bar fault is caught at slow_hot_bcs and slow_hot, by 1.38 and
+       0.90 ps, against 0.3 ps at one corner before.
+     - README's margin table; [[fault]] entries of signoff/pa.toml.
+   * - T1
+     - M2's least gate-source voltage is 0.67 to 0.74 V at 25 % and 0.55 to
+       0.61 V at 50 % supply, above its threshold, so M2 never turns off
+       there. The combined output hides it, but a third device or a second
+       antenna port would not.
+     - serious
+     - The pair keeps its divider. One tracking bias was recorded on the
+       pair, a replica of M2 on vbot: the supply currents then scale with
+       the supply, but the phase movement grew to 19.4 deg at slow_cold,
+       because the replica follows vbot with a slope of one. The variants
+       need a bias that tracks with a larger slope.
+     - amlin bench (vgs_top_min_v at each point, every corner); Design
+       failures and their fixes, note 8.6. The variants are not built.
+   * - T2
+     - M3's isolation junctions span M3 and take about 0.25 pF from n2, so
+       n2 would peak near 2.45 V and M2's gate-drain near 1.5 V.
+     - serious
+     - None yet. The three-device variant is not built, and stands in
+       signoff/pending.
+     - signoff/pending (pa3, pa3_core).
+   * - T3
+     - A third branch's current passes through M1 and M2, raising M1's
+       mean to about 62 mA and M2's to 18 mA.
+     - serious
+     - None yet. The three-device variant is not built. The pair's metal is
+       now sized for 64.5 mA mean and 331 mA peak in M1.
+     - signoff/pending (pa3).
+   * - T4
+     - An open or shorted antenna port leaves its drain with no resistive
+       load, and a shunt-inductor section would put M2's gate-drain over
+       1.5 V.
+     - serious
+     - None yet. The second-antenna variant is not built.
+     - signoff/pending (pa_dual).
