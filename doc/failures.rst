@@ -487,3 +487,17 @@ at slow_cold, over the 18 deg aim, and M2's least gate-source voltage at
 with a slope of one, where about 1.3 is needed, and M2's overdrive at low
 supply falls. The divider stays on the pair. The variants need a tracking
 bias, and this attempt records what it costs here.
+
+8.7 Phase movement at 18 deg (aim missed)
+-----------------------------------------
+The kept design moves the output phase by 18.68 deg at slow_hot_bcs, 17.57
+deg at slow_cold and 16.45 deg at tt (release run of signoff/pa.toml). The
+retune of 8.1 was judged at slow_cold and tt, and slow_hot_bcs was first run
+in the release run. The levers were recorded at slow_cold: the mid trim from
+1.21 to 1.35 times C1 gave 19.4 to 18.2 deg, R2 from 82 to 70 ohm another
+0.4 deg, and the top match's series inductor from 12 to 6 nH 0.7 deg. At
+slow_hot_bcs a mid trim of 1.5 times C1 (5.6 pF) gave 17.85 deg, but the
+output power there fell from 8.69 to 8.62 dBm and the bottom gate's edge
+rose from 67.8 to 69.0 ps, 1.0 ps under its 70 ps row, so it was not kept.
+The tracking bias of 8.6 made the phase movement larger. The best figure
+that keeps every row's margin is 18.68 deg.

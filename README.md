@@ -35,86 +35,109 @@ The table below gives the worst value of each row over the five corners of
 signoff/pa.toml (typical, slow hot, slow cold, fast cold and slow hot with bcs
 passives). Every figure comes from the run `signoff run signoff/pa.toml
 --release` on this machine. The transistor rows ran with pa_core as its
-extracted layout (capacitance only) and the predriver, bias divider and load
-networks as schematics, which is how the design is built (only the core is
-drawn). The model rows ran on the Verilog-A switch model, characterised at
-each corner from the extracted core. signoff labels every row "met on the
-schematic" because three of the four blocks are schematics. The drain
-supplies are 0.32 V and 0.64 V, scaled as each row states.
+extracted layout (capacitance only, each finger array as m copies of one
+finger, which simulates exactly as signoff's own per-finger extraction) and
+the predriver, bias divider and load networks as schematics, which is how the
+design is built (only the core is drawn). The model rows ran on the Verilog-A
+switch model, characterised at each corner from the extracted core. signoff
+labels every row "met on the schematic" because three of the four blocks are
+schematics. The drain supplies are 0.32 V and 0.64 V, scaled as each row
+states.
 
 | Row | Condition | Worst | Corner | Limit | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Output power | both supplies at 95 % | 8.10 dBm | slow_hot_bcs | at least 8 dBm | 0.10 dB | extracted core |
-| Drain efficiency | nominal supplies | 50.6 % | slow_hot | at least 30 % | 20.6 points | extracted core |
-| Drain efficiency, 10 mismatch samples | nominal supplies | 53.2 % | tt | at least 30 % | 23.2 points | extracted core |
-| Drain efficiency, stretch | nominal supplies, tt | 53.4 % | tt | at least 40 % | 13.4 points | extracted core |
-| Total DC power, predriver included | nominal supplies | 37.6 mW | tt | at most 50 mW | 12.4 mW | extracted core |
-| Peak Vgs of M1, from rest | both supplies at 105 % | 1.299 V | fast_cold | at most 1.32 V | 21 mV | extracted core |
-| Peak Vgd of M1, from rest | both supplies at 105 % | 1.299 V | fast_cold | at most 1.32 V | 21 mV | extracted core |
-| Peak Vds of M1, from rest | both supplies at 105 % | 0.981 V | fast_cold | at most 1.32 V | 339 mV | extracted core |
-| Peak Vgs of M2, from rest | both supplies at 105 % | 1.009 V | fast_cold | at most 1.32 V | 311 mV | extracted core |
-| Peak Vgd of M2, from rest | both supplies at 105 % | 1.008 V | fast_cold | at most 1.32 V | 312 mV | extracted core |
-| Peak Vgd of M2, 10 mismatch samples | both supplies at 105 % | 0.953 V | tt | at most 1.32 V | 367 mV | extracted core |
-| Peak Vds of M2, from rest | both supplies at 105 % | 1.200 V | fast_cold | at most 1.32 V | 120 mV | extracted core |
-| Peak drain or source to bulk, from rest | both supplies at 105 % | 2.02 V | fast_cold | at most 2.7 V | 0.68 V | extracted core |
-| Amplitude line, 25 to 100 % | four points | 0.120 dB | slow_cold | at most 1 dB | 0.88 dB | extracted core |
-| Phase movement, 25 to 100 % | four points | 19.6 deg | slow_cold | at most 20 deg | 0.4 deg | extracted core |
-| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0042 | slow_cold | above 1 | 0.0042 | extracted core |
-| Swing with no drive, output open | rails ramped from zero | 0.13 mV | slow_hot | at most 1 mV | 0.87 mV | extracted core |
-| Output step, supplies 50 to 100 % | whole circuit | 5.85 to 6.21 dB | all corners | 4.02 to 8.02 dB | 1.81 dB | extracted core |
-| Model amplitude line, 25 to 100 % | 2.5 % steps | 0.234 dB | fast_cold | at most 1 dB | 0.77 dB | model |
-| Model phase movement, 25 to 100 % | 2.5 % steps | 19.0 deg | slow_cold | at most 20 deg | 1.0 deg | model |
-| Model amplitude line, 10 to 100 %, stretch | 2.5 % steps | 1.128 dB | slow_hot_bcs | at most 1 dB | missed by 0.13 dB | model |
-| Model against transistors, saturated power | corner's supplies | 0.247 dB | slow_hot | at most 0.5 dB | 0.25 dB | model and extracted core |
-| Model against transistors at the amlin points (project row) | 25, 50, 75, 100 % | 0.247 dB | slow_hot | at most 0.5 dB | 0.25 dB | model and extracted core |
-| Model phase against transistors (project row) | 25, 50, 75 % | 0.58 deg | slow_hot_bcs | at most 5 deg | 4.4 deg | model and extracted core |
-| Bottom gate edge, 10 to 90 % (project row) | corner's supplies | 67.1 ps | slow_hot_bcs | at most 70 ps | 2.9 ps | extracted core |
-| Bottom gate duty cycle (project row) | corner's supplies | 49.0 to 52.0 % | all corners | 47 to 53 % | 0.97 points | extracted core |
-| Last inverter, largest pair (project row) | both supplies at 105 % | 1.312 V | fast_cold | at most 1.32 V | 8 mV | extracted core |
-| Predriver's last stage, largest pair (project row) | both supplies at 105 % | 1.300 V | fast_cold | at most 1.32 V | 20 mV | extracted core |
-| Park current, en low (project row) | pad low, at the rail or driven, 100 and 105 % | 0.32 uA | slow_hot_bcs | at most 5 uA | 4.68 uA | extracted core |
+| Output power | both supplies at 95 % | 8.69 dBm | slow_hot_bcs | at least 8 dBm | 0.69 dB | extracted core |
+| Drain efficiency | nominal supplies | 47.9 % | slow_hot | at least 30 % | 17.9 points | extracted core |
+| Drain efficiency, 10 mismatch samples | nominal supplies | 52.2 % | tt | at least 30 % | 22.2 points | extracted core |
+| Drain efficiency, stretch | nominal supplies, tt | 52.3 % | tt | at least 40 % | 12.3 points | extracted core |
+| Total DC power, predriver included | nominal supplies | 43.5 mW | tt | at most 50 mW | 6.5 mW | extracted core |
+| Peak Vgs of M1, from rest | both supplies at 105 % | 1.292 V | fast_cold | at most 1.32 V | 28 mV | extracted core |
+| Peak Vgd of M1, from rest | both supplies at 105 % | 1.292 V | fast_cold | at most 1.32 V | 28 mV | extracted core |
+| Peak Vds of M1, from rest | both supplies at 105 % | 0.899 V | fast_cold | at most 1.32 V | 421 mV | extracted core |
+| Peak Vgs of M2, from rest | both supplies at 105 % | 1.007 V | fast_cold | at most 1.32 V | 313 mV | extracted core |
+| Peak Vgd of M2, from rest | both supplies at 105 % | 1.006 V | fast_cold | at most 1.32 V | 314 mV | extracted core |
+| Peak Vgd of M2, 10 mismatch samples | both supplies at 105 % | 0.951 V | tt | at most 1.32 V | 369 mV | extracted core |
+| Peak Vds of M2, from rest | both supplies at 105 % | 1.070 V | fast_cold | at most 1.32 V | 250 mV | extracted core |
+| Peak drain or source to bulk, from rest | both supplies at 105 % | 1.89 V | fast_cold | at most 2.7 V | 0.81 V | extracted core |
+| Amplitude line, 25 to 100 % | four points | 0.377 dB | slow_cold | at most 1 dB | 0.62 dB | extracted core |
+| Phase movement, 25 to 100 % | four points | 18.7 deg | slow_hot_bcs | at most 20 deg | 1.3 deg | extracted core |
+| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0044 | slow_cold | above 1 | 0.0044 | extracted core |
+| Swing with no drive, output open | rails ramped from zero | 0.14 mV | slow_hot | at most 1 mV | 0.86 mV | extracted core |
+| Output step, supplies 50 to 100 % | whole circuit | 5.43 to 6.15 dB | all corners | 4.02 to 8.02 dB | 1.41 dB | extracted core |
+| Model amplitude line, 25 to 100 % | 2.5 % steps | 0.261 dB | slow_cold | at most 1 dB | 0.74 dB | model |
+| Model phase movement, 25 to 100 % | 2.5 % steps | 18.6 deg | slow_hot_bcs | at most 20 deg | 1.4 deg | model |
+| Model amplitude line, 10 to 100 %, stretch | 2.5 % steps | 1.332 dB | slow_cold | at most 1 dB | missed by 0.33 dB | model |
+| Model against transistors, saturated power | corner's supplies | 0.390 dB | slow_hot | at most 0.5 dB | 0.11 dB | model and extracted core |
+| Model against transistors at the amlin points (project row) | 25, 50, 75, 100 % | 0.390 dB | slow_hot | at most 0.5 dB | 0.11 dB | model and extracted core |
+| Model phase against transistors (project row) | 25, 50, 75 % | 0.63 deg | fast_cold | at most 5 deg | 4.4 deg | model and extracted core |
+| Bottom gate edge, 10 to 90 % (project row) | corner's supplies | 67.8 ps | slow_hot_bcs | at most 70 ps | 2.2 ps | extracted core |
+| Bottom gate duty cycle (project row) | corner's supplies | 48.6 to 51.6 % | all corners | 47 to 53 % | 1.35 points | extracted core |
+| Last inverter, largest pair (project row) | both supplies at 105 % | 1.311 V | fast_cold | at most 1.32 V | 9 mV | extracted core |
+| Predriver's last stage, largest pair (project row) | both supplies at 105 % | 1.301 V | fast_cold | at most 1.32 V | 19 mV | extracted core |
+| Park current, en low (project row) | pad low, at the rail or driven, 100 and 105 % | 0.34 uA | slow_hot_bcs | at most 5 uA | 4.66 uA | extracted core |
 | Largest pair in park (project row) | as above | 1.263 V | fast_cold | at most 1.32 V | 57 mV | extracted core |
-| Largest pair, burst sequence and wake (project row) | both supplies at 105 % | 1.317 V | fast_cold | at most 1.32 V | 3 mV | extracted core |
-| Drain to bulk, burst sequence and wake (project row) | both supplies at 105 % | 2.02 V | fast_cold | at most 2.7 V | 0.68 V | extracted core |
-| Wake time, en to settled output and top gate (project row) | carrier running, 105 % | 15.7 ns | slow_cold | at most 50 ns | 34.3 ns | extracted core |
-| Largest pair, carrier start with supplies up (project row) | both supplies at 105 % | 1.312 V | fast_cold | at most 1.32 V | 8 mV | extracted core |
-| Drain to bulk, carrier start (project row) | both supplies at 105 % | 1.99 V | fast_cold | at most 2.7 V | 0.71 V | extracted core |
+| Largest pair, burst sequence, wake, en falling and en toggling (project row) | both supplies at 105 % | 1.317 V | fast_cold | at most 1.32 V | 3 mV | extracted core |
+| Drain to bulk, the same runs (project row) | both supplies at 105 % | 1.89 V | fast_cold | at most 2.7 V | 0.81 V | extracted core |
+| Wake time, en to settled output and top gate (project row) | carrier running, 105 % | 15.6 ns | slow_cold | at most 50 ns | 34.4 ns | extracted core |
+| Largest pair, carrier start with supplies up (project row) | both supplies at 105 % | 1.313 V | fast_cold | at most 1.32 V | 7 mV | extracted core |
+| Drain to bulk, carrier start (project row) | both supplies at 105 % | 1.88 V | fast_cold | at most 2.7 V | 0.82 V | extracted core |
 
 Every stress figure is the largest over the whole run from rest: the drive
 bench starts parked and runs the burst sequence (en, carrier, both drain
-supplies ramped from zero in 20 ns) before its settled cycles.
+supplies ramped from zero in 20 ns) before its settled cycles, and the burst
+bench adds en falling and en low for 12 carrier cycles with the carrier
+running and the supplies up.
 
-At tt with nominal supplies the output is 9.16 dBm with 53.4 % drain
-efficiency, the predriver takes 22.1 mW, and the second and third harmonics
-are at -21.0 and -37.9 dBc (drive bench, extracted core). The datasheet,
-doc/datasheet.rst, holds every row with its margin, the model's parameters
-and agreement at each corner, the typical curves and the layout.
+At tt with nominal supplies the output is 9.88 dBm with 52.3 % drain
+efficiency, the predriver takes 24.9 mW, and the second and third harmonics
+are at -22.4 and -38.8 dBc (drive bench, extracted core). With the carrier
+running and both drain supplies at zero the output is -10.2 dBm at tt, 20.4
+dB under full output (burst bench). The datasheet, doc/datasheet.rst, holds
+every row with its margin, the model's parameters and agreement at each
+corner, the typical curves, the block areas and the layout.
+
+The netlist that signs off agrees with signoff's per-finger extraction of the
+same GDS to 0.1 mdB of output power and 0.01 ps of gate edge at slow_hot_bcs
+with 95 % supplies (`make compare` writes doc/netlist_comparison.rst).
+
+### Design aims
+
+Beyond the limits the design has six ranked aims, each of which gives way
+only to those above it. None is a gate. The table gives each aim's release
+figure. Every missed aim has three or more recorded attempts in
+doc/failures.rst, section 8.
+
+| Order | Aim | Figure | Where | State |
+|---|---|---|---|---|
+| 1 | Output power at least 8.5 dBm, 95 % supplies, every corner | 8.69 dBm | slow_hot_bcs | met |
+| 2 | Every stress pair at most 1.29 V | 1.317 V (last inverter at wake), 1.292 V (M1's gate); at most 1.07 V on every pair the networks set | fast_cold, 105 % | missed, 8.2 |
+| 3 | Phase movement at most 18 deg | 18.7 deg (17.6 at slow_cold, 16.5 at tt) | slow_hot_bcs | missed, 8.7 |
+| 4 | Drain efficiency at least 55 % | 52.3 % | tt | missed, 8.3 |
+| 5 | M2 turning on under 0.3 V | 0.72 V | tt | missed, 8.4 |
+| 6 | Total DC power at most 42 mW | 43.5 mW | tt | missed, 8.5 |
 
 Both configurations reach the release state: `signoff run
 signoff/pa_core.toml --release` and `signoff run signoff/pa.toml --release`
 each end with SIGNOFF PASS, and every planted fault is caught. The drawn core
 alone passes DRC, LVS and extraction in the first, whose row holds the
-bottom gate's edge to 70 ps (66.7 ps worst, at slow_hot). The pending list,
-`signoff/pending`, which CI prints, holds no row of the specification. It
-names the stretch row model_line10, which is missed at three of five corners
-and gates nothing, the park current at ff and 85 C (6.18 uA of leakage
-against the 5 uA that the park row holds at the sign-off corners), and the
-work not built yet: the comparison with signoff's per-finger extraction,
-the model fit's grid edges, wider metal bands, and the drawn predriver and
-bias divider. The crossings of the specification's ranges are in
-doc/crossings.rst.
+bottom gate's edge to 70 ps (67.4 ps worst, at slow_hot). The pending list,
+`signoff/pending`, which CI prints, holds no row of the specification that
+is built. It names the stretch row model_line10, which is missed at all five
+corners and gates nothing, the park current at ff and 85 C, the missed
+design aims, and the work not built yet: the drawn predriver and bias
+divider, and the variants pa3 (a third stacked device) and pa_dual (a second
+antenna port) with their cores and faults. The crossings of the
+specification's ranges are in doc/crossings.rst.
 
-The design aims beyond the limits are not all met. The phase movement is 19.6
-deg against an aim of 18 deg, and the output power at slow_hot_bcs is 8.10 dBm
-against an aim of 8.3 dBm. The park gating and the retuned predriver cost 0.03
-dB of output power there (8.13 dBm before). Neither switch turns on at zero
-voltage (M2 turns on with 0.93 V across it at tt). Most of the phase movement,
-and the missed stretch line from 10 %, come from the gate drive feeding
-through M1's gate-drain capacitance. Neutralising it from the last inverter's
-input cut the phase movement to 3 to 10 deg on a schematic core, but cost up
-to 7.5 points of drain efficiency and put the gate's duty cycle outside its
-row, so it was not kept. The retunes and attempts, with those of the park mode
-and the burst start, are recorded in doc/failures.rst.
+The output power came back above its row on the per-finger netlist by
+lower drain loads (8.8 and 70 ohm instead of 11 and 103 ohm) and an M1 and
+last inverter 1.2 times wider, which cost drain efficiency (53.4 to 52.3 %
+at tt) and total DC power (37.6 to 43.5 mW). The gate pairs of the last
+inverter and M1 stay near 1.31 V at fast_cold, because drv overshoots the
+1.26 V rail. Most of the phase movement, and the missed stretch line from
+10 %, come from the gate drive feeding through M1's gate-drain capacitance,
+which the wider M1 raised. The retunes and attempts, with those of the park
+mode and the burst start, are recorded in doc/failures.rst.
 
 ## Tools and set-up
 
@@ -133,18 +156,23 @@ make test    # what CI runs: own tests, layout, model, both signoff runs, pendin
 
 `make layout` draws the core with layout/pa_core.py into build/gds/, and
 extracts it with layout/extract.tcl and layout/ports.py into build/extract/.
-The extraction is Magic's, with the parallel fingers of each device merged
-into one device of ng fingers, because the 299 separate fingers made every
-run about fifty times slower. `make layout-plot` redraws
+The extraction is Magic's, with the parallel fingers of each device written
+as m copies of one finger with pre_layout = 0, because the 350 separate
+fingers make every run about ten times slower and one device of ng fingers
+does not simulate as the fingers do. `make compare` runs the drive bench at
+slow_hot_bcs on this netlist and on signoff's own per-finger extraction and
+rewrites doc/netlist_comparison.rst with doc/compare_netlists.py (outside
+CI). `make layout-plot` redraws
 doc/pa_core_layout.png with layout/plot_layout.py, and `make crossings`
 rewrites doc/crossings.rst with benches/crossings.py (outside CI).
 `make model` compiles model/pa_switch.va with OpenVAF into build/model/,
 and both model benches (benches/model.py) characterise the extracted core
 at their corner with model/characterise.py before they simulate. `make
 plots` redraws the datasheet's curves with doc/plots.py and rewrites its
-generated tables (doc/characteristics.rst by doc/characteristics.py and
-doc/model.rst by doc/model_tables.py) from the last run in build/signoff/pa,
-without simulating. `make tables` writes the device tables used for sizing
+generated tables (doc/characteristics.rst by doc/characteristics.py,
+doc/model.rst by doc/model_tables.py and doc/areas.rst by doc/areas.py) from
+the last runs in build/signoff/pa and build/signoff/pa_core, without
+simulating. `make tables` writes the device tables used for sizing
 into `build/tables/`.
 `.ci/run` installs the Python packages of `requirements.txt` into
 `build/venv` and then runs `make test`.
