@@ -320,11 +320,11 @@ def document(corners, results, restricted):
               "alone. The amplifier rows on the drive bench judge the capacitor",
               "corners.", "",
               "The park current at ff_hot_low (ff, 85 C) is listed, not mended. It is",
-              "the subthreshold leakage of the parked devices, about 2.7 uA of M1's",
-              "from vbot and 3.1 to 3.4 uA from vdd12 through the predriver, the last",
+              "the subthreshold leakage of the parked devices, about 3.3 uA of M1's",
+              "from vbot and 3.4 to 3.7 uA from vdd12 through the predriver, the last",
               "inverter and the bias block. It lies above the 5 uA that the row park_current",
               "holds at the sign-off corners. That figure is an aim stated at tt,",
-              "where the park current is 0.28 uA, and cutting the leakage at 85 C",
+              "where the park current is 0.29 uA, and cutting the leakage at 85 C",
               "would take a power switch in the predriver's rail."]
     return "\n".join(lines) + "\n"
 
