@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 POUT_BOUND_DB = 0.05
 EDGE_BOUND_PS = 2.0
@@ -108,15 +109,11 @@ def document(signed, finger, result, command):
         rule, line(("Figure", "Sign-off", "Per-finger", "Difference")), rule,
     ]
     text += [line(row) for row in rows]
-    text += [
-        rule,
-        "",
-        f"Output power differs by {result['pout_db']:+.4f} dB (bound "
-        f"{POUT_BOUND_DB} dB) and the bottom gate's edges by at most "
-        f"{result['edge_ps']:.2f} ps (bound {EDGE_BOUND_PS:g} ps), so the sign-off",
-        f"netlist is {verdict} its bounds.",
-        "",
-    ]
+    closing = (f"Output power differs by {abs(result['pout_db']):.4f} dB (bound "
+               f"{POUT_BOUND_DB} dB) and the bottom gate's edges by at most "
+               f"{result['edge_ps']:.2f} ps (bound {EDGE_BOUND_PS:g} ps), so the sign-off "
+               f"netlist is {verdict} its bounds.")
+    text += [rule, ""] + textwrap.wrap(closing, 75) + [""]
     return "\n".join(text)
 
 

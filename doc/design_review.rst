@@ -302,7 +302,7 @@ that covers it.
        pre_layout = 1 adds overlap that the extraction already holds
        (Design failures and their fixes, note 4.4). The project's netlist
        now writes each array as m copies of one finger with pre_layout = 0,
-       and agrees with the per-finger netlist to 0.1 mdB and 0.01 ps. The
+       and agrees with the per-finger netlist to 0.01 mdB and 0.02 ps. The
        loads were lowered and M1 widened until every row held on it
        (section 8.1 of the same document).
      - make compare (Netlist comparison), and every transistor row of

@@ -81,5 +81,5 @@ def test_command_writes_document_and_fails_out_of_bounds(tmp_path):
                              signed, finger, str(output), "signoff sim x"],
                             capture_output=True, text=True)
     assert result.returncode == 1
-    text = output.read_text()
-    assert "+0.2329 dB" in text and "outside its bounds" in text and "signoff sim x" in text
+    text = " ".join(output.read_text().split())
+    assert "0.2329 dB" in text and "outside its bounds" in text and "signoff sim x" in text

@@ -97,7 +97,7 @@ every row with its margin, the model's parameters and agreement at each
 corner, the typical curves, the block areas and the layout.
 
 The netlist that signs off agrees with signoff's per-finger extraction of the
-same GDS to 0.1 mdB of output power and 0.01 ps of gate edge at slow_hot_bcs
+same GDS to 0.01 mdB of output power and 0.02 ps of gate edge at slow_hot_bcs
 with 95 % supplies (`make compare` writes doc/netlist_comparison.rst).
 
 ### Design aims
