@@ -17,12 +17,14 @@ intermediate node stops charging once the upper device turns off and the two
 devices take unequal stress. Here each switch has its own class-E load
 network, with a DC-feed inductor to its own supply (Lfb to vbot at the
 intermediate node, Lft to vtop at the top drain) and a series resonator
-merged into its match. The matches M_A and M_B join both outputs at one 50
-ohm load. M2 is a common-gate switch whose gate is held at 0.75 of the rail
-by an rppd divider, and the capacitor Cg from the top gate to ground sets
-how far that gate follows the intermediate node. An enable, en, parks the
-amplifier: with en low the first stage holds M1 off, the divider is opened
-and the top gate is pulled to ground, so the supplies see only leakage.
+merged into its match. The drain loads are 8.8 ohm at the intermediate node
+and 70 ohm at the top drain, and the matches M_A and M_B join both outputs at
+one 50 ohm load. M2 is a common-gate switch whose gate is held at 0.75 of the
+rail by an rppd divider, and the capacitor Cg from the top gate to ground
+sets how far that gate follows the intermediate node. An enable, en, parks
+the amplifier. With en low the first stage stops the drive and holds M1 off,
+and once the drains have rung down the divider is opened and the top gate is
+pulled to ground, so the supplies see only leakage.
 
 The four blocks and the nets between them are shown below.
 
@@ -32,8 +34,8 @@ The four blocks and the nets between them are shown below.
                 |                      |                     |
            +----+---------+      +-----+------------+   +----+------+
     in ----| pa_predriver |-drv->| pa_core          |<--| pa_bias   |
-    (pad)  | R-C input    |      | last inverter    |   | header,   |
-           | termination, |      | gbot -> M1       |   | rppd      |
+    (pad)  | R-C input    |      | last inverter    |   | park NOR, |
+           | termination, |      | gbot -> M1       |   | header,   |
            | NAND and     |      | mid = M1 d, M2 s |   | divider,  |
            | 2 inverters  |      | gtop -> M2, Cg   |   | pull-down |
            +----+---------+      +---mid------dtop--+   +----+------+
@@ -62,13 +64,14 @@ sizes are those of the netlists.
        inverters, rail decoupling (304 pF direct, 608 pF through 1.8 ohm)
      - no
    * - pa_core
-     - last inverter (NMOS 250 um, PMOS 560 um), M1 (1800 um, 180 fingers),
+     - last inverter (NMOS 300 um, PMOS 680 um), M1 (2160 um, 216 fingers),
        M2 (360 um, 36 fingers), Cg (1.5 pF) with a 50 ohm series rppd
      - yes
    * - pa_bias
-     - en inverter, PMOS header (160 um), four equal 1.8 kohm rppd units
-       from the rail, a 100 ohm series rppd to the top gate, NMOS pull-down
-       (4 um) on the top gate
+     - park gate (a NOR of en and a copy of en low delayed by 32 kohm of rppd
+       into 1 pF of cap_cmim), PMOS header (160 um), four equal 1.8 kohm
+       rppd units from the rail, a 100 ohm series rppd to the top gate, NMOS
+       pull-down (4 um) on the top gate
      - no
    * - pa_network
      - feed inductors, class-E shunt trims, M_A (T section), M_B (series
@@ -76,9 +79,10 @@ sizes are those of the netlists.
        inductors with a Q of 15
      - no
 
-At tt with nominal supplies the output is 9.16 dBm, the drain supplies take
-15.5 mW and the predriver takes 22.1 mW (drive bench, extracted core,
-``signoff run signoff/pa.toml --release``).
+At tt with nominal supplies the output is 9.88 dBm at 52.3 % drain
+efficiency, the drain supplies take 18.6 mW and the predriver takes 24.9 mW,
+43.5 mW in all (drive bench, extracted core, ``signoff run signoff/pa.toml
+--release``).
 
 2 Pins
 ======
@@ -102,8 +106,8 @@ subcircuit order.
    * - en
      - input
      - 1.2 V CMOS, high to transmit, low to park
-     - first stage of pa_predriver through a 5 kohm and 2 pF filter, en
-       inverter of pa_bias (10 fF route estimate)
+     - first stage of pa_predriver through a 5 kohm and 2 pF filter, park
+       gate of pa_bias (10 fF route estimate)
    * - out
      - output
      - 50 ohm load
@@ -216,7 +220,8 @@ nominal). The rail follows the corner (1.14 V at the slow corners, 1.2 V at
 tt and 1.26 V at fast_cold). Every testbench drives en at the corner's rail
 through 1 kohm, with 100 ps edges where it switches. The quiet bench ramps
 it with the rail, and the stability bench holds it high. The burst sequence
-and its timing are in section 6.5.
+and its timing are in section 6.5, which also gives the park delay after en
+falls and the short en low that a burst may contain.
 
 4 Electrical characteristics
 ============================
@@ -225,23 +230,23 @@ The table below gives every row of the sign-off, with the worst value over
 the corners, the corner and supplies where it occurs, and its margin to the
 limit in the row's unit (positive when met). It is generated from the run's
 values and report by doc/characteristics.py. Every figure comes from
-``signoff run signoff/pa.toml --release`` at the five corners of section 10.1, and the
-two mismatch rows from ten fixed-seed samples at tt. The transistor benches
-ran with pa_core as its extracted layout (capacitance only) and the
-predriver, bias divider and load networks as schematics. signoff prints
-"met on the schematic" and writes netlist=schematic in its values for every
-row, because three of the four blocks are schematics, but the core in those
-runs is the extracted one. The network rows ran on the pa_network schematic
-alone. Rows marked (project row) are the project's own, and the others are
-the specification's limits. The model rows ran on the switch model of
-section 9, characterised at each corner from the extracted core. The stretch
-row model_line10 is missed at three corners and gates nothing (section
-10.6).
+``signoff run signoff/pa.toml --release`` at the five corners of section
+10.1, and the two mismatch rows from ten fixed-seed samples at tt. The
+transistor benches ran with pa_core as its extracted layout (capacitance
+only) and the predriver, bias divider and load networks as schematics.
+signoff prints "met on the schematic" and writes netlist=schematic in its
+values for every row, because three of the four blocks are schematics, but
+the core in those runs is the extracted one. The network rows ran on the
+pa_network schematic alone. Rows marked (project row) are the project's own,
+and the others are the specification's limits. The model rows ran on the
+switch model of section 9, characterised at each corner from the extracted
+core. The stretch row model_line10 is missed at all five corners and gates
+nothing (section 10.6).
 
 .. include:: characteristics.rst
 
-The output's second and third harmonics at each corner's nominal drain
-supplies are listed below (drive bench, extracted core, ``signoff run
+The output's second and third harmonics with both drain supplies at 100 %
+are listed below (drive bench, extracted core, ``signoff run
 signoff/pa.toml --release``). The load networks are the only filter, and no
 row holds the harmonics.
 
@@ -253,20 +258,20 @@ row holds the harmonics.
      - Second (dBc)
      - Third (dBc)
    * - tt
-     - -21.0
-     - -37.9
-   * - slow_hot
-     - -22.9
+     - -22.4
      - -38.8
+   * - slow_hot
+     - -25.4
+     - -39.2
    * - slow_cold
-     - -22.8
-     - -38.3
+     - -25.2
+     - -39.2
    * - fast_cold
-     - -19.0
-     - -36.3
+     - -19.4
+     - -38.8
    * - slow_hot_bcs
-     - -20.0
-     - -36.1
+     - -21.7
+     - -36.6
 
 5 Typical curves
 ================
@@ -320,33 +325,36 @@ output open, the corner's nominal supplies, extracted core,
      - vtop into vbot (mA)
      - vdd12 (mA)
    * - tt
-     - 4.71
+     - 4.78
      - 0.167
    * - slow_hot
-     - 2.46
+     - 2.49
      - 0.143
    * - slow_cold
-     - 0.740
+     - 0.743
      - 0.146
    * - fast_cold
-     - 8.01
+     - 8.19
      - 0.196
    * - slow_hot_bcs
-     - 2.45
+     - 2.48
      - 0.174
 
 6.2 Supply currents over the sweep
 ----------------------------------
 
 The mean currents of both drain supplies over the supply sweep come from the
-model bench's fine sweep and are given in section 9.3. M2 stays on for the
-whole cycle at low supply, so the top path feeds the intermediate node and
-vbot sinks current below about 13 % at tt on the model (0.16 mA at 10 %).
-The drain efficiency, taken from the net power of both supplies, reads high
-there (53 % at 10 %), because the vbot supply takes power back. At the four
-points of the amlin bench on transistors (25, 50, 75 and 100 %) vbot sources
-current at every corner, least at fast_cold and 25 % (0.049 mA) (amlin
-bench, extracted core, ``signoff run signoff/pa.toml --release``).
+model bench's fine sweep and are given at tt in section 9.3. M2 stays on for
+the whole cycle at low supply, so the top path feeds the intermediate node.
+On the model vbot still sources current over the whole sweep at tt (7 uA at
+10 %), but it sinks current below about 21 % at fast_cold (0.48 mA at 10 %).
+The drain efficiency on the model reads 54 % at 10 % at tt, because part of
+the output there is the gate drive fed through M1's gate-drain capacitance
+(the envelope floor of section 6.5), which the drain supplies do not pay
+for. At the four points of the amlin bench on transistors (25, 50, 75 and
+100 %) vbot sources current at every corner, least at fast_cold and 25 %
+(0.018 mA) (amlin bench, extracted core, ``signoff run signoff/pa.toml
+--release``).
 
 6.3 Envelope response
 ---------------------
@@ -364,29 +372,35 @@ corner are listed below (function bench, extracted core,
    * - Corner
      - Step (dB)
    * - tt
-     - 6.160
+     - 6.060
    * - slow_hot
-     - 6.036
+     - 5.775
    * - slow_cold
-     - 5.854
+     - 5.428
    * - fast_cold
-     - 6.210
+     - 6.149
    * - slow_hot_bcs
-     - 6.056
+     - 5.879
 
 6.4 Park mode
 -------------
 
 With en low the first stage, a NAND of the pad and en, holds drv high, so the
-last inverter holds M1's gate low whatever the pad does. In pa_bias a PMOS
-header opens the divider and an NMOS pulls the top gate to ground, so M2 is
-off too. Every node then sits at a rail and each supply delivers only
-leakage. The park bench holds en low with the pad at 0 V, at the rail and
-driven by the carrier, at nominal and at 105 % drain supplies, and takes each
-supply's mean current over the last ten carrier cycles of a 25 ns
-transient. The table below gives the worst sum of the three supply currents
-over those six cases, and the largest terminal pair of any device (park
-bench, extracted core, ``signoff run signoff/pa.toml --release``).
+last inverter holds M1's gate low whatever the pad does. In pa_bias the park
+signal is a NOR of en and a copy of en low delayed by 32 kohm of rppd into
+1 pF of cap_cmim. Once it rises, a PMOS header opens the divider and an NMOS
+pulls the top gate to ground, so M2 is off too. Every node then sits at a
+rail and each supply delivers only leakage. The delay uses the same rppd and
+cap_cmim as the enable filter, so the two follow the passive corners
+together. Its threshold inverter draws up to 0.3 mA for a few ns at each
+park, which the park current below does not include.
+
+The park bench holds en low with the pad at 0 V, at the rail and driven by
+the carrier, at nominal and at 105 % drain supplies, and takes each supply's
+mean current over the last ten carrier cycles of a 25 ns transient that
+starts parked. The table below gives the worst sum of the three supply
+currents over those six cases, and the largest terminal pair of any device
+(park bench, extracted core, ``signoff run signoff/pa.toml --release``).
 
 .. list-table::
    :header-rows: 1
@@ -396,34 +410,32 @@ bench, extracted core, ``signoff run signoff/pa.toml --release``).
      - Park current (uA)
      - Largest pair (V)
    * - tt
-     - 0.277
+     - 0.289
      - 1.204
    * - slow_hot
-     - 0.303
+     - 0.323
      - 1.145
    * - slow_cold
      - 0.149
      - 1.144
    * - fast_cold
-     - 0.238
+     - 0.248
      - 1.263
    * - slow_hot_bcs
-     - 0.323
+     - 0.339
      - 1.144
 
 The project row park_current holds the park current to 5 uA at every corner,
 and park_stress holds every pair to 1.32 V. A pad that carries the carrier
 adds about 0.17 uA from vdd12 at tt, because its edges charge the first
 stage's gates. The park current at ff and 85 C is recorded in Block benches
-at the crossings of the specification's ranges.
+at the crossings of the specification's ranges (section 10.3).
 
 6.5 Burst sequence
 ------------------
 
 A burst starts in park with both drain supplies at zero. The steps and their
-least spacing are listed below. The drive bench runs every transistor row in
-this order from rest, with each spacing at its least value, and the burst
-bench runs the whole sequence at 105 % drain supplies at every corner.
+least spacing are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +446,8 @@ bench runs the whole sequence at 105 % drain supplies at every corner.
      - Timing
    * - 1
      - en rises
-     - the top gate is within 1 % of its bias after 14 ns at tt
+     - the top gate reaches its bias within the wake time of the table
+       below, at most 15.6 ns
    * - 2
      - the carrier starts at the pad
      - at least 15 ns after step 1
@@ -452,63 +465,141 @@ bench runs the whole sequence at 105 % drain supplies at every corner.
      - after step 5 ends
    * - 7
      - en falls
-     - after step 6
+     - after step 6, or at any earlier step
+
+en may fall at any step, with the carrier running and the supplies up. The
+enable filter stops the drive 8 to 11 ns after en falls, and the top gate is
+parked 21 to 33 ns after en falls (26 ns at tt), once the output has rung
+down. en rising empties the delay in under 1 ns and lifts the top gate at
+once. A low on en within a burst that is shorter than the park delay leaves
+the top gate at its bias, and the drive resumes once en is high again. These
+times are from burst bench runs at the five corners outside the sign-off
+(Design failures and their fixes, section 7.6).
 
 A ramp shorter than 20 ns pumps the top gate through M2's gate capacitance
 and lifts M2's drain-source peak. At fast_cold with 105 % supplies it read
 1.366 V with a 5 ns ramp against 1.193 V with 20 ns (drive bench runs
-outside the sign-off, before the predriver's last sizes, Design failures and
-their fixes, section 7.3). The waveforms of the whole sequence at tt are
-shown below.
+outside the sign-off, on the 180-finger core before the predriver's last
+sizes, Design failures and their fixes, section 7.3).
+
+The burst bench runs four cases at 105 % drain supplies at every corner:
+
+- sequence, the whole burst above from park, with each spacing at its least
+  value,
+- wake, en rising from park with the carrier running and both supplies
+  already up,
+- fall, en falling for good with the carrier running, 30 carrier cycles
+  after both supplies have settled,
+- toggle, the same with en low for 12 carrier cycles (5 ns) and then high
+  again.
+
+Both en edges at tt are shown below.
 
 .. figure:: burst.png
 
-   Burst sequence at tt with 105 % drain supplies: en and the carrier source,
-   both drain supplies, the output, and M2's drain-source voltage with its
-   gate (burst bench, extracted core, ``signoff run signoff/pa.toml
-   --release``).
+   en falling (fall case, left) and en rising from park (wake case, right)
+   at tt with 105 % drain supplies, with the carrier source, the output, and
+   M2's drain-source voltage with its gate (burst bench, extracted core,
+   ``signoff run signoff/pa.toml --release``).
 
-The burst bench also raises en while the carrier runs and both supplies are
-already at 105 %. Its wake time runs from en rising until the output stays
-within 1 dB of its settled amplitude and the top gate's cycle mean stays
-within 2 % of 0.75 of the rail. The table below gives the wake time and the
-largest terminal pair over both runs (burst bench, extracted core,
-``signoff run signoff/pa.toml --release``).
+The wake time runs from en rising until the output stays within 1 dB of its
+settled amplitude and the top gate's cycle mean stays within 2 % of 0.75 of
+the rail. The table below gives the wake time, and over all four cases the
+largest terminal pair, the largest drain or source to bulk and M1's largest
+current peak (burst bench, extracted core, ``signoff run signoff/pa.toml
+--release``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 22
+   :widths: 20 16 18 18 18
 
    * - Corner
      - Wake (ns)
      - Largest pair (V)
      - Drain to bulk (V)
+     - M1 peak (mA)
    * - tt
      - 12.3
      - 1.255
-     - 1.848
+     - 1.652
+     - 242.5
    * - slow_hot
      - 15.2
-     - 1.216
-     - 1.641
+     - 1.211
+     - 1.355
+     - 167.4
    * - slow_cold
-     - 15.7
-     - 1.243
-     - 1.573
+     - 15.6
+     - 1.237
+     - 1.261
+     - 176.5
    * - fast_cold
      - 10.2
      - 1.317
-     - 2.019
+     - 1.888
+     - 330.9
    * - slow_hot_bcs
      - 11.5
-     - 1.220
-     - 1.747
+     - 1.215
+     - 1.537
+     - 158.8
 
-The top gate sets the wake time at every corner. The largest pair belongs
-to the last inverter at every corner, and at fast_cold it is its gate to
-drain during the wake (1.312 V through the sequence). The project rows wake_time
-(50 ns), burst_stress (1.32 V) and burst_bulk (2.7 V) hold these at every
-corner.
+The top gate sets the wake time at every corner, and the output alone is
+within 1 dB after 7.3 to 14.8 ns. The largest pair belongs to the last
+inverter at every corner, and at fast_cold it is its gate to drain during
+the wake (1.311 V through the sequence). The fall and toggle cases add at
+most 0.3 mV to the sequence's largest pair at any corner. Single pairs of M2
+can read higher in the fall case, by up to 86 mV on its drain to source at
+slow_hot (0.667 V against 0.581 V), but at fast_cold, where the pairs are
+largest, the fall case reads within 0.3 mV of the sequence on every pair.
+M1's largest peak comes at every corner in the fall case, as the drive
+stops, and reaches 331 mA at fast_cold against 242 mA through the sequence.
+The project rows
+wake_time (50 ns), burst_stress (1.32 V) and burst_bulk (2.7 V) hold these
+at every corner.
+
+The sequence also reads the envelope floor, the output with the carrier
+running and both drain supplies at zero, after the supplies have ramped down
+and before the carrier stops. The table below gives it beside the model's
+line from 10 to 100 % (model bench, section 9.3), with the floor from the
+burst bench on transistors and the line from the switch model (both
+``signoff run signoff/pa.toml --release``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 24 24
+
+   * - Corner
+     - Floor (dBm)
+     - Under full output (dB)
+     - Model line 10 to 100 % (dB)
+   * - tt
+     - -10.18
+     - 20.4
+     - 1.074
+   * - slow_hot
+     - -10.63
+     - 20.1
+     - 1.196
+   * - slow_cold
+     - -9.90
+     - 19.3
+     - 1.332
+   * - fast_cold
+     - -9.79
+     - 20.2
+     - 1.006
+   * - slow_hot_bcs
+     - -10.26
+     - 19.7
+     - 1.332
+
+The gate drive feeds through M1's gate-drain capacitance into the bottom
+network whatever the drain supplies, so the output cannot fall below the
+floor. The floor lies 19.3 to 20.4 dB under full output, about where a line
+through the origin puts the 10 % point, so the 10 % point stands above its
+line and the stretch row model_line10 is missed at every corner (section
+10.6).
 
 6.6 Carrier start with the supplies up
 --------------------------------------
@@ -517,55 +608,101 @@ A carrier that starts while both drain supplies are already up is outside
 the burst sequence, but it is held too. While the input termination's 49 pF
 charges, the pad swings about a threshold that moves to its settled place,
 so the first gate pulses are short and the networks ring up gently. At 105 %
-drain supplies the start bench gives the largest pairs below (start bench,
-extracted core, ``signoff run signoff/pa.toml --release``), so the carrier
-may start at any drain supply up to 105 %.
+drain supplies the start bench gives the largest pairs and M1's largest
+current peak below (start bench, extracted core, ``signoff run
+signoff/pa.toml --release``), so the carrier may start at any drain supply
+up to 105 %.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 22 22 22
+   :widths: 18 18 18 18 18
 
    * - Corner
      - M2 drain to source (V)
      - Largest pair (V)
      - Drain to bulk (V)
+     - M1 peak (mA)
    * - tt
-     - 1.045
-     - 1.253
-     - 1.808
+     - 0.942
+     - 1.254
+     - 1.605
+     - 226.4
    * - slow_hot
-     - 0.774
-     - 1.212
-     - 1.589
+     - 0.609
+     - 1.211
+     - 1.285
+     - 166.0
    * - slow_cold
-     - 0.667
+     - 0.651
      - 1.236
-     - 1.494
+     - 1.169
+     - 182.9
    * - fast_cold
-     - 1.280
-     - 1.312
-     - 1.985
+     - 1.197
+     - 1.313
+     - 1.876
+     - 299.8
    * - slow_hot_bcs
-     - 0.858
-     - 1.218
-     - 1.705
+     - 0.706
+     - 1.214
+     - 1.482
+     - 157.7
 
-With the 8.1 pF termination of the first cut the same start peaked at
-1.435 V on M2 at fast_cold. The project rows carrier_start and
-carrier_start_bulk hold these at every corner.
+The largest pair is the last inverter's at every corner. With the 8.1 pF
+termination of the first cut the same start peaked at 1.435 V on M2 at
+fast_cold. The project rows carrier_start and carrier_start_bulk hold these
+at every corner.
 
 6.7 Input held at the rail
 --------------------------
 
 The input is DC-coupled, so with en high the pad must carry the carrier or
-rest low. A pad held at the rail holds M1 on. At fast_cold with nominal
-drain supplies M1 then carries 303 mA, 254 mA from vbot and 49 mA from vtop
-(park bench, held case, extracted core, ``signoff sim signoff/pa.toml park
---corner fast_cold``), above the 234 mA that the core's ground band is drawn
-for. Releasing the pad from the rail, or lowering en while it is held, also
-discharges the feed inductor's current into the drains. Holding the pad at
-the rail with en high is therefore not a permitted condition of use. With en
-low the pad may sit at the rail (section 6.4).
+rest low. A pad held at the rail holds M1 on. The park bench's held case
+raises en with the pad at the rail and nominal drain supplies, and the
+currents it prints are listed below (park bench, held case, extracted core,
+``signoff run signoff/pa.toml --release``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 18 18 18
+
+   * - Corner
+     - M1 (mA)
+     - From vbot (mA)
+     - From vtop (mA)
+     - vdd12 (mA)
+   * - tt
+     - 326.6
+     - 292.7
+     - 34.0
+     - 0.168
+   * - slow_hot
+     - 287.6
+     - 269.4
+     - 18.2
+     - 0.142
+   * - slow_cold
+     - 306.8
+     - 291.6
+     - 15.2
+     - 0.147
+   * - fast_cold
+     - 358.3
+     - 305.2
+     - 53.1
+     - 0.197
+   * - slow_hot_bcs
+     - 287.6
+     - 269.3
+     - 18.3
+     - 0.175
+
+That current is DC, four to six times the 64.5 mA mean that the core's
+metal is drawn for (section 7), and at fast_cold it is within 3 mA of the
+ground band's 361 mA. Releasing the pad from the rail, or lowering en while
+it is held, also discharges the feed inductor's current into the drains.
+Holding the pad at the rail with en high is therefore not a permitted
+condition of use. With en low the pad may sit at the rail (section 6.4).
 
 7 Stress
 ========
@@ -591,108 +728,115 @@ for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml
      - Limit
      - Margin
    * - M1 gate to source
-     - 1.237
-     - 1.172
-     - 1.186
-     - 1.299
-     - 1.173
+     - 1.231
+     - 1.165
+     - 1.177
+     - 1.292
+     - 1.166
      - 1.32
-     - 0.021
+     - 0.028
    * - M1 gate to drain
-     - 1.238
+     - 1.231
+     - 1.158
+     - 1.173
+     - 1.292
      - 1.163
-     - 1.180
-     - 1.299
-     - 1.168
      - 1.32
-     - 0.021
+     - 0.028
    * - M1 drain to source
-     - 0.936
-     - 0.888
-     - 0.915
-     - 0.981
-     - 0.923
+     - 0.857
+     - 0.820
+     - 0.852
+     - 0.899
+     - 0.845
      - 1.32
-     - 0.339
+     - 0.421
    * - M2 gate to source
      - 0.951
      - 0.895
-     - 0.903
-     - 1.009
-     - 0.910
+     - 0.901
+     - 1.007
+     - 0.906
      - 1.32
-     - 0.311
+     - 0.313
    * - M2 gate to drain
-     - 0.951
-     - 0.895
-     - 0.903
-     - 1.008
-     - 0.909
+     - 0.950
+     - 0.894
+     - 0.899
+     - 1.006
+     - 0.905
      - 1.32
-     - 0.312
+     - 0.314
    * - M2 drain to source
-     - 1.028
-     - 0.823
-     - 0.721
-     - 1.200
-     - 0.900
+     - 0.850
+     - 0.581
+     - 0.684
+     - 1.070
+     - 0.722
      - 1.32
-     - 0.120
+     - 0.250
    * - Drain or source to bulk
-     - 1.848
-     - 1.641
-     - 1.573
-     - 2.019
-     - 1.747
+     - 1.652
+     - 1.354
+     - 1.260
+     - 1.887
+     - 1.536
      - 2.7
-     - 0.681
+     - 0.813
    * - Last inverter, largest pair (project row)
      - 1.255
-     - 1.216
-     - 1.243
-     - 1.312
-     - 1.219
-     - 1.32
-     - 0.008
-   * - Predriver's last stage, largest pair (project row)
+     - 1.211
      - 1.237
-     - 1.172
-     - 1.185
-     - 1.300
-     - 1.174
+     - 1.311
+     - 1.214
      - 1.32
-     - 0.020
+     - 0.009
+   * - Predriver's last stage, largest pair (project row)
+     - 1.238
+     - 1.172
+     - 1.184
+     - 1.301
+     - 1.173
+     - 1.32
+     - 0.019
 
 The bulk of both switches is the grounded substrate, so the top drain's
 whole swing appears across its junction to bulk, and that row reads the
 larger of the intermediate node and the top drain to ground. M1's gate to
 source peak is the rail, 1.26 V at fast_cold, plus the gate's overshoot. The
-peaks of M1's gate to drain and of M2's gate come from the first carrier
-cycles and the supply ramp, where they stand 0.02 to 0.17 V above their
-settled values. The last inverter's largest pair is the gate to drain
-(|drv - gbot|) at fast_cold, where drv overshoots the rail as its input
-rises and gbot dips below ground as the intermediate node falls (Design
-failures and their fixes, section 7.2).
+last inverter's largest pair is the gate to drain (\|drv - gbot\|) at
+fast_cold, where drv overshoots the rail as its input rises and gbot dips
+below ground as the intermediate node falls (Design failures and their
+fixes, section 7.2). The pairs that the load networks set stay at or under
+1.07 V here, and the gate pairs of M1 and the last inverter take the least
+margin (section 11).
 
 Neither switch turns on at zero voltage. At tt with nominal supplies M1
-turns on with 0.261 V on the intermediate node and M2 with 0.923 V across
-it (drive bench, extracted core). A turn-on spike sets the peak current in
-the core's switch ground, which carries M1's source current. That peak is
-185.7 mA at fast_cold with 105 % supplies, where the mean is 53.7 mA (drive
-bench, extracted core). The drawn metal is sized for 53 mA mean and 187 mA
-peak (section 8). At 53.7 mA each column's Metal1 carries 0.30 mA against
-its 0.36 mA limit, and the bands are to be widened before the loads are
-lowered (signoff/pending, metal_bands). The retunes tried toward zero-voltage turn-on are recorded in
-Design failures and their fixes, sections 3.2 and 3.3. The bottom gate
-lifts by up to 127 mV while the drain rises at slow_hot with 105 % supplies
-(drive bench, schematic), which is open in section 1.5 of that document.
+turns on with 0.291 V on the intermediate node and M2 with 0.716 V across
+it (drive bench, extracted core, ``signoff run signoff/pa.toml --release``).
+A turn-on spike sets the peak current in the core's switch ground, which
+carries M1's source current. At fast_cold with 105 % supplies the mean is
+64.5 mA and the settled peak 242 mA (drive bench), and the largest peak of
+any run is 331 mA as the drive stops after en falls (burst bench, section
+6.5), all on the extracted core in ``signoff run signoff/pa.toml
+--release``. The drawn metal
+holds the 64.5 mA mean to the current-density rules everywhere, with each
+column's Metal1 at 0.30 mA against its 0.36 mA limit, and the bands also
+carry the 331 mA peak (section 8.1). The retunes tried toward zero-voltage
+turn-on are recorded in Design failures and their fixes, sections 3.2, 3.3
+and 8.4. The bottom gate lifts by up to 127 mV while the drain rises at
+slow_hot with 105 % supplies (drive bench, schematic core, before the wider
+M1 and not repeated since), which is open in section 1.5 of that document.
 
 8 Layout
 ========
 
-The drawn core (pa_core) measures 149.7 by 51.7 um, 7740 um\ :sup:`2`
-(bounding box of the GDS of ``signoff run signoff/pa_core.toml --release``). Its plot
-is shown below.
+8.1 Drawn core
+--------------
+
+The drawn core (pa_core) measures 176.7 by 60.6 um, 10710 um\ :sup:`2`
+(bounding box of the GDS of ``signoff run signoff/pa_core.toml
+--release``). Its plot is shown below.
 
 .. figure:: pa_core_layout.png
    :width: 100%
@@ -734,28 +878,88 @@ metal.
      - TopMetal2
      - switch ground band, substrate ties, Cg's series rppd
 
-The core contains the last inverter (the PMOS as two 28-finger PCells and
-the NMOS as one 25-finger PCell), M1 as six 30-finger PCells sharing their
+The core contains the last inverter (the PMOS as two 34-finger PCells and
+the NMOS as one 30-finger PCell), M1 as six 36-finger PCells sharing their
 outer source columns, M2 as one 36-finger PCell, Cg as a 31.6 by 31.6 um
 cmim, its 4 by 0.5 um rppd, and the well and substrate ties. TopMetal1 and
 TopMetal2 bands over the source and drain stripes carry the switch ground,
-the intermediate node and the top drain. The switch metal, contacts and
-vias are sized for 53 mA mean and 187 mA peak in M1 by the current-density
-rules of the SG13G2 Process Specification, section 2.15.
+the intermediate node and the top drain. By the current-density rules of the
+SG13G2 Process Specification, section 2.15, the ground band (TopMetal1
+12.78 um and TopMetal2 10.6 um wide) carries 361 mA and the intermediate
+band (11.48 and 10.3 um) 337 mA. M2 sits above the intermediate band, 18.3
+um above M1's row. The contacts, vias and column metal hold M1's 64.5 mA
+mean, and the bands also hold its 331 mA peak (section 7). The layout
+script's header gives the arithmetic.
 
-The predriver's three inverters, the input termination, the bias divider, the
-load networks, every inductor, the supply decoupling and the pads are not
-drawn. pa_top carries their wiring as estimates (the routes outside the
-core and 100 fF on each pad) and the series resistance of the drawn straps,
-which a capacitance-only extraction leaves out.
+The predriver, the input termination, the bias divider, the load networks,
+every inductor, the supply decoupling and the pads are not drawn. pa_top
+carries their wiring as estimates (the routes outside the core and 100 fF
+on each pad) and the series resistance of the drawn straps, which a
+capacitance-only extraction leaves out. The straps are 0.054 ohm on the
+intermediate node, 0.036 ohm on the switch ground and 0.191 ohm on the top
+drain, each with 0.011 ohm of route added.
 
-``signoff run signoff/pa_core.toml --release`` passes DRC with no violation, matches
-LVS with 6 devices and 7 ports, and extracts 821.5 fF of wiring capacitance.
-Its row on the core bench holds the bottom gate's 10 to 90 % edge to 70 ps,
-with 66.71 ps at slow_hot (extracted core driven by the predriver into the
-load networks). The transistor benches of ``signoff run signoff/pa.toml --release``
-load the project's own extraction (Magic, capacitance only), in which the
-parallel fingers of each device are merged into one device of ng fingers.
+``signoff run signoff/pa_core.toml --release`` passes DRC with no violation,
+matches LVS with 6 devices and 7 ports, and extracts 967.7 fF of wiring
+capacitance. Its row on the core bench holds the bottom gate's 10 to 90 %
+edge to 70 ps, with 67.44 ps at slow_hot (extracted core driven by the
+predriver into the load networks). The same row of ``signoff run
+signoff/pa.toml --release`` reads 67.82 ps at slow_hot_bcs.
+
+8.2 Sign-off netlist
+--------------------
+
+The transistor benches of ``signoff run signoff/pa.toml --release`` load
+the project's own extraction of the core (Magic, capacitance only, ``make
+layout``). Each finger array is written as m copies of one finger, with the
+mean junction areas and perimeters of each side and pre_layout = 0, which is
+how signoff's own per-finger extraction of the same GDS simulates. One
+device of ng fingers would read high, because the kit divides the outer
+fringe capacitance by ng, and the kit's default pre_layout = 1 adds an
+overlap estimate that the extraction already holds (Design failures and
+their fixes, section 4.4). One drive run on the m form takes about 19 s of
+CPU, against 3.5 min on the per-finger netlist.
+
+``make compare`` runs the drive bench on both netlists at slow_hot_bcs with
+95 % drain supplies, outside CI, and writes the document Netlist comparison.
+The sign-off netlist must agree with the per-finger one within 0.05 dB of
+output power and 2 ps on each of the bottom gate's edges, and the comparison
+fails otherwise. On the released design both netlists give 8.691 dBm, within
+0.0001 dB, and their bottom gate edges differ by at most 0.02 ps (67.82
+against 67.84 ps on the rise), so the sign-off netlist is within its bounds
+(drive bench, ``make compare``, Netlist comparison).
+
+8.3 Block areas
+---------------
+
+The area of each block is listed below, generated by doc/areas.py from the
+release run of the core. Only pa_core is drawn. The figures of the three
+schematic blocks are estimates of their capacitor and resistor area alone,
+with the devices and their spacing left out.
+
+.. include:: areas.rst
+
+The predriver's rail bank (304 pF direct and 608 pF damped, about
+0.6 mm\ :sup:`2`) takes most of the predriver's area. It is sized against
+the last inverter's largest pair at fast_cold with 105 % supplies, and the
+table below gives that pair for three bank sizes (drive bench, extracted
+180-finger core before the wider M1, runs outside the sign-off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Rail bank
+     - Last inverter, largest pair (V)
+   * - half
+     - 1.320
+   * - as drawn
+     - 1.315
+   * - twice
+     - 1.312
+
+Twice the bank gains 3 mV for another 0.6 mm\ :sup:`2`, so the bank is kept
+as it is (Design failures and their fixes, section 8.2).
 
 9 Model
 =======
@@ -796,9 +1000,11 @@ trapezoid is a constant of the model and never a waveform taken from the
 transistors, so a weak predriver shows up as a model error. M2 keeps its
 gate node with its gate charge, the drawn Cg (cap_cmim) with its series
 rppd, and pa_bias, so the model turns M2 off where the transistors do. A
-capacitor between the intermediate node and the top drain holds M2's
-drain-source and strap coupling, and the extracted wiring on the top gate
-and the last inverter's input are kept as capacitors.
+constant capacitor from each drain node to ground holds the part of the
+node that is not junction, a capacitor between the intermediate node and the
+top drain holds M2's drain-source and strap coupling, and the extracted
+wiring on the top gate and the last inverter's input are kept as
+capacitors.
 
 9.2 Characterisation
 --------------------
@@ -820,24 +1026,46 @@ extracted pa_core is simulated with its ports held by sources:
   and source. Gate sweeps with drain and source moving together give the
   channel's charge.
 
-The overlaps are the means of the gate couplings over each node's swing,
-and each junction takes what the overlaps leave of its node's capacitance
-(Design failures and their fixes, section 6.1). Both benches then run the
-amplifier on transistors and on the model at the corner's drain supplies,
-model_psat once at full supply and model at 10 to 100 % in 2.5 % steps on
-the model and at the four amlin points on transistors. Each bench exits
-non-zero when any simulation fails.
+The overlaps are the means of the gate couplings over each node's swing
+(Design failures and their fixes, section 6.1). The measured couplings to
+the gates and across M2 are taken out of each drain node's capacitance
+point by point, because their fall with bias has no junction's shape, and
+what is left is fitted as a constant plus a junction term,
+:math:`C_{const} + C_{j0} / (1 + V/\phi)^{m}`, by relative error. The
+constant is the node capacitor of section 9.1. A fitted parameter that ends
+on either end of its grid fails the model bench, because the grid and not
+the data then sets it. Only lambda and the node constants may rest at zero,
+their physical floor. The grid of alpha runs to 10, and the grid of m ends
+below 1, the bound that the Verilog-A sets.
+
+Both benches then run the amplifier on transistors and on the model at the
+corner's drain supplies, model_psat once at full supply and model at 10 to
+100 % in 2.5 % steps on the model and at the four amlin points on
+transistors. Each bench exits non-zero when any simulation or fit fails.
 
 9.3 Parameters and agreement
 ----------------------------
 
 The figures below come from ``signoff run signoff/pa.toml --release``
-(model and model_psat benches, characterised from the extracted core). Note
-that the junction grading mj sits at the top of its fit range (0.945) at
-every corner, and M1's alpha at the top of its range (3) at the slow
-corners, where the velocity-saturated limit vcrit sets the saturation
-voltage alone. These are fitted shapes rather than physical values, and the
-agreement tables are the model's test.
+(model and model_psat benches, characterised from the extracted core). Every
+fitted parameter ended inside its grid at every corner.
+
+The junction terms are close to physical. Their built-in potentials, 0.51 to
+0.80 V, fall with temperature as a diffused junction's do, and lie near the
+kit's 0.71 V for the junction's floor and 0.79 V for its trench edge. The
+gradings, 0.215 to 0.305, sit slightly below the kit's 0.31 (floor) and
+0.27 (trench edge), because one term stands for the kit's three junction
+parts. The constant on the intermediate node (mid to ground below, 225 to
+329 fF) is only partly physical against the 399 fF of wiring that the
+extraction puts from that node to ground, because the flattest junction part
+trades against it. On the top drain the constant sits at or near its floor
+of zero (0 to 1.3 fF) against 4.6 fF of wiring. alpha (0.94 to 5.5) is a
+fitting shape, and where it exceeds 1 the limit vcrit (0.106 to 0.278 V)
+sets the saturation voltage. Because the model's overlaps are constant, its
+node capacitance stays within 3.5 to 4.6 % of the transistors' over the
+swing on the intermediate node and within 5.5 to 7.1 % on the top drain
+(model bench, runs outside the sign-off on an earlier network, not repeated
+on the release). The agreement tables are the model's test.
 
 .. include:: model.rst
 
@@ -896,8 +1124,10 @@ their own.
      - 0.304 / 0.608 V
 
 Passives means the resistor, capacitor and HBT corners of the PDK together.
-Both ``signoff run signoff/pa.toml --release`` and ``signoff run
-signoff/pa_core.toml --release`` ended SIGNOFF PASS.
+``signoff run signoff/pa.toml --release`` ended SIGNOFF PASS with 39 of 39
+spec items passed and 4 of 4 planted faults caught, and ``signoff run
+signoff/pa_core.toml --release`` ended SIGNOFF PASS with its planted fault
+caught.
 
 10.2 Mismatch
 -------------
@@ -913,24 +1143,30 @@ simulates no mismatch.
 Each block's shortest bench was run once, outside CI, at four crossings of
 the specification's ranges (ss_cold, ff_hot_low, ss_hot_bcs and
 ff_cold_wcs), with the extracted core and the other blocks as schematics,
-and so was the park bench. The figures are in Block benches at the
-crossings of the specification's ranges, section 2. signoff printed no
-missed row for the predriver, bias and drive benches at any crossing. The
-four network rows missed at every crossing, where the capacitors sit at
-their corners. They are design checks of the match at nominal capacitors
-and are held at tt alone, and the drive rows judge the amplifier at the
-capacitor corners. The park current at ff_hot_low (ff, 85 C) is 6.18 uA,
-above the 5 uA that park_current holds at the sign-off corners. It is the
-leakage of the parked devices (2.7 uA of it M1's from vbot), and it is
-listed in signoff/pending rather than mended, because the 5 uA aim is
-stated at tt.
+and so was the park bench (``make crossings``, on the released design). The
+figures are in Block benches at the crossings of the specification's
+ranges, section 2. signoff printed no missed row for the predriver, bias and
+drive benches at any crossing. The least output power at 95 % supplies is
+8.69 dBm and the slowest bottom gate edge 67.8 ps, both at ss_hot_bcs, and
+M1's gate peaks at 1.29 V at ff_cold_wcs (drive bench). The four network
+rows missed at every crossing, where the capacitors sit at their corners
+(M_A's real part 8.22 to 9.35 ohm against 8.36 to 9.24 ohm). They are design
+checks of the match at nominal capacitors and are held at tt alone, and the
+drive rows judge the amplifier at the capacitor corners.
+
+The park current at ff_hot_low (ff, 85 C) is 7.09 uA, above the 5 uA that
+park_current holds at the sign-off corners. It is the subthreshold leakage
+of the parked devices, 3.3 uA of it M1's from vbot and 3.4 to 3.7 uA from
+vdd12 (park bench at that crossing). It is listed in signoff/pending rather
+than mended, because the 5 uA aim is stated at tt, where the park current is
+0.29 uA.
 
 10.4 Planted faults
 -------------------
 
 Each planted fault is a patch applied to a copy of the project, and the
 sign-off must catch it on the row named below. The figures are from the
-same runs of both configurations.
+release runs of both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -944,24 +1180,25 @@ same runs of both configurations.
      - Cg's series rppd returns to the intermediate node instead of ground,
        in the schematic and the layout alike
      - pout
-     - 6.662 dBm at slow_cold, 4 of 5 corners below the limit
-       (``signoff run signoff/pa.toml --release``)
+     - 6.603 dBm at slow_cold, 4 of 5 corners below the limit, 8.583 dBm
+       at fast_cold (``signoff run signoff/pa.toml --release``)
    * - gate_bars_metal5
      - gate bars stacked to Metal5 instead of Metal2, which LVS cannot see
      - gbot_edge
-     - 70.30 ps at slow_hot_bcs, 1 of 5 corners above the limit, by 0.3 ps
+     - 71.38 ps at slow_hot_bcs and 70.90 ps at slow_hot, against 67.82
+       and 67.44 ps clean, 2 of 5 corners above the limit
        (``signoff run signoff/pa.toml --release``)
    * - last_inverter_quarter
-     - last inverter at a quarter of its fingers (NMOS 60 um, PMOS 140 um),
-       in the schematic and the layout alike
+     - last inverter at a quarter of its fingers, in the schematic and the
+       layout alike
      - model_psat
-     - 3.21 dB at slow_hot, 4 of 5 corners above the limit
+     - 3.94 dB at slow_hot, 5 of 5 corners above the limit
        (``signoff run signoff/pa.toml --release``)
    * - gtop_pulldown_on_en
-     - the top gate's park pull-down driven by en instead of its inverse
+     - the top gate's park pull-down driven by en instead of the park signal
      - wake_time
-     - the top gate stays near 0.1 V and never reaches its bias, so the
-       wake time reads the whole 59.8 ns after en at all 5 corners
+     - the top gate never reaches its bias, so the wake time reads the
+       whole 59.8 ns after en at all 5 corners
        (``signoff run signoff/pa.toml --release``)
    * - open_m2_source
      - M2's source cuts to the intermediate-node band left out
@@ -969,19 +1206,20 @@ same runs of both configurations.
      - 9 nets in the layout against 8 in the schematic
        (``signoff run signoff/pa_core.toml --release``)
 
-The gate-bar fault adds about 3.2 ps to the bottom gate's edge. The
-predriver retuned for the park mode made the clean edge 1.8 ps faster, so
-the fault now exceeds the 70 ps row at slow_hot_bcs alone, by 0.3 ps
-(69.88 ps at slow_hot). With the faulty pull-down the output still settles
-about 1.1 dB low at tt with 105 % supplies (burst bench, run outside the
-sign-off), so the wake row catches it through the top gate's bias, not
-through the output.
+The gate-bar fault adds 1.7 to 3.6 ps to the bottom gate's edge, so it
+exceeds the 70 ps row at the two hot slow corners and not at tt, slow_cold
+or fast_cold. The faulty Cg return costs 1.4 to 2.2 dB of output power at
+tt and the slow corners, but only 1.0 dB at fast_cold, where the output
+stays 0.58 dB above the 8 dBm row. With the faulty pull-down the output settles about 1.5 dB low
+at tt with 105 % supplies (burst bench of the fault's run), so the wake row
+catches it through the top gate's bias, not through the output.
 
 The model keeps the design's gate edge, so the weak last inverter shows up
 only as the transistors' loss of output power. A clean model error that
 reads below the transistors would hide part of that loss, so the clean
 signed errors are kept beside the fault's in the table below (model_psat
-bench, psat_signed_db, model less transistors).
+bench, psat_signed_db, model less transistors, ``signoff run
+signoff/pa.toml --release``).
 
 .. list-table::
    :header-rows: 1
@@ -992,30 +1230,28 @@ bench, psat_signed_db, model less transistors).
      - With the fault (dB)
      - Caught
    * - tt
-     - +0.113
-     - +1.038
+     - +0.170
+     - +1.296
      - yes
    * - slow_hot
-     - +0.247
-     - +3.205
+     - +0.390
+     - +3.938
      - yes
    * - slow_cold
-     - +0.129
-     - +2.902
+     - +0.299
+     - +3.444
      - yes
    * - fast_cold
-     - +0.090
-     - +0.431
-     - no
+     - +0.097
+     - +0.548
+     - yes
    * - slow_hot_bcs
-     - +0.136
-     - +2.946
+     - +0.224
+     - +3.725
      - yes
 
 Every clean error is positive, so none masks the fault. At fast_cold the
-faulty inverter still drives M1's gate in 113 ps (drive bench at nominal
-supplies, run outside the sign-off before the park mode and not repeated
-since), and the transistors lose only 0.32 dB.
+fault exceeds the 0.5 dB row by only 0.05 dB.
 
 10.5 What is not checked
 ------------------------
@@ -1038,33 +1274,88 @@ The following are not checked by any run of the project:
   small-signal runs at 2.4 GHz, and its M1 gate follows a fixed trapezoid,
   so the predriver's own timing at each corner is not in the model.
 - Logic. The design has none, so it has no logic bench or flow.
-- en falling while the carrier runs with the drain supplies up, and en
-  toggling within a burst. The burst bench lowers en only after the carrier
-  and the supplies have stopped, as section 6.5 asks.
+- en low within a burst for any length but 12 carrier cycles. A low that
+  ends close to the park delay (21 to 33 ns), while the top gate is being
+  parked, is not run.
 - The en levels of section 3 between the rails. Every bench drives en from
   0 V or the rail.
-- The signoff's own per-finger extraction. Every transistor row ran on the
-  project's merged extraction, which read 0.22 dB of output power above the
-  per-finger netlist at slow_hot_bcs with 95 % supplies before the park mode
-  (signoff/pending, per_finger_netlist).
+- The sign-off netlist against the per-finger netlist at other corners,
+  supplies and benches. The comparison of section 8.2 runs the drive bench
+  at slow_hot_bcs with 95 % supplies alone, outside CI.
 
 10.6 Open items
 ---------------
 
 The pending list, which CI prints, holds no row of the specification. It
-names the stretch row model_line10, which is missed on the model at three of
-five corners (worst 1.128 dB at slow_hot_bcs, against 1 dB) and gates
-nothing. Below about 20 % supply the output no longer falls in proportion to
-the supplies, because the bottom gate's swing feeds through M1's gate-drain
-capacitance into the intermediate node. Three neutralisation attempts that
-fixed the line on the model cost drain efficiency and put the gate's duty
-cycle outside its row, so none was kept (Design failures and their fixes,
-section 6.3).
+names the stretch row model_line10, which is missed on the model at all
+five corners (1.006 to 1.332 dB, worst at slow_cold, against 1 dB) and gates
+nothing. Before the wider M1 it was missed at three corners (0.909 to
+1.128 dB). Below about 20 % supply the output no longer falls in proportion
+to the supplies, because the bottom gate's swing feeds through M1's
+gate-drain capacitance into the bottom network, and the wider M1's gate
+feeds more of it (the envelope floor of section 6.5). Three neutralisation
+attempts that fixed the line on the model cost drain efficiency and put the
+gate's duty cycle outside its row, so none was kept (Design failures and
+their fixes, section 6.3).
 
-The list also names work that is not built yet: the comparison of the merged
-and per-finger extractions (per_finger_netlist), a model fit whose
-parameters may not end on their grid's edge (model_fit_grid), wider metal
-bands for more output current (metal_bands), and the drawn predriver and
-bias divider (pa_predriver_layout, pa_bias_layout). The design notes still
-open are the bottom gate lift and the hard turn-on of M2, in Design failures
-and their fixes, sections 1.5, 3.2 and 3.3.
+The list also names the work that is not built yet: the drawn predriver and
+bias divider (pa_predriver_layout, pa_bias_layout), the three-device
+variant and its drawn core (pa3, pa3_core), the second-antenna variant
+(pa_dual), and the planted faults of both variants. It records the park
+current at ff and 85 C of section 10.3 (park_current_ff_hot) and the margin
+aims of section 11 that are missed (margin_aims). The design notes still
+open are the bottom gate lift, the hard turn-on of M2 and the gate drive
+fed through to the intermediate node, in Design failures and their fixes,
+sections 1.5, 3.2, 3.3 and 6.3.
+
+11 Margin aims
+==============
+
+Beyond the specification's limits the design is held to six aims, ranked so
+that each gives way only to those above it. They gate nothing. The table
+below gives each with its figure from the release run on the extracted core
+(``signoff run signoff/pa.toml --release``), and the attempts on each are in
+Design failures and their fixes, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 46 10
+
+   * - Rank
+     - Aim
+     - Release figure
+     - Met
+   * - 1
+     - output power at least 8.5 dBm at every corner with 95 % supplies
+     - 8.691 dBm at slow_hot_bcs (drive bench)
+     - yes
+   * - 2
+     - every stress pair at most 1.29 V
+     - last inverter 1.311 V settled (drive bench) and 1.317 V at wake
+       (burst bench), M1's gate 1.292 V (drive bench), carrier start
+       1.313 V (start bench), all at fast_cold with 105 % supplies
+     - no
+   * - 3
+     - phase movement at most 18 deg
+     - 18.68 deg at slow_hot_bcs, 17.57 deg at slow_cold, 16.45 deg at tt
+       (amlin bench)
+     - no
+   * - 4
+     - drain efficiency at least 55 % at tt
+     - 52.3 % (drive bench)
+     - no
+   * - 5
+     - M2 turning on with under 0.3 V across it at tt
+     - 0.72 V (drive bench)
+     - no
+   * - 6
+     - total DC power at most 42 mW at tt
+     - 43.5 mW (drive bench)
+     - no
+
+The stress aim is missed on the gate pairs alone. Every pair that the load
+networks set is at most 1.07 V on the drive bench, and the last inverter's
+and M1's gate pairs are set by drv's overshoot of the rail and gbot's dip
+below ground at fast_cold (section 7). The phase aim is missed at
+slow_hot_bcs alone. Output power ranks first, and the lower loads that
+reach it cost drain efficiency and DC power.

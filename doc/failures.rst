@@ -374,8 +374,11 @@ passives, and gtop is parked 21 to 33 ns after en falls, once the drive has
 stopped (8 to 11 ns) and the output has rung down. en high empties the
 delay in under 1 ns, so en rising still lifts gtop at once and a short en
 low leaves gtop at its bias. M2's gate-drain peak in the fall run is now
-1.014 V at fast_cold, and the fall and toggle runs stress no pair more than
-the settled burst does (burst bench, five corners, scratch runs).
+1.014 V at fast_cold, and the largest pair of the fall and toggle runs is
+no more than 0.3 mV above the sequence's at any corner (burst bench, five
+corners, scratch runs). Single pairs of M2 can read higher in the fall run
+(0.667 against 0.581 V drain to source at slow_hot) while staying well under
+the largest.
 
 8 Margin
 ========
@@ -422,8 +425,9 @@ output power at slow_hot_bcs with 95 % supplies was 7.867 dBm, under the
 
 8.2 Stress pairs at 1.29 V (aim missed)
 ---------------------------------------
-Every pair that the network sets stays at or under 1.20 V at fast_cold with
-105 % supplies, but the gate pairs do not reach the aim. M1's gate-source
+Every pair that the networks set stays at or under 1.07 V on the drive bench
+and 1.20 V at carrier start at fast_cold with 105 % supplies, but the gate
+pairs do not reach the aim. M1's gate-source
 peak is 1.292 V and the last inverter's gate-drain peak 1.311 V settled and
 1.317 V when en rises with the carrier running, because drv overshoots the
 1.26 V rail by about 40 mV while mid's fall pulls gbot below ground. Three
@@ -449,7 +453,8 @@ aim and 53.3 % before the loads were lowered. Three attempts around it were
 recorded. A mid trim of 1.5 times C1 gave 52.0 % but cost 0.07 dB at
 slow_hot_bcs and brought the bottom gate's edge to 68.2 ps. Shunt trims at
 1.10 and 1.15 times C1 and C2 gave 51.0 %, and R2 at 60 ohm gave 51.2 %.
-M1's conduction and the feed inductors take the rest. The bottom feed loses
+M1's conduction and the feed inductors take the rest. The release run of
+signoff/pa.toml gives 52.3 % for the kept design. The bottom feed loses
 0.8 mW of DC and 0.85 mW of ripple at tt and is within 4 % of its loss
 minimum, so the aim gives way to output power.
 
@@ -467,7 +472,7 @@ The kept design draws 43.2 mW at tt, of which the predriver takes 24.6 mW
 for the wider M1's gate charge. A mid trim of 1.5 times C1 gave 42.9 mW, a
 top feed of 4.2 nH gave 42.9 mW on the 6.5 and 67 ohm loads, and a top trim
 of 0.71 pF gave 43.0 mW, each with less drain efficiency, which ranks above
-this aim.
+this aim. The release run of signoff/pa.toml gives 43.5 mW.
 
 8.6 Tracking bias of the top gate on the pair
 ---------------------------------------------

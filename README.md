@@ -110,7 +110,7 @@ doc/failures.rst, section 8.
 | Order | Aim | Figure | Where | State |
 |---|---|---|---|---|
 | 1 | Output power at least 8.5 dBm, 95 % supplies, every corner | 8.69 dBm | slow_hot_bcs | met |
-| 2 | Every stress pair at most 1.29 V | 1.317 V (last inverter at wake), 1.292 V (M1's gate); at most 1.07 V on every pair the networks set | fast_cold, 105 % | missed, 8.2 |
+| 2 | Every stress pair at most 1.29 V | 1.317 V (last inverter at wake), 1.292 V (M1's gate); the pairs that the networks set at most 1.07 V on the drive bench and 1.20 V at carrier start | fast_cold, 105 % | missed, 8.2 |
 | 3 | Phase movement at most 18 deg | 18.7 deg (17.6 at slow_cold, 16.5 at tt) | slow_hot_bcs | missed, 8.7 |
 | 4 | Drain efficiency at least 55 % | 52.3 % | tt | missed, 8.3 |
 | 5 | M2 turning on under 0.3 V | 0.72 V | tt | missed, 8.4 |
