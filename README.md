@@ -179,19 +179,21 @@ into `build/tables/`.
 
 ## Run times
 
-One drive run at the typical corner on the extracted core takes 9 s of CPU
+One drive run at the typical corner on the extracted core takes 25 s of CPU
 in ngspice on one thread, since it starts parked and runs the burst sequence
-before its settled cycles (3.3 s before). A burst run (both sequences) takes
-30 s, a park run (seven cases) 13 s and a start run 6 s. The model bench
-takes about 2.5 min of CPU at each corner (5 s of characterisation, four
-transistor points and 37 model points), and the model_psat bench about
-18 s. `signoff run signoff/pa.toml --release` took 5 min 49 s of wall time
-(33.9 min of CPU) on this machine's 8 cores, and `signoff run
-signoff/pa_core.toml --release` took 25 s. The whole of `.ci/run` on a
-clean clone, with an empty HOME and the Python packages installed afresh,
-took 8 min 7 s of wall time on the same machine (197 tests passed, both
-configurations SIGNOFF PASS, every planted fault caught), and its values
-equal those of the release run above.
+before its settled cycles. A burst run (four runs: sequence, wake, en falling
+and en toggling) takes 98 s, a park run (seven cases) 27 s and a start run
+16 s. The model bench, which characterises the core and runs four
+transistor points and 37 model points at each corner, is the longest bench
+of the sign-off run (not timed on this design). One drive run on signoff's per-finger netlist
+takes about ten times as long as on the sign-off netlist. `signoff run
+signoff/pa.toml --release` took 11 min 10 s of wall time on this machine's 8
+cores (6 min 34 s for the rows and 4 min 34 s for the planted faults), and
+`signoff run signoff/pa_core.toml --release` took about 1 min. The whole of
+`.ci/run` on a clean clone, with an empty HOME and the Python packages
+installed afresh, took 15 min 12 s of wall time on the same machine (273
+tests passed, both configurations SIGNOFF PASS, every planted fault caught),
+and its values equal those of the release run above.
 
 ## Layout of the repository
 
