@@ -301,11 +301,16 @@ def toggled(times):
     return falling(times) + enable_ramp(times - 12 * PERIOD)
 
 
+# In the fall run the top gate holds its bias until cycle 35, 14.7 cycles
+# after en falls through half the rail at cycle 20.3, and then parks.
+FALL_GATE_STEPS = [(0, 0.83), (35, 0.0)]
+
+
 def write_burst(folder, sequence=None, fall=None, toggle=None, **wake):
     write_sequence_record(os.path.join(folder, "burst_sequence.dat"), **(sequence or {}))
     write_burst_record(os.path.join(folder, "burst_wake.dat"), **wake)
     write_burst_record(os.path.join(folder, "burst_fall.dat"), seed=41,
-                       **dict({"ven": falling}, **(fall or {})))
+                       **dict({"ven": falling, "gate": FALL_GATE_STEPS}, **(fall or {})))
     write_burst_record(os.path.join(folder, "burst_toggle.dat"), seed=43,
                        **dict({"ven": toggled}, **(toggle or {})))
 
@@ -996,6 +1001,31 @@ def test_burst_refuses_record_without_m1_current(tmp_path):
     result, _ = run_post("burst", tmp_path)
     assert_refused(result)
     assert "burst_toggle.dat" in result.stderr
+
+
+# The park delay runs from en's half-rail crossing to the end of the first
+# cycle whose top gate mean is under half its bias.
+@pytest.mark.parametrize("park_cycle", [35, 45])
+def test_burst_park_delay_known(tmp_path, park_cycle):
+    write_burst(tmp_path, fall={"gate": [(0, 0.83), (park_cycle, 0.0)]})
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["fall_park_ns"] - cycles_ns(park_cycle + 1 - EN_CYCLE)) < 0.01
+
+
+def test_burst_refuses_fall_that_never_parks(tmp_path):
+    write_burst(tmp_path, fall={"gate": [(0, 0.83)]})
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert "burst_fall.dat" in result.stderr and "never parked" in result.stderr
+
+
+@pytest.mark.parametrize("level", [0.0, 0.6])
+def test_burst_refuses_toggle_off_its_bias(tmp_path, level):
+    write_burst(tmp_path, toggle={"gate": [(0, 0.83), (30, level)]})
+    result, _ = run_post("burst", tmp_path)
+    assert_refused(result)
+    assert "burst_toggle.dat" in result.stderr and "off its bias" in result.stderr
 
 
 # -----------------------------------------------------------------------------
