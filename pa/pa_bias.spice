@@ -8,10 +8,11 @@
 *  Park delay
 * -----------------------------------------------------------------------------
 * The top gate must stay at its bias until the drains are quiet. After en
-* falls, the enable filter stops the drive within 8 to 11 ns and the output
-* is under 1 % of its settled level by 13 ns. dly then charges through
-* xrdly, and the top gate is parked 21 to 33 ns after en falls over the
-* corners (26 ns at tt). The delay uses the same rppd and cap_cmim as the
+* falls, the enable filter halves the output within 8 to 11 ns, and it is
+* under 1 % of its settled level 10 to 22 ns after the edge (13 ns at tt,
+* 22 ns at fast_cold). dly then charges through xrdly, and the top gate is
+* parked 22 to 33 ns after en falls over the corners (27 ns at tt), at
+* fast_cold 0.8 ns before the output's last 1 % has died. The delay uses the same rppd and cap_cmim as the
 * enable filter, so both move together with the passive corners. en high
 * resets dly in under 1 ns, so a short en low leaves the top gate up.
 xpdly    chg   en    vdd12 vdd12 sg13_lv_pmos  w=2u    l=0.13u        $ 1 kohm, 3 % of xrdly

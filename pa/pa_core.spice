@@ -8,7 +8,7 @@
 *  Last inverter
 * -----------------------------------------------------------------------------
 XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=300u   l=0.13u  ng=30   $ 65 ps fall at ss 85 C against M1's Miller charge, extracted
-XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=680u   l=0.13u  ng=68   $ 67 ps rise into 4.3 pF of gate at ss 85 C, extracted
+XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=680u   l=0.13u  ng=68   $ 68 ps rise into 4.3 pF of gate at ss 85 C, extracted
 
 * -----------------------------------------------------------------------------
 *  Switch pair
