@@ -707,21 +707,6 @@ def require_dip(table):
         raise MeasureError(f"{table.path}: en never falls through half of vdd")
 
 
-def require_gate(table, parked):
-    """The top gate late in a run: parked near ground, or at its bias."""
-    window = late_window(table)
-    rail = window.mean(table["vrail"])
-    gate = window.mean(table["vgtop"])
-    if rail <= 0:
-        raise MeasureError(f"{table.path}: vrail averages {rail:.6g} V")
-    if parked and gate > ENABLE_BAND * rail:
-        raise MeasureError(f"{table.path}: the top gate averages {gate:.6g} V late in "
-                           "the run, it never parked")
-    if not parked and abs(gate - GATE_RATIO * rail) > GATE_BAND * GATE_RATIO * rail:
-        raise MeasureError(f"{table.path}: the top gate averages {gate:.6g} V late in "
-                           f"the run, off its bias of {GATE_RATIO * rail:.6g} V")
-
-
 def park_delay(table):
     """From en falling through half the rail to the top gate's cycle mean
     falling under half of its bias."""
@@ -732,11 +717,13 @@ def park_delay(table):
     k = int(falling[0])
     fell = crossing(time[k], time[k + 1], ven[k], ven[k + 1], 0.5 * rail)
     count = int(math.floor((float(time[-1]) + TIME_TOLERANCE) / PERIOD))
+    # a gate that never parks reads the rest of the record, so a bound on the
+    # delay fails it
     for cycle in range(int(fell / PERIOD) + 1, count):
         window = CycleWindow(table, cycle, cycle + 1)
         if window.mean(table["vgtop"]) < 0.5 * GATE_RATIO * window.mean(table["vrail"]):
-            return (cycle + 1) * PERIOD - fell
-    raise MeasureError(f"{table.path}: the top gate never parks after en falls")
+            return (cycle + 1) * PERIOD - fell, 1.0
+    return count * PERIOD - fell, 0.0
 
 
 def burst(folder):
@@ -765,9 +752,12 @@ def burst(folder):
     require_dip(tables["toggle"])
 
     # the fall run parks the top gate, and a short en low leaves it at its bias
-    require_gate(tables["fall"], parked=True)
-    require_gate(tables["toggle"], parked=False)
-    figures["fall_park_ns"] = park_delay(tables["fall"]) * 1e9
+    delay, parked = park_delay(tables["fall"])
+    figures["fall_park_ns"] = delay * 1e9
+    figures["fall_gate_parked"] = parked
+    toggle_late = late_window(tables["toggle"])
+    figures["toggle_gate_ratio"] = (toggle_late.mean(tables["toggle"]["vgtop"])
+                                    / toggle_late.mean(tables["toggle"]["vrail"]))
 
     figures["pair_v"] = max(pairs)
     figures["bulk_v"] = max(bulks)

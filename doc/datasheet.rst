@@ -468,13 +468,19 @@ least spacing are listed below.
      - after step 6, or at any earlier step
 
 en may fall at any step, with the carrier running and the supplies up. The
-enable filter stops the drive 8 to 11 ns after en falls, and the top gate is
-parked 21 to 33 ns after en falls (26 ns at tt), once the output has rung
-down. en rising empties the delay in under 1 ns and lifts the top gate at
-once. A low on en within a burst that is shorter than the park delay leaves
-the top gate at its bias, and the drive resumes once en is high again. These
-times are from burst bench runs at the five corners outside the sign-off
-(Design failures and their fixes, section 7.6).
+enable filter halves the output 8 to 11 ns after en falls, and the top gate
+falls under half its bias 21.6 to 33.2 ns after en falls (27.0 ns at tt,
+21.6 ns at fast_cold), once the output has rung down to within 1 % (at
+fast_cold 0.8 ns before its last 1 % has died). en rising empties the delay
+in under 1 ns and lifts the top gate at once. A low on en within a burst
+that is shorter than the park delay leaves the top gate at its bias (0.748
+to 0.749 of the rail at the end of the toggle run), and the drive resumes
+once en is high again. The park delay is held by the project row park_delay
+(15 to 40 ns) and the top gate after the toggle by toggle_gate (0.735 to
+0.765 of the rail), both on the burst bench at every corner with 105 %
+supplies. The park delays and gate ratios are the burst bench's figures on
+the release run's records; the drive's halving time is from runs outside
+the sign-off (Design failures and their fixes, section 7.6).
 
 A ramp shorter than 20 ns pumps the top gate through M2's gate capacitance
 and lifts M2's drain-source peak. At fast_cold with 105 % supplies it read
@@ -1275,7 +1281,7 @@ The following are not checked by any run of the project:
   so the predriver's own timing at each corner is not in the model.
 - Logic. The design has none, so it has no logic bench or flow.
 - en low within a burst for any length but 12 carrier cycles. A low that
-  ends close to the park delay (21 to 33 ns), while the top gate is being
+  ends close to the park delay (21.6 to 33.2 ns), while the top gate is being
   parked, is not run.
 - The en levels of section 3 between the rails. Every bench drives en from
   0 V or the rail.

@@ -384,7 +384,8 @@ that covers it.
        drive has stopped and the drains have rung down, while en rising
        lifts it at once. M2's gate-drain peak in that run is now 1.007 V.
      - burst bench runs fall and toggle (en low for 12 cycles), rows
-       burst_stress and burst_bulk at every corner at 105 %.
+       burst_stress, burst_bulk, park_delay (15 to 40 ns) and toggle_gate
+       at every corner at 105 %.
    * - B2
      - With the carrier running and both drain supplies at zero the output
        stays about 20 dB under full output, because the gate drive feeds

@@ -1010,22 +1010,25 @@ def test_burst_park_delay_known(tmp_path, park_cycle):
     write_burst(tmp_path, fall={"gate": [(0, 0.83), (park_cycle, 0.0)]})
     result, figures = run_post("burst", tmp_path)
     assert result.returncode == 0, result.stderr
+    assert figures["fall_gate_parked"] == 1.0
     assert abs(figures["fall_park_ns"] - cycles_ns(park_cycle + 1 - EN_CYCLE)) < 0.01
 
 
-def test_burst_refuses_fall_that_never_parks(tmp_path):
+def test_burst_fall_that_never_parks_reads_the_rest_of_the_record(tmp_path):
     write_burst(tmp_path, fall={"gate": [(0, 0.83)]})
-    result, _ = run_post("burst", tmp_path)
-    assert_refused(result)
-    assert "burst_fall.dat" in result.stderr and "never parked" in result.stderr
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["fall_gate_parked"] == 0.0
+    assert abs(figures["fall_park_ns"] - cycles_ns(WAKE_RECORD - EN_CYCLE)) < 0.01
 
 
-@pytest.mark.parametrize("level", [0.0, 0.6])
-def test_burst_refuses_toggle_off_its_bias(tmp_path, level):
+# the toggle run's top gate late in the run, against the 1.10 V rail
+@pytest.mark.parametrize("level", [0.83, 0.55])
+def test_burst_toggle_gate_ratio(tmp_path, level):
     write_burst(tmp_path, toggle={"gate": [(0, 0.83), (30, level)]})
-    result, _ = run_post("burst", tmp_path)
-    assert_refused(result)
-    assert "burst_toggle.dat" in result.stderr and "off its bias" in result.stderr
+    result, figures = run_post("burst", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["toggle_gate_ratio"] - level / 1.10) < 1e-3
 
 
 # -----------------------------------------------------------------------------

@@ -79,6 +79,8 @@ states.
 | Largest pair, burst sequence, wake, en falling and en toggling (project row) | both supplies at 105 % | 1.317 V | fast_cold | at most 1.32 V | 3 mV | extracted core |
 | Drain to bulk, the same runs (project row) | both supplies at 105 % | 1.89 V | fast_cold | at most 2.7 V | 0.81 V | extracted core |
 | Wake time, en to settled output and top gate (project row) | carrier running, 105 % | 15.6 ns | slow_cold | at most 50 ns | 34.4 ns | extracted core |
+| Park delay, en falling to top gate parked (project row) | carrier running, 105 % | 21.6 to 33.2 ns | fast_cold, slow_cold | 15 to 40 ns | 6.6 ns | extracted core |
+| Top gate after en low for 12 cycles (project row) | carrier running, 105 % | 0.7481 to 0.7490 of the rail | all corners | 0.735 to 0.765 | 0.0131 | extracted core |
 | Largest pair, carrier start with supplies up (project row) | both supplies at 105 % | 1.313 V | fast_cold | at most 1.32 V | 7 mV | extracted core |
 | Drain to bulk, carrier start (project row) | both supplies at 105 % | 1.88 V | fast_cold | at most 2.7 V | 0.82 V | extracted core |
 
