@@ -193,9 +193,10 @@ signoff/pa.toml --release` took 11 min 10 s of wall time on this machine's 8
 cores (6 min 34 s for the rows and 4 min 34 s for the planted faults), and
 `signoff run signoff/pa_core.toml --release` took about 1 min. The whole of
 `.ci/run` on a clean clone, with an empty HOME and the Python packages
-installed afresh, took 15 min 12 s of wall time on the same machine (273
-tests passed, both configurations SIGNOFF PASS, every planted fault caught),
-and its values equal those of the release run above.
+installed afresh, took 14 min 21 s of wall time on the same machine (278
+tests passed, both configurations SIGNOFF PASS with 41 of 41 rows, every
+planted fault caught), and its values equal those of the release run above,
+with the project rows park_delay and toggle_gate added since.
 
 ## Layout of the repository
 
