@@ -28,18 +28,24 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+DRAWN := pa_core
+
 layout:
 	mkdir -p build/gds build/klayout/tmp build/extract
-	$(KLAYOUT_ENV) klayout -zz -r layout/pa_core.py
-	cd build/extract && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	    $(CURDIR)/layout/extract.tcl > extract.log 2>&1
-	grep -q "^EXTRACTED" build/extract/extract.log
-	$(PYTHON) layout/ports.py pa/pa_core.spice build/extract/pa_core_flat.spice \
-	    build/extract/pa_core.spice
+	set -e; for cell in $(DRAWN); do \
+	    $(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py; \
+	    (cd build/extract && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	        $(CURDIR)/layout/extract.tcl > $$cell.log 2>&1); \
+	    grep -q "^EXTRACTED" build/extract/$$cell.log; \
+	    $(PYTHON) layout/ports.py pa/$$cell.spice build/extract/$${cell}_flat.spice \
+	        build/extract/$$cell.spice; \
+	done
 
 layout-plot: layout
 	mkdir -p build/klayout/tmp
-	$(KLAYOUT_ENV) klayout -zz -r layout/plot_layout.py
+	set -e; for cell in $(DRAWN); do \
+	    $(KLAYOUT_ENV) klayout -zz -rd cell=$$cell -r layout/plot_layout.py; \
+	done
 
 # -----------------------------------------------------------------------------
 #  Switch model

@@ -1,21 +1,23 @@
 # =============================================================================
-#  extract.tcl : capacitance extraction of pa_core, fingers merged
+#  extract.tcl : capacitance extraction of one drawn block
 # =============================================================================
-# Magic gives every finger of a PCell its own device, about 300 in all, which
-# makes one drive run fifty times slower. layout/ports.py joins the parallel
-# fingers of each device into one instance of m copies.
+# The block is named by the environment's CELL. Magic gives every finger of a
+# PCell its own device, about 300 in the core, which makes one drive run fifty
+# times slower. layout/ports.py joins the parallel fingers of each device into
+# one instance of m copies.
 
 crashbackups stop
 drc off
 gds readonly true
 
 if {[catch {
-    gds read ../gds/pa_core.gds
-    load pa_core
+    set cell $env(CELL)
+    gds read ../gds/$cell.gds
+    load $cell
     select top cell
     expand
-    flatten pa_core_flat
-    load pa_core_flat
+    flatten ${cell}_flat
+    load ${cell}_flat
     select top cell
 
     # capacitance only
@@ -28,7 +30,7 @@ if {[catch {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice -o pa_core_flat.spice
+    ext2spice -o ${cell}_flat.spice
 } problem]} {
     puts "extract.tcl: $problem"
 } else {

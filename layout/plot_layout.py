@@ -1,15 +1,16 @@
 # =============================================================================
-#  plot_layout.py : generates the PNG plot of the core layout
+#  plot_layout.py : generates the PNG plot of a drawn block
 # =============================================================================
 #
-# Run as: klayout -zz -r layout/plot_layout.py  (KLAYOUT_PATH at the kit's klayout)
+# Run as: klayout -zz -rd cell=pa_core -r layout/plot_layout.py  (KLAYOUT_PATH at the kit's klayout)
 
 import os
 
 import pya
 
-source = globals().get("source", "build/gds/pa_core.gds")
-output = globals().get("output", "doc/pa_core_layout.png")
+cell = globals().get("cell", "pa_core")
+source = globals().get("source", f"build/gds/{cell}.gds")
+output = globals().get("output", f"doc/{cell}_layout.png")
 properties = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
@@ -30,5 +31,8 @@ while not iterator.at_end():
     entry.visible = (entry.source_layer, entry.source_datatype) in shown
     iterator.next()
 
-view.save_image(output, 1200, 420)
+# 1200 pixels wide, the height from the cell's own shape
+bounds = view.active_cellview().cell.dbbox()
+height = min(1200, max(300, round(1200 * bounds.height() / bounds.width())))
+view.save_image(output, 1200, height)
 print(f"plot_layout: {output}, {os.path.getsize(output)} bytes")

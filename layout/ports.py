@@ -1,11 +1,10 @@
 # =============================================================================
-#  ports.py : name the extracted core and order its ports
+#  ports.py : name an extracted block and order its ports
 # =============================================================================
 
 import re
 import sys
 
-CELL = "pa_core"
 FLOATING = re.compile(r"\s*\$\s*\*\*FLOATING\s*$")
 ELEMENT = re.compile(r"^[XxCcRr]\S*\s")
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
@@ -29,12 +28,12 @@ def subckt_lines(lines, path):
     return found[0]
 
 
+# one block a file, so the schematic's only subcircuit names the cell
 def schematic_ports(lines, path):
-    for line in lines:
-        fields = line.split()
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            return fields[2:]
-    raise PortError(f"{path}: no .subckt {CELL}")
+    number, fields = subckt_lines(lines, path)
+    if len(fields) < 3:
+        raise PortError(f"{path}:{number}: a subcircuit with no ports")
+    return fields[1], fields[2:]
 
 
 def value(text, where):
@@ -99,7 +98,7 @@ def merge(devices):
 
 
 def rename(schematic, extracted):
-    order = schematic_ports(schematic, "schematic")
+    cell, order = schematic_ports(schematic, "schematic")
     number, fields = subckt_lines(extracted, "extraction")
     ports = fields[2:]
     if sorted(ports) != sorted(order):
@@ -141,9 +140,9 @@ def rename(schematic, extracted):
         raise PortError("extraction: no vss port to hold floating nets")
     body += [f"Rfloat{index} {net} vss 1e15" for index, net in enumerate(floating)]
 
-    header = [f"* {CELL}, extracted by Magic, parallel fingers as m copies",
-              f".subckt {CELL} {' '.join(order)}"]
-    return header + body + [f".ends {CELL}"]
+    header = [f"* {cell}, extracted by Magic, parallel fingers as m copies",
+              f".subckt {cell} {' '.join(order)}"]
+    return header + body + [f".ends {cell}"]
 
 
 def main(arguments):

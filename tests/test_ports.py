@@ -13,9 +13,9 @@ CASES = os.path.join(ROOT, "tests", "cases")
 SCHEMATIC = os.path.join(CASES, "ports_schematic.spice")
 
 
-def run_ports(extracted, output):
+def run_ports(extracted, output, schematic=SCHEMATIC):
     return subprocess.run(
-        [sys.executable, os.path.join(ROOT, "layout", "ports.py"), SCHEMATIC,
+        [sys.executable, os.path.join(ROOT, "layout", "ports.py"), schematic,
          os.path.join(CASES, extracted), str(output)],
         capture_output=True, text=True)
 
@@ -61,6 +61,25 @@ def test_ports_in_schematic_order_and_fingers_as_copies(tmp_path):
 def test_ports_refuses_bad_input(tmp_path, case):
     output = tmp_path / "pa_core.spice"
     result = run_ports(case, output)
+    assert result.returncode != 0
+    assert result.stderr.startswith("ports.py:")
+    assert not output.exists()
+
+
+def test_ports_take_the_schematic_cell_name(tmp_path):
+    output = tmp_path / "pa_other.spice"
+    result = run_ports("ports_magic.spice", output,
+                       os.path.join(CASES, "ports_schematic_other.spice"))
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".subckt pa_other drv gbot mid dtop gtop vdd12 vss"
+    assert lines[-1] == ".ends pa_other"
+
+
+def test_ports_refuse_a_schematic_of_two_cells(tmp_path):
+    output = tmp_path / "pa_core.spice"
+    result = run_ports("ports_magic.spice", output,
+                       os.path.join(CASES, "ports_schematic_two.spice"))
     assert result.returncode != 0
     assert result.stderr.startswith("ports.py:")
     assert not output.exists()
