@@ -3,6 +3,12 @@ bias : top gate level and settling after en rises
 *  bias.spice : top gate bias into the core, wake from park
 * =============================================================================
 
+* Drawn blocks load their extraction (make layout). signoff drops the copy
+* of any block that the configuration supplies itself.
+.include build/extract/pa_core.spice
+.include pa/pa_predriver.spice
+.include pa/pa_bias.spice
+
 .param t_step = 2n
 .param t_stop = 42n
 

@@ -3,6 +3,9 @@ core : drawn core driven by the predriver into the load networks
 *  core.spice : drawn core, saturated drive, 50 ohm load
 * =============================================================================
 
+* Drawn blocks load their extraction (make layout). signoff drops the copy
+* of any block that the configuration supplies itself.
+.include build/extract/pa_core.spice
 .include pa/pa_predriver.spice
 .include pa/pa_bias.spice
 .include pa/pa_network.spice
