@@ -57,13 +57,13 @@ model:
 # -----------------------------------------------------------------------------
 #  Datasheet plots and tables
 # -----------------------------------------------------------------------------
-# drawn from the last sign-off runs in build/signoff/pa and build/signoff/pa_core,
+# drawn from the last sign-off runs in build/signoff/, of pa and of each drawn block,
 # which are not repeated here
 plots:
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/characteristics.py
 	$(PYTHON) doc/model_tables.py
-	$(PYTHON) doc/areas.py build/signoff/pa_core/report.json doc/areas.rst
+	$(PYTHON) doc/areas.py doc/areas.rst $(foreach cell,$(DRAWN),build/signoff/$(cell)/report.json)
 
 # -----------------------------------------------------------------------------
 #  Benches

@@ -97,6 +97,39 @@ def merge(devices):
     return lines
 
 
+# A bank drawn as many equal MIMs or resistors is one line of m copies, which
+# is exact for passives and keeps a bank of a hundred units one instance.
+PASSIVE_MODELS = ("cap_cmim", "rppd")
+
+
+def passive(text, where):
+    fields = text.split()
+    models = [index for index, field in enumerate(fields) if field in PASSIVE_MODELS]
+    if len(models) != 1 or models[0] < 3:
+        raise PortError(f"{where}: not a passive device: {text}")
+    index = models[0]
+    parameters = []
+    for field in fields[index + 1:]:
+        match = PARAMETER.match(field)
+        if not match:
+            raise PortError(f"{where}: {field} is not a parameter")
+        if match.group(1).lower() == "m":
+            raise PortError(f"{where}: a passive with m")
+        parameters.append(field)
+    return fields[0], (fields[index], tuple(fields[1:index]), tuple(parameters))
+
+
+def merge_passives(passives):
+    groups = {}
+    for name, key in passives:
+        groups.setdefault(key, [name, 0])[1] += 1
+    lines = []
+    for (model, nets, parameters), (name, count) in groups.items():
+        copies = f" m={count}" if count > 1 else ""
+        lines.append(f"{name} {' '.join(nets)} {model} {' '.join(parameters)}{copies}")
+    return lines
+
+
 def rename(schematic, extracted):
     cell, order = schematic_ports(schematic, "schematic")
     number, fields = subckt_lines(extracted, "extraction")
@@ -108,6 +141,7 @@ def rename(schematic, extracted):
 
     body = []
     devices = []
+    passives = []
     ends = 0
     for count, line in enumerate(extracted, 1):
         text = FLOATING.sub("", line.rstrip())
@@ -121,10 +155,13 @@ def rename(schematic, extracted):
         if text[0] in "Xx" and text.split()[5:6] and text.split()[5].startswith("sg13_"):
             devices.append(device(text, f"extraction:{count}"))
             continue
+        if text[0] in "Xx" and any(field in PASSIVE_MODELS for field in text.split()):
+            passives.append(passive(text, f"extraction:{count}"))
+            continue
         body.append(text)
     if ends != 1:
         raise PortError(f"extraction: {ends} .ends lines, expected 1")
-    body = merge(devices) + body
+    body = merge(devices) + merge_passives(passives) + body
     if not any(text[0] in "Xx" for text in body):
         raise PortError("extraction: no devices")
 

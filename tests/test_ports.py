@@ -57,6 +57,7 @@ def test_ports_in_schematic_order_and_fingers_as_copies(tmp_path):
 
 @pytest.mark.parametrize("case", ["ports_garbled.spice", "ports_missing_port.spice",
                                   "ports_bad_count.spice", "ports_finger_with_m.spice",
+                                  "ports_passive_with_m.spice",
                                   "no_such_file.spice"])
 def test_ports_refuses_bad_input(tmp_path, case):
     output = tmp_path / "pa_core.spice"
@@ -83,3 +84,17 @@ def test_ports_refuse_a_schematic_of_two_cells(tmp_path):
     assert result.returncode != 0
     assert result.stderr.startswith("ports.py:")
     assert not output.exists()
+
+
+def test_ports_write_a_bank_of_equal_passives_as_copies(tmp_path):
+    output = tmp_path / "pa_core.spice"
+    result = run_ports("ports_bank.spice", output)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    # three equal MIMs on the same nets, one of another size, two resistors
+    assert "X6 vdd12 vss cap_cmim l=75u w=75u m=3" in lines
+    assert "X9 vdd12 vss cap_cmim l=52u w=52u" in lines
+    assert "X10 vdd12 a_1_1# vss rppd l=0.5u w=10u m=2" in lines
+    assert "X4 a_28602_500# vss vss rppd l=0.5u w=4u" in lines
+    assert "X5 gtop a_28602_500# cap_cmim l=31.6u w=31.6u" in lines
+    assert not any(line.startswith(("X7 ", "X8 ", "X11 ")) for line in lines)
