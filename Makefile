@@ -28,7 +28,7 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := pa_core
+DRAWN := pa_core pa_bias
 
 layout:
 	mkdir -p build/gds build/klayout/tmp build/extract

@@ -54,8 +54,17 @@ cwen    en     0       10f
 .tran 10p {t_stop} 0 10p
 
 .control
-save v(gtop) v(vdd_s) v(gbot)
+save v(gtop) v(vdd_s) v(gbot) v(en) v(vdd12)
 run
+
+* waveforms for the readiness figure (benches/post.py bias)
+let ven   = v(en)
+let vgtop = v(gtop)
+let vrail = v(vdd12)
+let vdd   = v(vdd_s)
+set wr_singlescale
+set wr_vecnames
+wrdata bias.dat ven vgtop vrail vdd
 
 let t_step = 2n
 let t_stop = 42n

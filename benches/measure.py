@@ -785,6 +785,41 @@ def start(folder):
     return figures
 
 
+# -----------------------------------------------------------------------------
+#  Bench: bias
+# -----------------------------------------------------------------------------
+
+BIAS_COLUMNS = "ven vgtop vrail vdd".split()
+READY_BAND   = 0.01
+
+
+def gate_ready(table):
+    """From en rising through half the rail to the last moment the top gate
+    is outside 1 % of its bias, 0.75 of the rail at each sample."""
+    enabled = enable_time(table)
+    time = table.scale
+    target = GATE_RATIO * table["vrail"]
+    if np.any(target[time >= enabled] <= 0):
+        raise MeasureError(f"{table.path}: vrail is not positive after en rises")
+
+    # A gate still outside the band at the end reads the rest of the record,
+    # so a bound on the figure fails it.
+    distance = np.abs(table["vgtop"] - target) - READY_BAND * np.abs(target)
+    outside = np.nonzero(distance > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    k = int(outside[-1])
+    if k == len(time) - 1:
+        return float(time[-1] - enabled)
+    left = crossing(time[k], time[k + 1], distance[k], distance[k + 1], 0.0)
+    return max(float(left - enabled), 0.0)
+
+
+def bias(folder):
+    table = read_table(os.path.join(folder, "bias.dat"), "time", BIAS_COLUMNS)
+    return {"gtop_ready_ns": gate_ready(table) * 1e9}
+
+
 BENCHES = {
     "drive":     drive,
     "core":      core,
@@ -795,4 +830,5 @@ BENCHES = {
     "park":      park,
     "burst":     burst,
     "start":     start,
+    "bias":      bias,
 }

@@ -1112,6 +1112,102 @@ def test_start_stress_from_rest(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+#  Bias bench
+# -----------------------------------------------------------------------------
+
+BIAS_STOP    = 42e-9
+BIAS_ENABLED = 2.05e-9            # half of the 1.2 V vdd on a 100 ps ramp from 2 ns
+BIAS_RAIL    = 1.14               # vdd12 apart from vdd, so the target is 0.855 V
+BIAS_TARGET  = measure.GATE_RATIO * BIAS_RAIL
+
+
+def bias_times(seed=23):
+    rng = np.random.default_rng(seed)
+    steps = 10e-12 * rng.uniform(0.4, 1.6, size=5000)
+    times = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.concatenate((times[times < BIAS_STOP], [BIAS_STOP]))
+
+
+def write_bias(folder, gate, ven=None):
+    times = bias_times()
+    enable = np.interp(times, [2.0e-9, 2.1e-9], [0.0, 1.2]) if ven is None else ven(times)
+    columns = {"ven": enable, "vgtop": gate(times), "vrail": BIAS_RAIL + 0 * times,
+               "vdd": 1.2 + 0 * times}
+    write_dat(os.path.join(folder, "bias.dat"), "time", columns, times)
+
+
+def charging(level, delay, tau):
+    def gate(times):
+        start = BIAS_ENABLED + delay
+        return level * (1 - np.exp(-np.clip(times - start, 0, None) / tau))
+    return gate
+
+
+# An RC rise into the band: the delay plus tau times ln(100).
+@pytest.mark.parametrize("tau", [1e-9, 2e-9])
+def test_bias_ready_of_rc_rise(tmp_path, tau):
+    write_bias(tmp_path, charging(BIAS_TARGET, 1e-9, tau))
+    result, figures = run_post("bias", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["gtop_ready_ns"]
+    assert abs(figures["gtop_ready_ns"] - (1.0 + tau * 1e9 * math.log(100))) < 0.02
+
+
+# An overshoot through the band counts from the gate's last way back in:
+# 1.05 of the target at 8 ns, down to the target at 18 ns, in at 16 ns.
+def test_bias_ready_after_overshoot(tmp_path):
+    points = ([0, 3e-9, 8e-9, 18e-9, BIAS_STOP], [0, 0, 1.05, 1.0, 1.0])
+    write_bias(tmp_path, lambda times: BIAS_TARGET * np.interp(times, *points))
+    result, figures = run_post("bias", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["gtop_ready_ns"] - (16.0 - BIAS_ENABLED * 1e9)) < 0.02
+
+
+# settled 2 % low, 2 % high, at 0.75 of vdd instead of vdd12, or rising
+# through the band and out again: each reads the rest of the record
+@pytest.mark.parametrize("gate", [
+    charging(0.98 * BIAS_TARGET, 1e-9, 1e-9),
+    charging(1.02 * BIAS_TARGET, 1e-9, 1e-9),
+    charging(measure.GATE_RATIO * 1.2, 1e-9, 1e-9),
+    lambda times: np.interp(times, [3e-9, 13e-9], [0.0, BIAS_RAIL]),
+])
+def test_bias_gate_off_its_target_reads_the_record(tmp_path, gate):
+    write_bias(tmp_path, gate)
+    result, figures = run_post("bias", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["gtop_ready_ns"] - (BIAS_STOP - BIAS_ENABLED) * 1e9) < 1e-3
+
+
+def test_bias_gate_at_its_target_before_en(tmp_path):
+    write_bias(tmp_path, lambda times: BIAS_TARGET + 0 * times)
+    result, figures = run_post("bias", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gtop_ready_ns"] == 0
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("missing_file",   "file not found"),
+    ("missing_column", "missing columns: vrail"),
+    ("garbled",        "vgtop is not a number (0.8x5)"),
+    ("falling_en",     "never rises"),
+])
+def test_bias_bad_record_refused(tmp_path, fault, reason):
+    falling = (lambda times: np.interp(times, [2.0e-9, 2.1e-9], [1.2, 0.0]))
+    write_bias(tmp_path, charging(BIAS_TARGET, 1e-9, 1e-9),
+               ven=falling if fault == "falling_en" else None)
+    path = tmp_path / "bias.dat"
+    if fault == "missing_file":
+        path.unlink()
+    elif fault == "missing_column":
+        corrupt(path, drop_column("vrail"))
+    elif fault == "garbled":
+        corrupt(path, replace_field(1200, 2, "0.8x5"))
+    result, _ = run_post("bias", tmp_path)
+    assert_refused(result)
+    assert "bias.dat" in result.stderr and reason in result.stderr
+
+
+# -----------------------------------------------------------------------------
 #  Refused inputs
 # -----------------------------------------------------------------------------
 
