@@ -4,7 +4,6 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pa.toml
-CORE   := signoff/pa_core.toml
 
 .PHONY: all tables layout layout-plot model plots sim compare crossings unit signoff pending test clean
 
@@ -28,7 +27,7 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := pa_core pa_bias
+DRAWN := pa_core pa_bias pa_predriver
 
 layout:
 	mkdir -p build/gds build/klayout/tmp build/extract
@@ -96,8 +95,9 @@ crossings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# each drawn block on its own, then the amplifier
 signoff: layout model
-	signoff run $(CORE)
+	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
 	signoff run $(CONFIG)
 
 pending:

@@ -6,7 +6,7 @@ bias : top gate level and settling after en rises
 * Drawn blocks load their extraction (make layout). signoff drops the copy
 * of any block that the configuration supplies itself.
 .include build/extract/pa_core.spice
-.include pa/pa_predriver.spice
+.include build/extract/pa_predriver.spice
 .include pa/pa_bias.spice
 
 .param t_step = 2n
@@ -42,13 +42,15 @@ ltop    vtop_b dtop    1n
 * -----------------------------------------------------------------------------
 *  Bias, core and predriver on one rail
 * -----------------------------------------------------------------------------
-xbias   gtop   en      vdd12   0                        pa_bias
+xbias   gtopb  en      vdd12   0                        pa_bias
 xcore   drv    gbot    mid     dtop  gtop  vdd12  0     pa_core
-xpre    in     en      drv     vdd12   0                pa_predriver
+xpre    in     en      drvp    vdd12   0                pa_predriver
 
 cpadin  in     0       100f      $ pad estimate placed by pa_top
-cwdrv   drv    0       15f       $ route estimates of pa_top outside the drawn core
+cwdrv   drv    0       15f       $ route estimates and strap resistance of pa_top
+rwdrv   drvp   drv     0.574
 cwgtop  gtop   0       5f
+rwgtop  gtopb  gtop    5.14
 cwen    en     0       10f
 
 .tran 10p {t_stop} 0 10p

@@ -130,13 +130,14 @@ foreach case 0 1 2 3
   let vgtop = v(xpa.gtop)
   let vgnd  = v(xpa.vssc)
   let vdrv  = v(xpa.drv)
+  let vpre  = v(xpa.drvp)
   let va2   = v(xpa.xpre.a2)
   let vrail = v(vdd12)
   let vdd   = v(vdd_s)
   let im1   = @r.xpa.rwgnd[i]
   let vbot  = v(vbot_s)
   let vtop  = v(vtop_s)
-  wrdata burst_{$run}.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd
+  wrdata burst_{$run}.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail vdd
 + vbot vtop im1
 end
 .endc

@@ -6,7 +6,7 @@ core : drawn core driven by the predriver into the load networks
 * Drawn blocks load their extraction (make layout). signoff drops the copy
 * of any block that the configuration supplies itself.
 .include build/extract/pa_core.spice
-.include pa/pa_predriver.spice
+.include build/extract/pa_predriver.spice
 .include pa/pa_bias.spice
 .include pa/pa_network.spice
 .include pa/pa_top.spice
@@ -77,6 +77,7 @@ let vdtop = v(xpa.dtop)
 let vgtop = v(xpa.gtop)
 let vgnd  = v(xpa.vssc)
 let vdrv  = v(xpa.drv)
+let vpre  = v(xpa.drvp)
 let va2   = v(xpa.xpre.a2)
 let vrail = v(vdd12)
 * current in the switch ground wire of pa_top
@@ -90,7 +91,7 @@ let vdd   = v(vdd_s)
 
 set wr_singlescale
 set wr_vecnames
-wrdata core.dat vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop idd
+wrdata core.dat vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail im1 ibot itop idd
 + vbot vtop vdd p_lfb p_lft p_la1 p_lb1 p_la2
 .endc
 

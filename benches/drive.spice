@@ -71,6 +71,7 @@ let vdtop = v(xpa.dtop)
 let vgtop = v(xpa.gtop)
 let vgnd  = v(xpa.vssc)
 let vdrv  = v(xpa.drv)
+let vpre  = v(xpa.drvp)
 let va2   = v(xpa.xpre.a2)
 let vrail = v(vdd12)
 * current in the switch ground wire of pa_top
@@ -84,7 +85,7 @@ let vdd   = v(vdd_s)
 
 set wr_singlescale
 set wr_vecnames
-wrdata drive.dat vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop idd
+wrdata drive.dat vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail im1 ibot itop idd
 + vbot vtop vdd p_lfb p_lft p_la1 p_lb1 p_la2
 .endc
 

@@ -270,7 +270,9 @@ def stability_mu(s11, s12, s21, s22):
 # -----------------------------------------------------------------------------
 
 # Each figure is the peak of its first node less its second over the whole
-# record. "0" is the bench ground, which is the predriver's own ground.
+# record. "0" is the bench ground, which is the predriver's own ground. vpre
+# is the predriver's output ahead of pa_top's drv strap, and vdrv the last
+# inverter's gate after it.
 STRESS_PAIRS = (
     ("vgs_bottom_v", "vgbot", "vgnd"),
     ("vgd_bottom_v", "vgbot", "vmid"),
@@ -285,13 +287,13 @@ STRESS_PAIRS = (
     ("inv_p_vgd_v",  "vdrv",  "vgbot"),
     ("inv_p_vds_v",  "vgbot", "vrail"),
     ("pre_n_vgs_v",  "va2",   "0"),
-    ("pre_n_vgd_v",  "va2",   "vdrv"),
-    ("pre_n_vds_v",  "vdrv",  "0"),
+    ("pre_n_vgd_v",  "va2",   "vpre"),
+    ("pre_n_vds_v",  "vpre",  "0"),
     ("pre_p_vgs_v",  "va2",   "vrail"),
-    ("pre_p_vgd_v",  "va2",   "vdrv"),
-    ("pre_p_vds_v",  "vdrv",  "vrail"),
+    ("pre_p_vgd_v",  "va2",   "vpre"),
+    ("pre_p_vds_v",  "vpre",  "vrail"),
 )
-STRESS_COLUMNS = "vgbot vmid vdtop vgtop vgnd vdrv va2 vrail".split()
+STRESS_COLUMNS = "vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail".split()
 
 
 def record_peak(table, values):
@@ -331,7 +333,7 @@ def stress(table):
 #  Bench: drive
 # -----------------------------------------------------------------------------
 
-DRIVE_COLUMNS = ("vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail "
+DRIVE_COLUMNS = ("vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail "
                  "im1 ibot itop idd vbot vtop vdd").split()
 
 
@@ -504,7 +506,7 @@ def function(folder):
 
 PARK_PADS     = ("low", "rail", "carrier")
 PARK_SUPPLIES = ("100", "105")
-PARK_COLUMNS  = ("vsrc ven vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop "
+PARK_COLUMNS  = ("vsrc ven vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail im1 ibot itop "
                  "idd vbot vtop vdd").split()
 HELD_COLUMNS  = "ven vdd im1 ibot itop idd".split()
 
@@ -571,7 +573,7 @@ def park(folder):
 #  Bench: burst
 # -----------------------------------------------------------------------------
 
-BURST_COLUMNS  = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd".split()
+BURST_COLUMNS  = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail vdd".split()
 SUPPLY_COLUMNS = ["vbot", "vtop"]
 M1_COLUMNS     = ["im1"]
 BURST_RUNS     = ("sequence", "wake", "fall", "toggle")

@@ -98,6 +98,7 @@ foreach case 0 1 2 3 4 5 6
   let vgtop = v(xpa.gtop)
   let vgnd  = v(xpa.vssc)
   let vdrv  = v(xpa.drv)
+  let vpre  = v(xpa.drvp)
   let va2   = v(xpa.xpre.a2)
   let vrail = v(vdd12)
   let im1   = @r.xpa.rwgnd[i]
@@ -107,7 +108,7 @@ foreach case 0 1 2 3 4 5 6
   let vbot  = v(vbot_s)
   let vtop  = v(vtop_s)
   let vdd   = v(vdd_s)
-  wrdata {$name}.dat vsrc ven vgbot vmid vdtop vgtop vgnd vdrv va2 vrail im1 ibot itop idd vbot vtop vdd
+  wrdata {$name}.dat vsrc ven vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail im1 ibot itop idd vbot vtop vdd
 end
 .endc
 

@@ -46,13 +46,15 @@ vicore  vdd12  vdd_core 0
 * -----------------------------------------------------------------------------
 *  Predriver, core and top gate bias
 * -----------------------------------------------------------------------------
-xpre    in     en      drv       vdd_pre   0                 pa_predriver
+xpre    in     en      drvp      vdd_pre   0                 pa_predriver
 xcore   drv    gbot    mid       dtop  gtop  vdd_core  0   pa_core
-xbias   gtop   en      vdd12     0                         pa_bias
+xbias   gtopb  en      vdd12     0                         pa_bias
 
 cpadin  in     0       100f      $ pad estimate placed by pa_top
-cwdrv   drv    0       15f       $ route estimates of pa_top outside the drawn core
+cwdrv   drv    0       15f       $ route estimates and strap resistance of pa_top
+rwdrv   drvp   drv     0.574
 cwgtop  gtop   0       5f
+rwgtop  gtopb  gtop    5.14
 cwen    en     0       10f
 
 * 20 settling cycles, then 5 measured and one spare

@@ -56,6 +56,7 @@ let vdtop = v(xpa.dtop)
 let vgtop = v(xpa.gtop)
 let vgnd  = v(xpa.vssc)
 let vdrv  = v(xpa.drv)
+let vpre  = v(xpa.drvp)
 let va2   = v(xpa.xpre.a2)
 let vrail = v(vdd12)
 let vdd   = v(vdd_s)
@@ -63,7 +64,7 @@ let vdd   = v(vdd_s)
 let im1   = @r.xpa.rwgnd[i]
 set wr_singlescale
 set wr_vecnames
-wrdata start.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv va2 vrail vdd im1
+wrdata start.dat vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail vdd im1
 .endc
 
 .end

@@ -65,8 +65,17 @@ xp3      drv   a2    vdd12 vdd12 sg13_lv_pmos  w=245u  l=0.13u  ng=25  $ Wp/Wn 1
 * the last inverter's gate to drain stress rather than by the ripple alone.
 * With the 1 nH bond wire the rail peaks near 220 MHz, and the damped bank
 * holds that peak near 2.3 ohm with Rdamp = sqrt(1 nH / 300 pF).
-xcrail   vdd12 vss         cap_cmim  w=75u  l=75u   m=36    $ 304 pF direct
-xrdamp   vdd12 damp  vss   rppd      w=10u  l=0.5u  m=11    $ 20 ohm / 11 = 1.8 ohm
-xcdamp   damp  vss         cap_cmim  w=75u  l=75u   m=72    $ 608 pF, twice the direct bank
+*
+* Both banks are thick-oxide NMOS, gate on the rail and channel on ground.
+* The SG13G2 Layout Rules (section 6.11, MIM.gR) recommend at most
+* 174800 um^2 of MIM on a chip, and the load networks and the input
+* termination already take 150000 um^2 of it. A thin-oxide bank would leak
+* about 46 uA through its gate at tt against the 5 uA park row, while the
+* thick oxide holds 4.4 fF/um^2 with no gate current in the kit's model. The
+* units are single fingers in m so that the model's per-device series
+* resistance divides as it does in the extraction.
+xcrail   vss   vdd12 vss   vss   sg13_hv_nmos  w=10u  l=2u  m=3408   $ 89.2 fF each at tt 1.2 V, 304 pF direct, l short for the carrier
+xrdamp   vdd12 damp  vss   rppd      w=10u  l=0.5u  m=11               $ 20 ohm / 11 = 1.8 ohm
+xcdamp   vss   damp  vss   vss   sg13_hv_nmos  w=10u  l=4u  m=3527   $ 172.4 fF each, 608 pF, twice the direct bank
 
 .ends pa_predriver

@@ -7,9 +7,9 @@
 * -----------------------------------------------------------------------------
 *  Blocks
 * -----------------------------------------------------------------------------
-xpre    in    en    drv    vdd12  vss                 pa_predriver
+xpre    in    en    drvp   vdd12  vss                 pa_predriver
 xcore   drv   gbot  mid    dtop  gtop  vdd12  vssc    pa_core
-xbias   gtop  en    vdd12  vss                        pa_bias
+xbias   gtopb en    vdd12  vss                        pa_bias
 xnet    midn  dtopn out    vbot  vtop  vss            pa_network
 
 * -----------------------------------------------------------------------------
@@ -20,9 +20,9 @@ cpadin   in    vss   100f
 cpadout  out   vss   100f
 
 * -----------------------------------------------------------------------------
-*  Wires outside the drawn core
+*  Wires outside the drawn blocks
 * -----------------------------------------------------------------------------
-* The extraction holds the core's own wire capacitance. These are the routes
+* The extractions hold each block's own wire capacitance. These are the routes
 * between the blocks, estimated as 10 um wide TopMetal2 at 0.011 ohm a square.
 cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
 cwgtop   gtop  vss   5f       $ bias divider to the top gate, 40 um
@@ -30,10 +30,15 @@ cwen     en    vss   10f      $ enable to the first stage and the divider, 100 u
 cwmid    mid   vss   20f      $ core to Lfb and M_A, 100 um
 cwdtop   dtop  vss   20f      $ core to Lft and M_B, 100 um
 
-* Series resistance is the drawn strap's (layout script) plus 10 squares of
-* route, 0.011 ohm.
-rwmid    mid   midn  0.065    $ strap 0.054 ohm
-rwdtop   dtop  dtopn 0.202    $ strap 0.191 ohm
-rwgnd    vssc  vss   0.047    $ strap 0.036 ohm
+* Series resistance is the drawn strap's (layout scripts) plus the route's.
+* The last stage's rail and ground straps sit inside the predriver, where a
+* capacitance-only extraction leaves them out, so rwdrv carries the larger
+* of its pull-up path (rail 0.257 and drain 0.251 ohm) and pull-down path
+* (0.200 and 0.266 ohm) in series with drv.
+rwmid    mid   midn  0.065    $ strap 0.054 ohm, 10 squares of route
+rwdtop   dtop  dtopn 0.202    $ strap 0.191 ohm, 10 squares
+rwgnd    vssc  vss   0.047    $ strap 0.036 ohm, 10 squares
+rwdrv    drvp  drv   0.574    $ last stage 0.508 ohm, 6 squares
+rwgtop   gtopb gtop  5.14     $ strap from the divider's tap 5.1 ohm, 4 squares
 
 .ends pa_top

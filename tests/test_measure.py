@@ -78,6 +78,7 @@ STRESS_LEVELS = {
     "vgtop": 1.35,
     "vgnd":  0.20,
     "vdrv":  0.55,
+    "vpre":  0.50,
     "va2":   0.40,
     "vrail": 1.20,
 }
@@ -87,8 +88,8 @@ STRESS_ANSWERS = {
     "vbulk_v":      0.85,
     "inv_n_vgs_v":  0.35, "inv_n_vgd_v":  0.60, "inv_n_vds_v":  0.95,
     "inv_p_vgs_v":  0.65, "inv_p_vgd_v":  0.60, "inv_p_vds_v":  0.05,
-    "pre_n_vgs_v":  0.40, "pre_n_vgd_v":  0.15, "pre_n_vds_v":  0.55,
-    "pre_p_vgs_v":  0.80, "pre_p_vgd_v":  0.15, "pre_p_vds_v":  0.65,
+    "pre_n_vgs_v":  0.40, "pre_n_vgd_v":  0.10, "pre_n_vds_v":  0.50,
+    "pre_p_vgs_v":  0.80, "pre_p_vgd_v":  0.10, "pre_p_vds_v":  0.70,
     "inv_pair_v":   0.95, "pre_pair_v":   0.80, "pair_v":       0.95,
 }
 
@@ -140,6 +141,7 @@ def drive_columns(times, **overrides):
         "vgtop":  0.95 - 0.50 * cosine,
         "vgnd":   0.05 + 0 * times,
         "vdrv":   0.60 - 0.60 * cosine,
+        "vpre":   0.60 - 0.60 * cosine,
         "va2":    0.60 + 0.60 * cosine,
         "vrail":  1.2 + 0 * times,
         "im1":   -0.03 + 0.05 * cosine,
@@ -580,7 +582,8 @@ def test_stress_pairs_known_answers():
 
 # each spike moves the worst pair to another member or group
 @pytest.mark.parametrize("node, height, expected", [
-    ("vdrv",   1.0, {"inv_pair_v": 1.35, "pre_pair_v": 1.55, "pair_v": 1.55, "vbulk_v": 0.85}),
+    ("vdrv",   1.0, {"inv_pair_v": 1.35, "pre_pair_v": 0.80, "pair_v": 1.35, "vbulk_v": 0.85}),
+    ("vpre",   1.0, {"inv_pair_v": 0.95, "pre_pair_v": 1.50, "pair_v": 1.50, "vbulk_v": 0.85}),
     ("va2",   -1.0, {"inv_pair_v": 0.95, "pre_pair_v": 1.80, "pair_v": 1.80, "vbulk_v": 0.85}),
     ("vdtop",  2.0, {"inv_pair_v": 0.95, "pre_pair_v": 0.80, "pair_v": 1.55, "vbulk_v": 2.40}),
 ])
@@ -1270,7 +1273,7 @@ DRIVE_FAULTS = {
     "missing_column": (drop_column("vmid"), "missing columns: vmid"),
     "garbled_line":   (replace_field(2000, 4, "0.3x1"), "vout is not a number"),
     "short_row":      (lambda lines: lines[:2000] + [" ".join(lines[2000].split()[:-1])]
-                       + lines[2001:], "21 fields"),
+                       + lines[2001:], "22 fields"),
     "nan_value":      (replace_field(2000, 4, "nan"), "vout is nan"),
     "short_record":   (lambda lines: lines[:3400], "window needs"),
     "cut_in_window":  (lambda lines: lines[:len(lines) * 85 // DRIVE_RECORD], "window needs"),

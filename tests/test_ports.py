@@ -98,3 +98,18 @@ def test_ports_write_a_bank_of_equal_passives_as_copies(tmp_path):
     assert "X4 a_28602_500# vss vss rppd l=0.5u w=4u" in lines
     assert "X5 gtop a_28602_500# cap_cmim l=31.6u w=31.6u" in lines
     assert not any(line.startswith(("X7 ", "X8 ", "X11 ")) for line in lines)
+
+
+def test_ports_write_thick_oxide_capacitor_fingers_as_copies(tmp_path):
+    output = tmp_path / "pa_core.spice"
+    result = run_ports("ports_hv_bank.spice", output)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    # Magic gives the shared diffusion's whole area to one finger of a bank
+    # whose drain, source and bulk are one net; the copies share it out
+    assert ("X0 vss vdd12 vss vss sg13_hv_nmos w=10u l=2u ad=1.9e-12 as=1.9e-12 "
+            "pd=1.038e-05 ps=1.038e-05 m=3 pre_layout=0") in lines
+    assert ("X3 vss mid vss vss sg13_hv_nmos w=10u l=4u ad=1.9e-12 as=0 "
+            "pd=1.038e-05 ps=0 m=2 pre_layout=0") in lines
+    assert sum(line.split()[5:6] == ["sg13_hv_nmos"] for line in lines) == 2
+    assert any(line.startswith("X5 mid gbot vss vss sg13_lv_nmos") for line in lines)
