@@ -95,10 +95,15 @@ crossings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# each drawn block on its own, then the amplifier
+# The drawn blocks' configurations and the amplifier's run at once, each in
+# its own build/signoff folder. Their logs are kept apart by -Otarget.
+SIGNOFF_RUNS := $(DRAWN:%=signoff-%) signoff-pa
+
 signoff: layout model
-	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) -Otarget $(SIGNOFF_RUNS)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
