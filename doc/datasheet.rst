@@ -48,8 +48,8 @@ The four blocks and the nets between them are shown below.
                               | Lft to vtop, M_B (series)   |     50 ohm
                               +-----------------------------+
 
-The blocks are listed in the table below. Only pa_core is drawn, and the
-sizes are those of the netlists.
+The blocks are listed in the table below. The predriver, the core and the
+bias block are drawn, and the sizes are those of the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +61,9 @@ sizes are those of the netlists.
    * - pa_predriver
      - R-C input termination (50 ohm rppd and 49 pF cap_cmim), enable filter
        (5 kohm rppd and 2 pF cap_cmim), a NAND of the pad and en, two
-       inverters, rail decoupling (304 pF direct, 608 pF through 1.8 ohm)
-     - no
+       inverters, rail decoupling in thick-oxide NMOS (304 pF direct, 608
+       pF through 1.8 ohm)
+     - yes
    * - pa_core
      - last inverter (NMOS 300 um, PMOS 680 um), M1 (2160 um, 216 fingers),
        M2 (360 um, 36 fingers), Cg (1.5 pF) with a 50 ohm series rppd
@@ -70,19 +71,19 @@ sizes are those of the netlists.
    * - pa_bias
      - park gate (a NOR of en and a copy of en low delayed by 32 kohm of rppd
        into 1 pF of cap_cmim), PMOS header (160 um), four equal 1.8 kohm
-       rppd units from the rail, a 100 ohm series rppd to the top gate, NMOS
-       pull-down (4 um) on the top gate
-     - no
+       rppd units from the rail in a common-centroid row, a 100 ohm series
+       rppd to the top gate, NMOS pull-down (4 um) on the top gate
+     - yes
    * - pa_network
      - feed inductors, class-E shunt trims, M_A (T section), M_B (series
        section), shunt inductor at the output, supply decoupling, lumped
        inductors with a Q of 15
      - no
 
-At tt with nominal supplies the output is 9.88 dBm at 52.3 % drain
-efficiency, the drain supplies take 18.6 mW and the predriver takes 24.9 mW,
-43.5 mW in all (drive bench, extracted core, ``signoff run signoff/pa.toml
---release``).
+At tt with nominal supplies the output is 9.89 dBm at 52.3 % drain
+efficiency, the drain supplies take 18.7 mW and the predriver takes 25.4 mW,
+44.0 mW in all (drive bench, extracted blocks, ``signoff run
+signoff/pa.toml --release``).
 
 2 Pins
 ======
@@ -232,11 +233,12 @@ limit in the row's unit (positive when met). It is generated from the run's
 values and report by doc/characteristics.py. Every figure comes from
 ``signoff run signoff/pa.toml --release`` at the five corners of section
 10.1, and the two mismatch rows from ten fixed-seed samples at tt. The
-transistor benches ran with pa_core as its extracted layout (capacitance
-only) and the predriver, bias divider and load networks as schematics.
-signoff prints "met on the schematic" and writes netlist=schematic in its
-values for every row, because three of the four blocks are schematics, but
-the core in those runs is the extracted one. The network rows ran on the
+transistor benches ran with the predriver, pa_core and the bias block as
+their extracted layouts (capacitance only) and the load networks as their
+schematic, which is not drawn. signoff prints "met on the schematic" and
+writes netlist=schematic in its values for every row, because the networks
+are a schematic, but the three transistor blocks in those runs are the
+extracted ones. The network rows ran on the
 pa_network schematic alone. Rows marked (project row) are the project's own,
 and the others are the specification's limits. The model rows ran on the
 switch model of section 9, characterised at each corner from the extracted
@@ -246,7 +248,7 @@ nothing (section 10.6).
 .. include:: characteristics.rst
 
 The output's second and third harmonics with both drain supplies at 100 %
-are listed below (drive bench, extracted core, ``signoff run
+are listed below (drive bench, extracted blocks, ``signoff run
 signoff/pa.toml --release``). The load networks are the only filter, and no
 row holds the harmonics.
 
@@ -259,19 +261,19 @@ row holds the harmonics.
      - Third (dBc)
    * - tt
      - -22.4
-     - -38.8
+     - -39.0
    * - slow_hot
-     - -25.4
+     - -25.5
      - -39.2
    * - slow_cold
      - -25.2
      - -39.2
    * - fast_cold
      - -19.4
-     - -38.8
+     - -39.0
    * - slow_hot_bcs
      - -21.7
-     - -36.6
+     - -36.8
 
 5 Typical curves
 ================
@@ -286,7 +288,7 @@ bench on transistors.
    Output power and drain efficiency against the drain supply scale at tt,
    drawn by doc/plots.py from ``signoff run signoff/pa.toml --release``
    (model bench). Lines are the switch model in 2.5 % steps, and markers
-   the transistors with the extracted core.
+   the transistors with the extracted blocks.
 
 .. figure:: phase.png
    :width: 90%
@@ -294,14 +296,14 @@ bench on transistors.
    Output phase against the drain supply scale, taken from the phase at
    full supply, drawn by doc/plots.py from ``signoff run signoff/pa.toml
    --release`` (model bench). Lines are the switch model at each corner,
-   and markers the transistors at tt with the extracted core.
+   and markers the transistors at tt with the extracted blocks.
 
 .. figure:: waveforms.png
    :width: 90%
 
    Waveforms of the switch pair at nominal supplies, drawn by doc/plots.py
    from the drive bench at tt of ``signoff run signoff/pa.toml --release``,
-   extracted core.
+   extracted blocks.
 
 6 Supply interface
 ==================
@@ -314,7 +316,7 @@ vbot. The vbot modulator must therefore sink that current whenever en is
 high and both supplies are up. With en low the top gate is pulled to ground
 and nothing flows from vtop into vbot (section 6.4). The table below gives
 the rest currents with en high printed by the quiet bench (input at rest,
-output open, the corner's nominal supplies, extracted core,
+output open, the corner's nominal supplies, extracted blocks,
 ``signoff run signoff/pa.toml --release``).
 
 .. list-table::
@@ -335,7 +337,7 @@ output open, the corner's nominal supplies, extracted core,
      - 0.146
    * - fast_cold
      - 8.19
-     - 0.196
+     - 0.195
    * - slow_hot_bcs
      - 2.48
      - 0.174
@@ -346,14 +348,14 @@ output open, the corner's nominal supplies, extracted core,
 The mean currents of both drain supplies over the supply sweep come from the
 model bench's fine sweep and are given at tt in section 9.3. M2 stays on for
 the whole cycle at low supply, so the top path feeds the intermediate node.
-On the model vbot still sources current over the whole sweep at tt (7 uA at
+On the model vbot still sources current over the whole sweep at tt (10 uA at
 10 %), but it sinks current below about 21 % at fast_cold (0.48 mA at 10 %).
 The drain efficiency on the model reads 54 % at 10 % at tt, because part of
 the output there is the gate drive fed through M1's gate-drain capacitance
 (the envelope floor of section 6.5), which the drain supplies do not pay
 for. At the four points of the amlin bench on transistors (25, 50, 75 and
 100 %) vbot sources current at every corner, least at fast_cold and 25 %
-(0.018 mA) (amlin bench, extracted core, ``signoff run signoff/pa.toml
+(0.041 mA) (amlin bench, extracted blocks, ``signoff run signoff/pa.toml
 --release``).
 
 6.3 Envelope response
@@ -362,7 +364,7 @@ for. At the four points of the amlin bench on transistors (25, 50, 75 and
 The function bench drives the amplifier while both drain supplies ramp from
 50 to 100 % in 5 ns, and compares the output fundamental over carrier cycles
 30 to 40 with cycles 90 to 100. The ideal step is 6.02 dB. The steps at each
-corner are listed below (function bench, extracted core,
+corner are listed below (function bench, extracted blocks,
 ``signoff run signoff/pa.toml --release``).
 
 .. list-table::
@@ -374,13 +376,13 @@ corner are listed below (function bench, extracted core,
    * - tt
      - 6.060
    * - slow_hot
-     - 5.775
+     - 5.773
    * - slow_cold
      - 5.428
    * - fast_cold
-     - 6.149
+     - 6.150
    * - slow_hot_bcs
-     - 5.879
+     - 5.876
 
 6.4 Park mode
 -------------
@@ -400,7 +402,7 @@ the carrier, at nominal and at 105 % drain supplies, and takes each supply's
 mean current over the last ten carrier cycles of a 25 ns transient that
 starts parked. The table below gives the worst sum of the three supply
 currents over those six cases, and the largest terminal pair of any device
-(park bench, extracted core, ``signoff run signoff/pa.toml --release``).
+(park bench, extracted blocks, ``signoff run signoff/pa.toml --release``).
 
 .. list-table::
    :header-rows: 1
@@ -410,24 +412,24 @@ currents over those six cases, and the largest terminal pair of any device
      - Park current (uA)
      - Largest pair (V)
    * - tt
-     - 0.289
-     - 1.204
+     - 0.422
+     - 1.203
    * - slow_hot
-     - 0.323
-     - 1.145
-   * - slow_cold
-     - 0.149
+     - 0.472
      - 1.144
+   * - slow_cold
+     - 0.259
+     - 1.143
    * - fast_cold
-     - 0.248
-     - 1.263
+     - 0.346
+     - 1.262
    * - slow_hot_bcs
-     - 0.339
+     - 0.477
      - 1.144
 
 The project row park_current holds the park current to 5 uA at every corner,
 and park_stress holds every pair to 1.32 V. A pad that carries the carrier
-adds about 0.17 uA from vdd12 at tt, because its edges charge the first
+adds about 0.30 uA from vdd12 at tt, because its edges charge the first
 stage's gates. The park current at ff and 85 C is recorded in Block benches
 at the crossings of the specification's ranges (section 10.3).
 
@@ -447,7 +449,7 @@ least spacing are listed below.
    * - 1
      - en rises
      - the top gate reaches its bias within the wake time of the table
-       below, at most 15.6 ns
+       below, at most 15.2 ns
    * - 2
      - the carrier starts at the pad
      - at least 15 ns after step 1
@@ -469,9 +471,8 @@ least spacing are listed below.
 
 en may fall at any step, with the carrier running and the supplies up. The
 enable filter halves the output 8 to 11 ns after en falls, and the top gate
-falls under half its bias 21.6 to 33.2 ns after en falls (27.0 ns at tt,
-21.6 ns at fast_cold), once the output has rung down to within 1 % (at
-fast_cold 0.8 ns before its last 1 % has died). en rising empties the delay
+falls under half its bias 22.0 to 34.1 ns after en falls (27.4 ns at tt,
+22.0 ns at fast_cold), once the output has rung down. en rising empties the delay
 in under 1 ns and lifts the top gate at once. A low on en within a burst
 that is shorter than the park delay leaves the top gate at its bias (0.748
 to 0.749 of the rail at the end of the toggle run), and the drive resumes
@@ -505,14 +506,14 @@ Both en edges at tt are shown below.
 
    en falling (fall case, left) and en rising from park (wake case, right)
    at tt with 105 % drain supplies, with the carrier source, the output, and
-   M2's drain-source voltage with its gate (burst bench, extracted core,
+   M2's drain-source voltage with its gate (burst bench, extracted blocks,
    ``signoff run signoff/pa.toml --release``).
 
 The wake time runs from en rising until the output stays within 1 dB of its
 settled amplitude and the top gate's cycle mean stays within 2 % of 0.75 of
 the rail. The table below gives the wake time, and over all four cases the
 largest terminal pair, the largest drain or source to bulk and M1's largest
-current peak (burst bench, extracted core, ``signoff run signoff/pa.toml
+current peak (burst bench, extracted blocks, ``signoff run signoff/pa.toml
 --release``).
 
 .. list-table::
@@ -525,41 +526,43 @@ current peak (burst bench, extracted core, ``signoff run signoff/pa.toml
      - Drain to bulk (V)
      - M1 peak (mA)
    * - tt
-     - 12.3
-     - 1.255
-     - 1.652
-     - 242.5
+     - 12.7
+     - 1.254
+     - 1.654
+     - 237.5
    * - slow_hot
      - 15.2
-     - 1.211
-     - 1.355
-     - 167.4
+     - 1.210
+     - 1.356
+     - 159.4
    * - slow_cold
-     - 15.6
+     - 15.2
      - 1.237
-     - 1.261
-     - 176.5
+     - 1.263
+     - 173.0
    * - fast_cold
-     - 10.2
-     - 1.317
-     - 1.888
-     - 330.9
+     - 10.6
+     - 1.311
+     - 1.912
+     - 327.2
    * - slow_hot_bcs
      - 11.5
-     - 1.215
-     - 1.537
-     - 158.8
+     - 1.213
+     - 1.539
+     - 151.3
 
-The top gate sets the wake time at every corner, and the output alone is
-within 1 dB after 7.3 to 14.8 ns. The largest pair belongs to the last
-inverter at every corner, and at fast_cold it is its gate to drain during
-the wake (1.311 V through the sequence). The fall and toggle cases add at
-most 0.3 mV to the sequence's largest pair at any corner. Single pairs of M2
-can read higher in the fall case, by up to 86 mV on its drain to source at
-slow_hot (0.667 V against 0.581 V), but at fast_cold, where the pairs are
-largest, the fall case reads within 0.3 mV of the sequence on every pair.
-M1's largest peak comes at every corner in the fall case, as the drive
-stops, and reaches 331 mA at fast_cold against 242 mA through the sequence.
+The top gate sets the wake time at every corner except slow_cold, where
+the output is the later of the two (15.2 ns against 14.0 ns for the top
+gate). The output alone is within 1 dB after 7.3 to 15.2 ns. The largest
+pair belongs to the last inverter at every corner, and at fast_cold it is
+its gate to drain during the wake (1.306 V through the sequence). The fall
+and toggle cases add at most 1.1 mV to the sequence's largest pair at any
+corner. Single pairs of M2 can read higher in the fall case, by up to 44 mV
+on its drain to source at slow_hot (0.625 V against 0.581 V), but at
+fast_cold, where the pairs are largest, the fall case reads within 0.9 mV of
+the sequence on every pair. M1's largest peak comes at every corner in the
+fall case, as the drive stops, and reaches 327 mA at fast_cold against
+238 mA through the sequence.
 The project rows
 wake_time (50 ns), burst_stress (1.32 V) and burst_bulk (2.7 V) hold these
 at every corner.
@@ -580,29 +583,29 @@ burst bench on transistors and the line from the switch model (both
      - Under full output (dB)
      - Model line 10 to 100 % (dB)
    * - tt
-     - -10.18
-     - 20.4
-     - 1.074
+     - -10.19
+     - 20.5
+     - 1.073
    * - slow_hot
-     - -10.63
+     - -10.66
      - 20.1
      - 1.196
    * - slow_cold
-     - -9.90
-     - 19.3
-     - 1.332
+     - -9.94
+     - 19.4
+     - 1.336
    * - fast_cold
-     - -9.79
-     - 20.2
+     - -9.80
+     - 20.3
      - 1.006
    * - slow_hot_bcs
-     - -10.26
-     - 19.7
+     - -10.28
+     - 19.8
      - 1.332
 
 The gate drive feeds through M1's gate-drain capacitance into the bottom
 network whatever the drain supplies, so the output cannot fall below the
-floor. The floor lies 19.3 to 20.4 dB under full output, about where a line
+floor. The floor lies 19.4 to 20.5 dB under full output, about where a line
 through the origin puts the 10 % point, so the 10 % point stands above its
 line and the stretch row model_line10 is missed at every corner (section
 10.6).
@@ -615,7 +618,7 @@ the burst sequence, but it is held too. While the input termination's 49 pF
 charges, the pad swings about a threshold that moves to its settled place,
 so the first gate pulses are short and the networks ring up gently. At 105 %
 drain supplies the start bench gives the largest pairs and M1's largest
-current peak below (start bench, extracted core, ``signoff run
+current peak below (start bench, extracted blocks, ``signoff run
 signoff/pa.toml --release``), so the carrier may start at any drain supply
 up to 105 %.
 
@@ -629,30 +632,30 @@ up to 105 %.
      - Drain to bulk (V)
      - M1 peak (mA)
    * - tt
-     - 0.942
-     - 1.254
-     - 1.605
-     - 226.4
+     - 0.922
+     - 1.253
+     - 1.606
+     - 223.0
    * - slow_hot
-     - 0.609
-     - 1.211
-     - 1.285
-     - 166.0
+     - 0.600
+     - 1.210
+     - 1.284
+     - 161.7
    * - slow_cold
-     - 0.651
-     - 1.236
+     - 0.650
+     - 1.235
      - 1.169
-     - 182.9
+     - 177.2
    * - fast_cold
-     - 1.197
-     - 1.313
-     - 1.876
-     - 299.8
+     - 1.192
+     - 1.308
+     - 1.859
+     - 294.5
    * - slow_hot_bcs
-     - 0.706
-     - 1.214
+     - 0.686
+     - 1.212
      - 1.482
-     - 157.7
+     - 153.9
 
 The largest pair is the last inverter's at every corner. With the 8.1 pF
 termination of the first cut the same start peaked at 1.435 V on M2 at
@@ -665,7 +668,7 @@ at every corner.
 The input is DC-coupled, so with en high the pad must carry the carrier or
 rest low. A pad held at the rail holds M1 on. The park bench's held case
 raises en with the pad at the rail and nominal drain supplies, and the
-currents it prints are listed below (park bench, held case, extracted core,
+currents it prints are listed below (park bench, held case, extracted blocks,
 ``signoff run signoff/pa.toml --release``).
 
 .. list-table::
@@ -681,7 +684,7 @@ currents it prints are listed below (park bench, held case, extracted core,
      - 326.6
      - 292.7
      - 34.0
-     - 0.168
+     - 0.167
    * - slow_hot
      - 287.6
      - 269.4
@@ -696,14 +699,14 @@ currents it prints are listed below (park bench, held case, extracted core,
      - 358.3
      - 305.2
      - 53.1
-     - 0.197
+     - 0.196
    * - slow_hot_bcs
      - 287.6
      - 269.3
      - 18.3
-     - 0.175
+     - 0.174
 
-That current is DC, four to six times the 64.5 mA mean that the core's
+That current is DC, four to six times the 64.6 mA mean that the core's
 metal is drawn for (section 7), and at fast_cold it is within 3 mA of the
 ground band's 361 mA. Releasing the pad from the rail, or lowering en while
 it is held, also discharges the feed inductor's current into the drains.
@@ -718,7 +721,7 @@ at 105 % and the corner's own rail. Each peak is the largest over the whole
 run from rest, which starts parked and goes through the burst sequence of
 section 6.5 before the settled cycles. The table below gives each peak at
 every corner, with its limit and the least margin, which is at fast_cold
-for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml
+for every pair (drive bench, extracted blocks, ``signoff run signoff/pa.toml
 --release``). Values are in volts.
 
 .. list-table::
@@ -734,77 +737,77 @@ for every pair (drive bench, extracted core, ``signoff run signoff/pa.toml
      - Limit
      - Margin
    * - M1 gate to source
-     - 1.231
-     - 1.165
-     - 1.177
-     - 1.292
-     - 1.166
-     - 1.32
-     - 0.028
-   * - M1 gate to drain
-     - 1.231
-     - 1.158
-     - 1.173
-     - 1.292
+     - 1.229
      - 1.163
+     - 1.175
+     - 1.291
+     - 1.164
      - 1.32
-     - 0.028
+     - 0.029
+   * - M1 gate to drain
+     - 1.230
+     - 1.152
+     - 1.168
+     - 1.291
+     - 1.159
+     - 1.32
+     - 0.029
    * - M1 drain to source
-     - 0.857
-     - 0.820
+     - 0.858
+     - 0.819
      - 0.852
      - 0.899
      - 0.845
      - 1.32
      - 0.421
    * - M2 gate to source
-     - 0.951
-     - 0.895
-     - 0.901
+     - 0.953
+     - 0.894
+     - 0.902
+     - 1.008
+     - 0.904
+     - 1.32
+     - 0.312
+   * - M2 gate to drain
+     - 0.952
+     - 0.893
+     - 0.900
      - 1.007
-     - 0.906
+     - 0.903
      - 1.32
      - 0.313
-   * - M2 gate to drain
-     - 0.950
-     - 0.894
-     - 0.899
-     - 1.006
-     - 0.905
-     - 1.32
-     - 0.314
    * - M2 drain to source
      - 0.850
      - 0.581
-     - 0.684
+     - 0.688
      - 1.070
-     - 0.722
+     - 0.723
      - 1.32
      - 0.250
    * - Drain or source to bulk
-     - 1.652
-     - 1.354
-     - 1.260
-     - 1.887
-     - 1.536
+     - 1.654
+     - 1.355
+     - 1.262
+     - 1.889
+     - 1.539
      - 2.7
-     - 0.813
+     - 0.811
    * - Last inverter, largest pair (project row)
-     - 1.255
+     - 1.254
+     - 1.209
+     - 1.235
+     - 1.306
      - 1.211
-     - 1.237
-     - 1.311
-     - 1.214
      - 1.32
-     - 0.009
+     - 0.014
    * - Predriver's last stage, largest pair (project row)
-     - 1.238
-     - 1.172
-     - 1.184
-     - 1.301
-     - 1.173
+     - 1.234
+     - 1.167
+     - 1.179
+     - 1.295
+     - 1.167
      - 1.32
-     - 0.019
+     - 0.025
 
 The bulk of both switches is the grounded substrate, so the top drain's
 whole swing appears across its junction to bulk, and that row reads the
@@ -818,17 +821,17 @@ fixes, section 7.2). The pairs that the load networks set stay at or under
 margin (section 11).
 
 Neither switch turns on at zero voltage. At tt with nominal supplies M1
-turns on with 0.291 V on the intermediate node and M2 with 0.716 V across
-it (drive bench, extracted core, ``signoff run signoff/pa.toml --release``).
+turns on with 0.291 V on the intermediate node and M2 with 0.714 V across
+it (drive bench, extracted blocks, ``signoff run signoff/pa.toml --release``).
 A turn-on spike sets the peak current in the core's switch ground, which
 carries M1's source current. At fast_cold with 105 % supplies the mean is
-64.5 mA and the settled peak 242 mA (drive bench), and the largest peak of
-any run is 331 mA as the drive stops after en falls (burst bench, section
-6.5), all on the extracted core in ``signoff run signoff/pa.toml
+64.6 mA and the settled peak 238 mA (drive bench), and the largest peak of
+any run is 327 mA as the drive stops after en falls (burst bench, section
+6.5), all on the extracted blocks in ``signoff run signoff/pa.toml
 --release``. The drawn metal
-holds the 64.5 mA mean to the current-density rules everywhere, with each
+holds the 64.6 mA mean to the current-density rules everywhere, with each
 column's Metal1 at 0.30 mA against its 0.36 mA limit, and the bands also
-carry the 331 mA peak (section 8.1). The retunes tried toward zero-voltage
+carry the 327 mA peak (section 8.1). The retunes tried toward zero-voltage
 turn-on are recorded in Design failures and their fixes, sections 3.2, 3.3
 and 8.4. The bottom gate lifts by up to 127 mV while the drain rises at
 slow_hot with 105 % supplies (drive bench, schematic core, before the wider
@@ -893,63 +896,200 @@ the intermediate node and the top drain. By the current-density rules of the
 SG13G2 Process Specification, section 2.15, the ground band (TopMetal1
 12.78 um and TopMetal2 10.6 um wide) carries 361 mA and the intermediate
 band (11.48 and 10.3 um) 337 mA. M2 sits above the intermediate band, 18.3
-um above M1's row. The contacts, vias and column metal hold M1's 64.5 mA
-mean, and the bands also hold its 331 mA peak (section 7). The layout
+um above M1's row. The contacts, vias and column metal hold M1's 64.6 mA
+mean, and the bands also hold its 327 mA peak (section 7). The layout
 script's header gives the arithmetic.
 
-The predriver, the input termination, the bias divider, the load networks,
-every inductor, the supply decoupling and the pads are not drawn. pa_top
-carries their wiring as estimates (the routes outside the core and 100 fF
-on each pad) and the series resistance of the drawn straps, which a
-capacitance-only extraction leaves out. The straps are 0.054 ohm on the
-intermediate node, 0.036 ohm on the switch ground and 0.191 ohm on the top
-drain, each with 0.011 ohm of route added.
+The load networks, every inductor, the networks' supply decoupling and the
+pads are not drawn. pa_top carries the wiring between the blocks as
+estimates (the routes outside the drawn blocks and 100 fF on each pad) and
+the series resistance of the drawn straps, which a capacitance-only
+extraction leaves out. The core's straps are 0.054 ohm on the intermediate
+node, 0.036 ohm on the switch ground and 0.191 ohm on the top drain, each
+with 0.011 ohm of route added.
 
 ``signoff run signoff/pa_core.toml --release`` passes DRC with no violation,
 matches LVS with 6 devices and 7 ports, and extracts 967.7 fF of wiring
 capacitance. Its row on the core bench holds the bottom gate's 10 to 90 %
-edge to 70 ps, with 67.44 ps at slow_hot (extracted core driven by the
-predriver into the load networks). The same row of ``signoff run
-signoff/pa.toml --release`` reads 67.82 ps at slow_hot_bcs.
+edge to 70 ps, with 68.86 ps at slow_hot (extracted core driven by the
+extracted predriver into the load networks). The same row of ``signoff run
+signoff/pa.toml --release`` reads 69.09 ps at slow_hot_bcs.
 
-8.2 Sign-off netlist
+8.2 Drawn predriver
+-------------------
+
+The drawn predriver (pa_predriver) measures 866.3 by 415.9 um,
+360260 um\ :sup:`2` (``signoff run signoff/pa_predriver.toml --release``).
+Its plot is shown below.
+
+.. figure:: pa_predriver_layout.png
+   :width: 100%
+
+   pa_predriver, drawn by layout/pa_predriver.py. Along the top edge, the
+   input termination's twelve cap_cmim, the stages and the enable filter
+   above the TopMetal1 ground spine. Below, the damped bank (left), the
+   eleven damping rppd in a strip, and the direct bank under the last stage
+   (right).
+
+The rail decoupling is thick-oxide NMOS (sg13_hv_nmos), gate on the rail and
+channel and bulk on ground: 3408 fingers of 10 um at l = 2 um for the 304 pF
+direct bank, and 3527 at l = 4 um for the 608 pF damped bank. The SG13G2
+Layout Rules, section 6.11, recommend at most 174800 um\ :sup:`2` of MIM on
+a chip, which the load networks and the input termination already use to
+about 150000 um\ :sup:`2`, and thin-oxide gates would leak about 46 uA in
+park. The input termination stays twelve 52 um cap_cmim beside its rppd,
+and the enable filter one 36.5 um cap_cmim. The stages are drawn as the
+core's arrays, except the second stage, whose columns run on Metal2 their
+whole length with alternating stripes to hold its column current. By the
+current-density rules of the SG13G2 Process Specification, section 2.15,
+every column, contact and via holds the stage's mean current and every band
+and plane its peak at fast_cold with 105 % supplies (last stage 6.0 mA mean
+and 47 mA peak, direct bank 127 mA peak, drive bench from rest on the
+schematic predriver with its banks still in cap_cmim, a run outside the
+sign-off). The layout script's header gives the arithmetic.
+
+The predriver's pins are listed below. The inner nets term, enf and a2 carry
+a text with no pin shape, so the extraction keeps their names for the
+benches' probes and initial conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 52
+
+   * - Pin
+     - Metal
+     - Net
+   * - in
+     - Metal3
+     - input pad, into the 50 ohm termination
+   * - en
+     - Metal2
+     - enable, into the 5 kohm filter
+   * - drv
+     - Metal5
+     - last stage's output, to the core's last inverter
+   * - vdd12
+     - TopMetal2
+     - rail, at the direct bank and the last stage
+   * - vss
+     - TopMetal1
+     - ground spine
+
+The last stage's own rail, ground and drain straps are 0.257, 0.200 and
+0.251 to 0.266 ohm, mostly its Via1 and Via2 cuts. pa_top cannot reach
+inside the block, so it carries the larger pull-up or pull-down path,
+0.508 ohm, with 6 squares of route in series with drv (0.574 ohm). From the
+last stage into the direct bank the planes add 14 mohm on the rail and 32
+mohm on ground, which are left out.
+
+``signoff run signoff/pa_predriver.toml --release`` passes DRC with no
+violation, matches LVS with 15 devices and 5 ports, and extracts 48.5 pF of
+wiring capacitance, most of it in parallel with the banks. Its row runs the
+core bench with the drawn predriver into the drawn core and the load
+networks, and holds the bottom gate's edge to 70 ps. The edge reads 52.60
+ps at tt, 68.86 ps at slow_hot, 61.66 ps at slow_cold and 39.09 ps at
+fast_cold.
+
+8.3 Drawn bias block
+--------------------
+
+The drawn bias block (pa_bias) measures 89.1 by 30.6 um, 2726 um\ :sup:`2`
+(``signoff run signoff/pa_bias.toml --release``). Its plot is shown below.
+
+.. figure:: pa_bias_layout.png
+   :width: 100%
+
+   pa_bias, drawn by layout/pa_bias.py. From left to right, the delay's
+   cap_cmim and its five rppd strips, the delay, threshold and park gates
+   with the header above them, and the divider row with the series rppd
+   and the pull-down at its right end.
+
+The four divider units are drawn as eight 6.675 um halves in one row, a
+dummy, B1, B2, B3, T, T, B3, B2, B1 and a dummy, so each unit's halves lie
+mirror-wise about the row's centre and a linear gradient along the row
+leaves the ratio at 0.75. The kit's rppd model counts 35 ohm um for each
+head, so two halves (2 x (129.2 x 6.675 + 35) = 1795.2 ohm at 2 um) equal
+one 13.62 um unit (1795.1 ohm). Both dummies are shorted to ground. The
+delay's 32 kohm is five series strips of 24.34 um. The header carries 0.21
+mA mean and 0.70 mA peak, and the pull-down 1.89 mA peak (burst bench at
+fast_cold with 105 % supplies), which the block's metal holds by section
+2.15. The strap from the divider's tap to the gtop pin is 5.1 ohm, which
+pa_top carries in series with the top gate beside the 100 ohm series rppd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 52
+
+   * - Pin
+     - Metal
+     - Net
+   * - gtop
+     - Metal2
+     - top gate, through the 100 ohm series rppd
+   * - en
+     - Metal3
+     - enable, into the delay and the park gate
+   * - vdd12
+     - Metal2
+     - rail, into the header
+   * - vss
+     - Metal2
+     - ground of the divider, the pull-down and the gates
+
+``signoff run signoff/pa_bias.toml --release`` passes DRC with no
+violation, matches LVS with 25 devices and 4 ports, and extracts 124.5 fF
+of wiring capacitance. Its row runs the bias bench (drawn bias block, core
+and predriver, en rising at 2 ns) and holds the time from en rising to the
+top gate within 1 % of 0.75 of the rail, and staying there, to 25 ns. It
+reads 14.25 ns at tt, 16.93 ns at slow_hot, 16.61 ns at slow_cold and 11.90
+ns at fast_cold. The planted fault of the block draws the first half of the
+top unit 0.5 um long, which puts the top gate about 0.9 % low, inside the
+row's band, and LVS fails it on the unit's length.
+
+8.4 Sign-off netlist
 --------------------
 
 The transistor benches of ``signoff run signoff/pa.toml --release`` load
-the project's own extraction of the core (Magic, capacitance only, ``make
-layout``). Each finger array is written as m copies of one finger, with the
+the project's own extractions of the predriver, the core and the bias block
+(Magic, capacitance only, ``make layout``). Each finger array is written as
+m copies of one finger, with the
 mean junction areas and perimeters of each side and pre_layout = 0, which is
 how signoff's own per-finger extraction of the same GDS simulates. One
 device of ng fingers would read high, because the kit divides the outer
 fringe capacitance by ng, and the kit's default pre_layout = 1 adds an
 overlap estimate that the extraction already holds (Design failures and
-their fixes, section 4.4). One drive run on the m form takes about 19 s of
-CPU, against 3.5 min on the per-finger netlist.
+their fixes, section 4.4). The equal units of a capacitor bank or resistor
+array are written as m copies of one unit, which is exact for passives and
+for the predriver's thick-oxide banks, whose 6935 fingers all run from
+ground to ground. One drive run on the m form took about 19 s of CPU with
+only the core drawn, against 3.5 min on the per-finger netlist.
 
 ``make compare`` runs the drive bench on both netlists at slow_hot_bcs with
 95 % drain supplies, outside CI, and writes the document Netlist comparison.
 The sign-off netlist must agree with the per-finger one within 0.05 dB of
 output power and 2 ps on each of the bottom gate's edges, and the comparison
-fails otherwise. On the released design both netlists give 8.691 dBm, within
-0.0001 dB, and their bottom gate edges differ by at most 0.02 ps (67.82
-against 67.84 ps on the rise), so the sign-off netlist is within its bounds
-(drive bench, ``make compare``, Netlist comparison).
+fails otherwise. With only the core drawn, both netlists gave 8.691 dBm,
+within 0.0001 dB, and their bottom gate edges differed by at most 0.02 ps
+(67.82 against 67.84 ps on the rise), so the sign-off netlist was within its
+bounds (drive bench, ``make compare``, Netlist comparison). The comparison
+has not been repeated with the drawn predriver and bias block.
 
-8.3 Block areas
+8.5 Block areas
 ---------------
 
 The area of each block is listed below, generated by doc/areas.py from the
-release run of the core. Only pa_core is drawn. The figures of the three
-schematic blocks are estimates of their capacitor and resistor area alone,
-with the devices and their spacing left out.
+release runs of the three drawn blocks. The load networks are not drawn,
+and their figure is an estimate of their capacitor and resistor area alone,
+with the inductors left out.
 
 .. include:: areas.rst
 
-The predriver's rail bank (304 pF direct and 608 pF damped, about
-0.6 mm\ :sup:`2`) takes most of the predriver's area. It is sized against
+The predriver's rail banks (304 pF direct and 608 pF damped, in
+thick-oxide NMOS) take most of the predriver's area. They are sized against
 the last inverter's largest pair at fast_cold with 105 % supplies, and the
 table below gives that pair for three bank sizes (drive bench, extracted
-180-finger core before the wider M1, runs outside the sign-off).
+180-finger core before the wider M1, banks as cap_cmim, runs outside the
+sign-off).
 
 .. list-table::
    :header-rows: 1
@@ -964,8 +1104,9 @@ table below gives that pair for three bank sizes (drive bench, extracted
    * - twice
      - 1.312
 
-Twice the bank gains 3 mV for another 0.6 mm\ :sup:`2`, so the bank is kept
-as it is (Design failures and their fixes, section 8.2).
+Twice the bank gains 3 mV for about another 0.3 mm\ :sup:`2` of thick-oxide
+NMOS, so the bank is kept as it is (Design failures and their fixes,
+section 8.2).
 
 9 Model
 =======
@@ -1130,7 +1271,7 @@ their own.
      - 0.304 / 0.608 V
 
 Passives means the resistor, capacitor and HBT corners of the PDK together.
-``signoff run signoff/pa.toml --release`` ended SIGNOFF PASS with 39 of 39
+``signoff run signoff/pa.toml --release`` ended SIGNOFF PASS with 41 of 41
 spec items passed and 4 of 4 planted faults caught, and ``signoff run
 signoff/pa_core.toml --release`` ended SIGNOFF PASS with its planted fault
 caught.
@@ -1148,31 +1289,35 @@ simulates no mismatch.
 
 Each block's shortest bench was run once, outside CI, at four crossings of
 the specification's ranges (ss_cold, ff_hot_low, ss_hot_bcs and
-ff_cold_wcs), with the extracted core and the other blocks as schematics,
-and so was the park bench (``make crossings``, on the released design). The
-figures are in Block benches at the crossings of the specification's
-ranges, section 2. signoff printed no missed row for the predriver, bias and
-drive benches at any crossing. The least output power at 95 % supplies is
-8.69 dBm and the slowest bottom gate edge 67.8 ps, both at ss_hot_bcs, and
-M1's gate peaks at 1.29 V at ff_cold_wcs (drive bench). The four network
-rows missed at every crossing, where the capacitors sit at their corners
-(M_A's real part 8.22 to 9.35 ohm against 8.36 to 9.24 ohm). They are design
-checks of the match at nominal capacitors and are held at tt alone, and the
-drive rows judge the amplifier at the capacitor corners.
+ff_cold_wcs), with the predriver, the core and the bias block extracted and
+the networks as their schematic, and so was the park bench (``make
+crossings``, on the released design). The figures are in Block benches at
+the crossings of the specification's ranges, section 2. signoff printed no
+missed row for the bias and drive benches at any crossing. The least output
+power at 95 % supplies is 8.72 dBm and the slowest bottom gate edge 69.1 ps,
+both at ss_hot_bcs, and M1's gate peaks at 1.29 V at ff_cold_wcs (drive
+bench). The predriver bench, whose drains hang on their bond wires with no
+network and which no row holds, reads a 70.1 ps fall at ss_hot_bcs and a
+53.0 % duty cycle at ff_hot_low, where the drive bench reads 69.1 ps and
+52.7 %. The four network rows missed at every crossing, where the
+capacitors sit at their corners (M_A's real part 8.22 to 9.35 ohm against
+8.36 to 9.24 ohm). They are design checks of the match at nominal
+capacitors and are held at tt alone, and the drive rows judge the amplifier
+at the capacitor corners.
 
-The park current at ff_hot_low (ff, 85 C) is 7.09 uA, above the 5 uA that
+The park current at ff_hot_low (ff, 85 C) is 7.22 uA, above the 5 uA that
 park_current holds at the sign-off corners. It is the subthreshold leakage
-of the parked devices, 3.3 uA of it M1's from vbot and 3.4 to 3.7 uA from
+of the parked devices, 3.3 uA of it M1's from vbot and 3.4 to 3.9 uA from
 vdd12 (park bench at that crossing). It is listed in signoff/pending rather
 than mended, because the 5 uA aim is stated at tt, where the park current is
-0.29 uA.
+0.42 uA.
 
 10.4 Planted faults
 -------------------
 
 Each planted fault is a patch applied to a copy of the project, and the
 sign-off must catch it on the row named below. The figures are from the
-release runs of both configurations.
+release runs of the configurations named.
 
 .. list-table::
    :header-rows: 1
@@ -1186,22 +1331,23 @@ release runs of both configurations.
      - Cg's series rppd returns to the intermediate node instead of ground,
        in the schematic and the layout alike
      - pout
-     - 6.603 dBm at slow_cold, 4 of 5 corners below the limit, 8.583 dBm
+     - 6.617 dBm at slow_cold, 4 of 5 corners below the limit, 8.609 dBm
        at fast_cold (``signoff run signoff/pa.toml --release``)
    * - gate_bars_metal5
      - gate bars stacked to Metal5 instead of Metal2, which LVS cannot see
      - gbot_edge
-     - 71.38 ps at slow_hot_bcs and 70.90 ps at slow_hot, against 67.82
-       and 67.44 ps clean, 2 of 5 corners above the limit
+     - 72.72 ps at slow_hot_bcs and 72.42 ps at slow_hot, against 69.09
+       and 68.87 ps clean, 2 of 5 corners above the limit
        (``signoff run signoff/pa.toml --release``)
    * - last_inverter_quarter
      - last inverter at a quarter of its fingers, in the schematic and the
        layout alike
      - model_psat
-     - 3.94 dB at slow_hot, 5 of 5 corners above the limit
+     - 4.02 dB at slow_hot, 5 of 5 corners above the limit
        (``signoff run signoff/pa.toml --release``)
    * - gtop_pulldown_on_en
-     - the top gate's park pull-down driven by en instead of the park signal
+     - the top gate's park pull-down driven by en instead of the park signal,
+       in the schematic and the layout alike
      - wake_time
      - the top gate never reaches its bias, so the wake time reads the
        whole 59.8 ns after en at all 5 corners
@@ -1211,12 +1357,18 @@ release runs of both configurations.
      - LVS
      - 9 nets in the layout against 8 in the schematic
        (``signoff run signoff/pa_core.toml --release``)
+   * - divider_unit_long
+     - the first half of the top divider unit drawn 0.5 um long, which puts
+       the top gate about 0.9 % low, inside the gate_ready row's band
+     - LVS
+     - the top unit is 13.85 um in the layout against 13.35 um in the
+       schematic (``signoff run signoff/pa_bias.toml --release``)
 
 The gate-bar fault adds 1.7 to 3.6 ps to the bottom gate's edge, so it
 exceeds the 70 ps row at the two hot slow corners and not at tt, slow_cold
 or fast_cold. The faulty Cg return costs 1.4 to 2.2 dB of output power at
 tt and the slow corners, but only 1.0 dB at fast_cold, where the output
-stays 0.58 dB above the 8 dBm row. With the faulty pull-down the output settles about 1.5 dB low
+stays 0.61 dB above the 8 dBm row. With the faulty pull-down the output settles about 1.5 dB low
 at tt with 105 % supplies (burst bench of the fault's run), so the wake row
 catches it through the top gate's bias, not through the output.
 
@@ -1236,28 +1388,28 @@ signoff/pa.toml --release``).
      - With the fault (dB)
      - Caught
    * - tt
-     - +0.170
-     - +1.296
+     - +0.156
+     - +1.277
      - yes
    * - slow_hot
-     - +0.390
-     - +3.938
+     - +0.376
+     - +4.021
      - yes
    * - slow_cold
-     - +0.299
-     - +3.444
+     - +0.280
+     - +3.469
      - yes
    * - fast_cold
-     - +0.097
-     - +0.548
+     - +0.088
+     - +0.538
      - yes
    * - slow_hot_bcs
-     - +0.224
-     - +3.725
+     - +0.201
+     - +3.779
      - yes
 
 Every clean error is positive, so none masks the fault. At fast_cold the
-fault exceeds the 0.5 dB row by only 0.05 dB.
+fault exceeds the 0.5 dB row by only 0.04 dB.
 
 10.5 What is not checked
 ------------------------
@@ -1269,10 +1421,14 @@ The following are not checked by any run of the project:
 - The inductors' layout. Every inductor is a lumped L and R with a Q of 15
   outside the core.
 - The pads and the routes between blocks, which are estimates in pa_top.
-- Antenna rules, which the core's DRC does not run, and density rules,
-  which the core's configuration does not ask for.
-- The predriver and bias benches in the sign-off. No row uses them, and
-  they run at the crossings only.
+- Antenna rules, which no block's DRC runs, and density rules, which no
+  block's configuration asks for.
+- Resistance inside the drawn predriver and bias block beyond what pa_top
+  carries. The last stage's rail and ground straps are folded into the
+  0.574 ohm drv strap of section 8.2, and the planes between the last stage
+  and the direct bank (14 mohm on the rail, 32 mohm on ground) are left out.
+- The predriver bench in the sign-off. No row uses it, and it runs at the
+  crossings only. The bias bench holds the gate_ready row of pa_bias.toml.
 - The model between the transistor points. The model is held against
   transistor runs at full supply and at the four amlin points of each
   corner, and the fine sweep between them is the model's alone.
@@ -1281,12 +1437,12 @@ The following are not checked by any run of the project:
   so the predriver's own timing at each corner is not in the model.
 - Logic. The design has none, so it has no logic bench or flow.
 - en low within a burst for any length but 12 carrier cycles. A low that
-  ends close to the park delay (21.6 to 33.2 ns), while the top gate is being
+  ends close to the park delay (22.0 to 34.1 ns), while the top gate is being
   parked, is not run.
 - The en levels of section 3 between the rails. Every bench drives en from
   0 V or the rail.
 - The sign-off netlist against the per-finger netlist at other corners,
-  supplies and benches. The comparison of section 8.2 runs the drive bench
+  supplies and benches. The comparison of section 8.4 runs the drive bench
   at slow_hot_bcs with 95 % supplies alone, outside CI.
 
 10.6 Open items
@@ -1294,7 +1450,7 @@ The following are not checked by any run of the project:
 
 The pending list, which CI prints, holds no row of the specification. It
 names the stretch row model_line10, which is missed on the model at all
-five corners (1.006 to 1.332 dB, worst at slow_cold, against 1 dB) and gates
+five corners (1.006 to 1.336 dB, worst at slow_cold, against 1 dB) and gates
 nothing. Before the wider M1 it was missed at three corners (0.909 to
 1.128 dB). Below about 20 % supply the output no longer falls in proportion
 to the supplies, because the bottom gate's swing feeds through M1's
@@ -1304,8 +1460,7 @@ attempts that fixed the line on the model cost drain efficiency and put the
 gate's duty cycle outside its row, so none was kept (Design failures and
 their fixes, section 6.3).
 
-The list also names the work that is not built yet: the drawn predriver and
-bias divider (pa_predriver_layout, pa_bias_layout), the three-device
+The list also names the work that is not built yet: the three-device
 variant and its drawn core (pa3, pa3_core), the second-antenna variant
 (pa_dual), and the planted faults of both variants. It records the park
 current at ff and 85 C of section 10.3 (park_current_ff_hot) and the margin
@@ -1319,7 +1474,7 @@ sections 1.5, 3.2, 3.3 and 6.3.
 
 Beyond the specification's limits the design is held to six aims, ranked so
 that each gives way only to those above it. They gate nothing. The table
-below gives each with its figure from the release run on the extracted core
+below gives each with its figure from the release run on the extracted blocks
 (``signoff run signoff/pa.toml --release``), and the attempts on each are in
 Design failures and their fixes, section 8.
 
@@ -1333,17 +1488,17 @@ Design failures and their fixes, section 8.
      - Met
    * - 1
      - output power at least 8.5 dBm at every corner with 95 % supplies
-     - 8.691 dBm at slow_hot_bcs (drive bench)
+     - 8.716 dBm at slow_hot_bcs (drive bench)
      - yes
    * - 2
      - every stress pair at most 1.29 V
-     - last inverter 1.311 V settled (drive bench) and 1.317 V at wake
-       (burst bench), M1's gate 1.292 V (drive bench), carrier start
-       1.313 V (start bench), all at fast_cold with 105 % supplies
+     - last inverter 1.306 V settled (drive bench) and 1.311 V at wake
+       (burst bench), M1's gate 1.291 V (drive bench), carrier start
+       1.308 V (start bench), all at fast_cold with 105 % supplies
      - no
    * - 3
      - phase movement at most 18 deg
-     - 18.68 deg at slow_hot_bcs, 17.57 deg at slow_cold, 16.45 deg at tt
+     - 18.57 deg at slow_hot_bcs, 17.46 deg at slow_hot, 16.40 deg at tt
        (amlin bench)
      - no
    * - 4
@@ -1352,11 +1507,11 @@ Design failures and their fixes, section 8.
      - no
    * - 5
      - M2 turning on with under 0.3 V across it at tt
-     - 0.72 V (drive bench)
+     - 0.71 V (drive bench)
      - no
    * - 6
      - total DC power at most 42 mW at tt
-     - 43.5 mW (drive bench)
+     - 44.0 mW (drive bench)
      - no
 
 The stress aim is missed on the gate pairs alone. Every pair that the load

@@ -403,8 +403,12 @@ that covers it.
      - minor
      - The datasheet states every block's area, and the bank is recorded
        against the last inverter's largest pair: 1.320 V at half size,
-       1.315 V at full size and 1.312 V at twice the size.
-     - drive bench, project row inverter_stress; doc/areas.py.
+       1.315 V at full size and 1.312 V at twice the size. Drawn as MIM the
+       bank broke the kit's recommended MIM area for a chip, so both banks
+       are now thick-oxide NMOS of the same capacitance, and the drawn
+       predriver is 866 by 416 um.
+     - drive bench, project row inverter_stress; doc/areas.py; signoff run
+       of signoff/pa_predriver.toml.
    * - B4
      - Margins of millivolts, the per-finger netlist under the pout row, and
        the gate-bar layout fault caught at one corner by 0.3 ps.

@@ -206,6 +206,78 @@ at that corner, and one drive run takes 19 s of CPU against 3.5 min
 (make compare, Netlist comparison). The design then had to be retuned for
 output power (section 8).
 
+4.5 Rail banks over the chip's MIM budget
+----------------------------------------
+The first drawn predriver held its rail banks as 108 cap_cmim of 75 um
+(607500 um\ :sup:`2`), and signoff's DRC failed it on MIM.gR. The SG13G2
+Layout Rules, section 6.11, recommend at most 174800 um\ :sup:`2` of MIM on
+a chip, and the load networks and the input termination already take about
+150000 um\ :sup:`2` of it. A thin-oxide NMOS bank would fit, but the kit's
+model gives it about 0.63 nA of gate current a um\ :sup:`2` at tt (46 uA for
+the two banks against the 5 uA park row). Both banks are now thick-oxide
+NMOS (sg13_hv_nmos, 10 um fingers, l = 2 um for the direct bank and 4 um
+for the damped one), at 4.4 fF/um\ :sup:`2` with no gate current in the
+model. On the schematic the change moved the last inverter's largest pair
+from 1.3110 to 1.3102 V at fast_cold with 105 % supplies and the output
+power from 8.691 to 8.690 dBm at slow_hot_bcs with 95 % (drive bench). The
+drawn block shrank from 924 by 759 um to 866 by 416 um.
+
+4.6 First predriver layout against the rules
+---------------------------------------------
+The first cuts of the predriver broke several rules, each mended in the
+layout script:
+
+* A 75.6 um capacitor pitch left the top plates 0.33 um inside the MIM
+  (TM1.b). The pitch went to 76 um, and the termination row to 53.3 um with
+  Metal5 fill between its plates (M5.b).
+* A TopMetal2 slit layer over the MIM gave 1020 Slt.e1 errors. The planes
+  now have real openings under 50 um long, and a sliver left above the
+  damped bank's openings (TM2.a) was closed by stopping them 3 um short.
+* The tap PCells' Metal1 is inset, so ties started at Metal2 broke V1.c1.
+  They now start at Metal1.
+* An opening fell on the vdd12 pin (Pin.h), and the openings moved to a
+  25 um grid that skips the last stage's band.
+
+4.7 Second stage column current
+-------------------------------
+Drawn in the half-column style of the core, the second stage's NMOS columns
+carried 1.2 mA in Metal1 at fast_cold with 105 % supplies, against the 0.36
+mA that the SG13G2 Process Specification, section 2.15, allows below
+0.36 um. The stage is now drawn with its columns tied to Metal2 along their
+whole length and alternating source and drain stripes. That moved the
+bottom gate's duty cycle at slow_hot_bcs with 95 % supplies from 52.40 to
+52.06 % (drive bench, extracted predriver and core).
+
+4.8 Drive strap and the bottom gate's edge
+------------------------------------------
+The extraction holds capacitance only, so the last stage's own rail,
+ground and drain straps (0.257, 0.200 and 0.251 to 0.266 ohm, mostly its
+Via1 and Via2 cuts) are carried in pa_top as 0.574 ohm in series with drv.
+With the drawn predriver and that strap the bottom gate's edge at
+slow_hot_bcs with 95 % supplies went from 67.85 ps (schematic predriver) to
+69.09 ps, against the 70 ps row (drive bench). Wider source columns on the
+last stage took 13 mohm off the rail and ground straps but raised drv's
+wiring from 82.9 to 93.3 fF, which costs more edge than the resistance
+gains, so they were not kept. A twelfth Via1 on the NMOS columns does not
+fit in the 0.6 um gap between the stripes. The edge keeps 0.9 ps of margin.
+
+4.9 Delay resistor chain open
+-----------------------------
+The park delay's 32 kohm rppd is drawn as five series strips beside its
+capacitor. The first serpentine joined the wrong pairs of strip heads, so
+the extraction held an open chain and LVS failed. The joining loop now
+starts at the first strip.
+
+4.10 Pull-down fault lost its catch
+-----------------------------------
+The planted fault that drives the top gate's pull-down from en patched only
+the schematic. Once pa_bias is loaded from its extraction, the schematic
+no longer reaches the benches, and signoff refused the clean extraction as
+not an extraction of the patched cell, so no row was measured. The patch
+now makes the same slip in the layout (en's track runs on to the
+pull-down's gate) and rebuilds it, so LVS still matches and the burst
+bench reads a 59.8 ns wake at tt with 105 % supplies against the 50 ns row.
+
 5 Benches
 =========
 

@@ -8,13 +8,12 @@
 *  Park delay
 * -----------------------------------------------------------------------------
 * The top gate must stay at its bias until the drains are quiet. After en
-* falls, the enable filter halves the output within 8 to 11 ns, and it is
-* under 1 % of its settled level 10 to 22 ns after the edge (13 ns at tt,
-* 22 ns at fast_cold). dly then charges through xrdly, and the top gate is
-* parked 22 to 33 ns after en falls over the corners (27 ns at tt), at
-* fast_cold 0.8 ns before the output's last 1 % has died. The delay uses the same rppd and cap_cmim as the
-* enable filter, so both move together with the passive corners. en high
-* resets dly in under 1 ns, so a short en low leaves the top gate up.
+* falls, the enable filter halves the output within 8 to 11 ns. dly then
+* charges through xrdly, and the top gate is parked 22 to 34 ns after en
+* falls over the corners (27 ns at tt, 22 ns at fast_cold), once the output
+* has rung down. The delay uses the same rppd and cap_cmim as the enable
+* filter, so both move together with the passive corners. en high resets
+* dly in under 1 ns, so a short en low leaves the top gate up.
 xpdly    chg   en    vdd12 vdd12 sg13_lv_pmos  w=2u    l=0.13u        $ 1 kohm, 3 % of xrdly
 * xrdly is drawn as five series strips beside xcdly, because one 122.8 um
 * strip would make the block four times the capacitor's height. The kit's
