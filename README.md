@@ -198,22 +198,28 @@ into `build/tables/`.
 
 ## Run times
 
-One drive run at the typical corner on the extracted core takes 25 s of CPU
-in ngspice on one thread, since it starts parked and runs the burst sequence
-before its settled cycles. A burst run (four runs: sequence, wake, en falling
-and en toggling) takes 98 s, a park run (seven cases) 27 s and a start run
-16 s. The model bench, which characterises the core and runs four
-transistor points and 37 model points at each corner, is the longest bench
-of the sign-off run (not timed on this design). One drive run on signoff's per-finger netlist
-takes about ten times as long as on the sign-off netlist. `signoff run
-signoff/pa.toml --release` took 11 min 10 s of wall time on this machine's 8
-cores (6 min 34 s for the rows and 4 min 34 s for the planted faults), and
-`signoff run signoff/pa_core.toml --release` took about 1 min. The whole of
-`.ci/run` on a clean clone, with an empty HOME and the Python packages
-installed afresh, took 14 min 21 s of wall time on the same machine (278
-tests passed, both configurations SIGNOFF PASS with 41 of 41 rows, every
-planted fault caught), and its values equal those of the release run above,
-with the project rows park_delay and toggle_gate added since.
+One drive run at the typical corner on the extracted blocks takes about
+25 s of CPU in ngspice on one thread, since it starts parked and runs the
+burst sequence before its settled cycles. Each `signoff sim` of a bench
+that loads the predriver first extracts the predriver's GDS with Magic to
+check the project's netlist against it, which adds about 100 s. The model
+bench (characterisation, four transistor points and 37 model points at each
+corner) took about 400 s a corner in the release run and is the longest
+bench. One drive run on signoff's per-finger netlist took about ten times as
+long as on the sign-off netlist when only the core was drawn.
+
+`signoff run signoff/pa.toml --release` took 24 min 27 s of wall time on this
+machine's 8 cores (13 min 13 s for the rows, with signoff's own extraction
+of the predriver, and 11 min 12 s for the planted faults, each of which then
+rebuilt every block), and `signoff run` of signoff/pa_core.toml,
+signoff/pa_predriver.toml and signoff/pa_bias.toml with --release took
+107 s, 118 s and 70 s one after another. A fault now rebuilds only the block
+it patches, and `make test` runs the four configurations at once. The whole
+of `.ci/run` on a clean clone, with an empty HOME and the Python packages
+installed afresh, took 24 min 56 s of wall time on the same machine (300
+tests passed, all four configurations SIGNOFF PASS with 41 of 41 rows on the
+amplifier, every planted fault caught), and its values equal those of the
+release runs above.
 
 ## Layout of the repository
 
