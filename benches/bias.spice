@@ -8,6 +8,7 @@ bias : top gate level and settling after en rises
 .include build/extract/pa_core.spice
 .include build/extract/pa_predriver.spice
 .include pa/pa_bias.spice
+.include pa/pa_top.spice
 
 .param t_step = 2n
 .param t_stop = 42n
@@ -46,12 +47,7 @@ xbias   gtopb  en      vdd12   0                        pa_bias
 xcore   drv    gbot    mid     dtop  gtop  vdd12  0     pa_core
 xpre    in     en      drvp    vdd12   0                pa_predriver
 
-cpadin  in     0       100f      $ pad estimate placed by pa_top
-cwdrv   drv    0       15f       $ route estimates and strap resistance of pa_top
-rwdrv   drvp   drv     0.574
-cwgtop  gtop   0       5f
-rwgtop  gtopb  gtop    5.14
-cwen    en     0       10f
+xlinks  in     drvp    drv       gtopb gtop  en  0          pa_links
 
 .tran 10p {t_stop} 0 10p
 

@@ -3,6 +3,9 @@ predriver : bottom gate edges and duty cycle at 2.4 GHz
 *  predriver.spice : predriver into the last inverter and M1's gate
 * =============================================================================
 
+* pad estimate and the routes of pa_top
+.include pa/pa_top.spice
+
 .param period = 416.6667p
 
 * -----------------------------------------------------------------------------
@@ -50,12 +53,7 @@ xpre    in     en      drvp      vdd_pre   0                 pa_predriver
 xcore   drv    gbot    mid       dtop  gtop  vdd_core  0   pa_core
 xbias   gtopb  en      vdd12     0                         pa_bias
 
-cpadin  in     0       100f      $ pad estimate placed by pa_top
-cwdrv   drv    0       15f       $ route estimates and strap resistance of pa_top
-rwdrv   drvp   drv     0.574
-cwgtop  gtop   0       5f
-rwgtop  gtopb  gtop    5.14
-cwen    en     0       10f
+xlinks  in     drvp    drv       gtopb gtop  en  0          pa_links
 
 * 20 settling cycles, then 5 measured and one spare
 .tran 1p 10.83333n 0 2p

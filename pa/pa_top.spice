@@ -13,10 +13,10 @@ xbias   gtopb en    vdd12  vss                        pa_bias
 xnet    midn  dtopn out    vbot  vtop  vss            pa_network
 
 * -----------------------------------------------------------------------------
-*  Pads
+*  Pads and routes
 * -----------------------------------------------------------------------------
 * The kit's bondpad model holds no capacitance, so both pads get an estimate.
-cpadin   in    vss   100f
+xlinks   in    drvp  drv    gtopb gtop  en     vss    pa_links
 cpadout  out   vss   100f
 
 * -----------------------------------------------------------------------------
@@ -24,21 +24,30 @@ cpadout  out   vss   100f
 * -----------------------------------------------------------------------------
 * The extractions hold each block's own wire capacitance. These are the routes
 * between the blocks, estimated as 10 um wide TopMetal2 at 0.011 ohm a square.
-cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
-cwgtop   gtop  vss   5f       $ bias divider to the top gate, 40 um
-cwen     en    vss   10f      $ enable to the first stage and the divider, 100 um
 cwmid    mid   vss   20f      $ core to Lfb and M_A, 100 um
 cwdtop   dtop  vss   20f      $ core to Lft and M_B, 100 um
 
 * Series resistance is the drawn strap's (layout scripts) plus the route's.
-* The last stage's rail and ground straps sit inside the predriver, where a
-* capacitance-only extraction leaves them out, so rwdrv carries the larger
-* of its pull-up path (rail 0.257 and drain 0.251 ohm) and pull-down path
-* (0.200 and 0.266 ohm) in series with drv.
 rwmid    mid   midn  0.065    $ strap 0.054 ohm, 10 squares of route
 rwdtop   dtop  dtopn 0.202    $ strap 0.191 ohm, 10 squares
 rwgnd    vssc  vss   0.047    $ strap 0.036 ohm, 10 squares
-rwdrv    drvp  drv   0.574    $ last stage 0.508 ohm, 6 squares
-rwgtop   gtopb gtop  5.14     $ strap from the divider's tap 5.1 ohm, 4 squares
 
 .ends pa_top
+
+* -----------------------------------------------------------------------------
+*  Input pad and the routes from the predriver and bias block
+* -----------------------------------------------------------------------------
+* Kept apart so that the block benches, which leave out the networks, load
+* the same wiring as pa_top. The last stage's rail and ground straps sit
+* inside the predriver, where a capacitance-only extraction leaves them out,
+* so rwdrv carries the larger of its pull-up path (rail 0.257 and drain 0.251
+* ohm) and pull-down path (0.200 and 0.266 ohm) in series with drv.
+
+.subckt pa_links in drvp drv gtopb gtop en vss
+cpadin   in    vss   100f     $ input pad
+cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
+cwgtop   gtop  vss   5f       $ bias divider to the top gate, 40 um
+cwen     en    vss   10f      $ enable to the first stage and the divider, 100 um
+rwdrv    drvp  drv   0.574    $ last stage 0.508 ohm, 6 squares
+rwgtop   gtopb gtop  5.14     $ strap from the divider's tap 5.1 ohm, 4 squares
+.ends pa_links
