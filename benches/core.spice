@@ -8,6 +8,7 @@ core : drawn core driven by the predriver into the load networks
 .include build/extract/pa_core.spice
 .include build/extract/pa_predriver.spice
 .include pa/pa_bias.spice
+.include pa/pa_inductor.spice
 .include pa/pa_network.spice
 .include pa/pa_top.spice
 
