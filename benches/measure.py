@@ -2,6 +2,7 @@
 #  measure.py : waveform figures for the PA benches
 # =============================================================================
 
+import functools
 import math
 import os
 
@@ -25,14 +26,16 @@ LATE_CYCLES      = 10
 WAKE_BAND_DB     = 1.0
 AMLIN_POINTS     = (("25", 0.25), ("50", 0.50), ("75", 0.75), ("100", 1.00))
 
-# M2 counts as turned on where its Vgs rises through the tt threshold of
-# sg13_lv_nmos. A rise counts only from below and to above the band.
+# An upper switch counts as turned on where its Vgs rises through the tt
+# threshold of sg13_lv_nmos. A rise counts only from below and to above the
+# band.
 TOP_ON_VGS       = 0.40
 TURN_ON_BAND     = 0.05
 
-# equal units in the top gate's divider set it at 0.75 of the rail
+# equal units in the pair's top gate divider set it at 0.75 of the rail
 GATE_RATIO       = 0.75
 GATE_BAND        = 0.02
+LEAD_BAND        = 0.05
 
 # Window ends may sit a rounding error past the last printed time point.
 TIME_TOLERANCE   = 1e-6 * PERIOD
@@ -266,20 +269,112 @@ def stability_mu(s11, s12, s21, s22):
 
 
 # -----------------------------------------------------------------------------
+#  Stacks
+# -----------------------------------------------------------------------------
+
+class Switch:
+
+    def __init__(self, name, gate, drain, source, bulk, feed=None):
+        self.name = name
+        self.gate = gate
+        self.drain = drain
+        self.source = source
+        self.bulk = bulk
+        self.feed = feed
+
+
+class Stack:
+    """Switches bottom first, and the drain supplies as (voltage, current).
+
+    A switch's feed is the current from its drain node into the network, and
+    a stack whose records carry every feed prints each switch's current and
+    loss. With gate_ratio the upper gates sit at that share of vrail. Without
+    it they track the supplies and are judged against their own settled cycle
+    means. isolation names the p-well and deep n-well columns of the isolated
+    switch. The wake run prints how far lead_gate settles ahead of the bottom
+    gate's first rise.
+    """
+
+    def __init__(self, switches, supplies, gate_ratio=None, isolation=None,
+                 lead_gate=None):
+        self.switches = switches
+        self.bottom = switches[0]
+        self.upper = switches[1:]
+        self.supplies = supplies
+        self.gate_ratio = gate_ratio
+        self.isolation = isolation
+        self.lead_gate = lead_gate
+
+    @property
+    def nodes(self):
+        names = [name for switch in self.switches
+                 for name in (switch.gate, switch.drain, switch.source, switch.bulk)]
+        if self.isolation:
+            names += list(self.isolation)
+        return unique(names)
+
+    @property
+    def supply_voltages(self):
+        return [voltage for voltage, _ in self.supplies]
+
+    @property
+    def supply_currents(self):
+        return [current for _, current in self.supplies]
+
+    @property
+    def feeds(self):
+        return [switch.feed for switch in self.switches if switch.feed]
+
+    @property
+    def upper_gates(self):
+        return [switch.gate for switch in self.upper]
+
+
+def unique(names):
+    return list(dict.fromkeys(names))
+
+
+# pa_top: M1 (mid, gbot) under M2 (dtop, gtop), both bulks on the core ground
+PAIR = Stack(
+    switches=(
+        #      name      gate     drain    source   bulk
+        Switch("bottom", "vgbot", "vmid",  "vgnd",  "vgnd"),
+        Switch("top",    "vgtop", "vdtop", "vmid",  "vgnd"),
+    ),
+    supplies=(("vbot", "ibot"), ("vtop", "itop")),
+    gate_ratio=GATE_RATIO,
+)
+
+# pa3_top: M1 (n1, gbot), M2 (n2, g2), M3 (dtop, g3), M3's p-well on n2 and
+# its deep n-well on dtop. vmid is the middle drain supply here.
+PA3 = Stack(
+    switches=(
+        #      name      gate     drain    source   bulk    feed
+        Switch("bottom", "vgbot", "vn1",   "vgnd",  "vgnd", "in1"),
+        Switch("middle", "vg2",   "vn2",   "vn1",   "vgnd", "in2"),
+        Switch("top",    "vg3",   "vdtop", "vn2",   "vn2",  "idtop"),
+    ),
+    supplies=(("vbot", "ibot"), ("vmid", "imid"), ("vtop", "itop")),
+    isolation=("vn2", "vdtop"),
+    lead_gate="vg3",
+)
+
+
+def require_columns(table, names):
+    missing = [name for name in names if name not in table.names]
+    if missing:
+        raise MeasureError(f"{table.path}: missing columns: {' '.join(missing)}")
+
+
+# -----------------------------------------------------------------------------
 #  Terminal stress
 # -----------------------------------------------------------------------------
 
 # Each figure is the peak of its first node less its second over the whole
 # record. "0" is the bench ground, which is the predriver's own ground. vpre
-# is the predriver's output ahead of pa_top's drv strap, and vdrv the last
-# inverter's gate after it.
-STRESS_PAIRS = (
-    ("vgs_bottom_v", "vgbot", "vgnd"),
-    ("vgd_bottom_v", "vgbot", "vmid"),
-    ("vds_bottom_v", "vmid",  "vgnd"),
-    ("vgs_top_v",    "vgtop", "vmid"),
-    ("vgd_top_v",    "vgtop", "vdtop"),
-    ("vds_top_v",    "vdtop", "vmid"),
+# is the predriver's output ahead of the top cell's drv strap, and vdrv the
+# last inverter's gate after it.
+DRIVER_PAIRS = (
     ("inv_n_vgs_v",  "vdrv",  "vgnd"),
     ("inv_n_vgd_v",  "vdrv",  "vgbot"),
     ("inv_n_vds_v",  "vgbot", "vgnd"),
@@ -293,32 +388,61 @@ STRESS_PAIRS = (
     ("pre_p_vgd_v",  "va2",   "vpre"),
     ("pre_p_vds_v",  "vpre",  "vrail"),
 )
-STRESS_COLUMNS = "vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail".split()
+DRIVER_COLUMNS = "vgbot vgnd vdrv vpre va2 vrail".split()
 
 
-def record_peak(table, values):
+def stress_columns(stack):
+    return unique(stack.nodes + DRIVER_COLUMNS)
+
+
+def from_rest(table):
     if table.scale[0] > TIME_TOLERANCE:
         raise MeasureError(
             f"{table.path}: record starts at {table.scale[0]:.6g} s, "
             "peaks are taken from rest at 0 s")
+
+
+def record_peak(table, values):
+    from_rest(table)
     return float(np.max(np.abs(values)))
 
 
-def stress(table):
-    missing = [name for name in STRESS_COLUMNS if name not in table.names]
-    if missing:
-        raise MeasureError(f"{table.path}: missing columns: {' '.join(missing)}")
+def record_most(table, values):
+    from_rest(table)
+    return float(np.max(values))
+
+
+def stress(table, stack=PAIR):
+    require_columns(table, stress_columns(stack))
 
     def node(name):
         return 0.0 if name == "0" else table[name]
 
-    pairs = {name: record_peak(table, node(high) - node(low))
-             for name, high, low in STRESS_PAIRS}
-    figures = {name: pairs[name] for name, _, _ in STRESS_PAIRS[:6]}
-    figures["vbulk_v"] = max(record_peak(table, table["vmid"] - table["vgnd"]),
-                             record_peak(table, table["vdtop"] - table["vgnd"]))
-    figures.update({name: value for name, value in pairs.items()
-                    if name.startswith(("inv_", "pre_"))})
+    pairs = {}
+    for switch in stack.switches:
+        gate, drain, source = table[switch.gate], table[switch.drain], table[switch.source]
+        pairs[f"vgs_{switch.name}_v"] = record_peak(table, gate - source)
+        pairs[f"vgd_{switch.name}_v"] = record_peak(table, gate - drain)
+        pairs[f"vds_{switch.name}_v"] = record_peak(table, drain - source)
+    figures = dict(pairs)
+
+    # drain or source to its own bulk
+    figures["vbulk_v"] = max(record_peak(table, table[terminal] - table[switch.bulk])
+                             for switch in stack.switches
+                             for terminal in (switch.drain, switch.source)
+                             if terminal != switch.bulk)
+
+    # Deep n-well to substrate, and the forward bias of either isolation
+    # junction, which is positive once the p-well or the substrate rises
+    # above the deep n-well.
+    if stack.isolation:
+        well, deep = (table[name] for name in stack.isolation)
+        figures["vnwell_v"] = record_peak(table, deep)
+        figures["iso_forward_v"] = record_most(table, np.maximum(well - deep, -deep))
+
+    for name, high, low in DRIVER_PAIRS:
+        pairs[name] = record_peak(table, node(high) - node(low))
+        figures[name] = pairs[name]
 
     # group worsts, the bulk being held to its own limit
     figures["inv_pair_v"] = max(value for name, value in pairs.items()
@@ -333,25 +457,44 @@ def stress(table):
 #  Bench: drive
 # -----------------------------------------------------------------------------
 
-DRIVE_COLUMNS = ("vsrc ven vin vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail "
-                 "im1 ibot itop idd vbot vtop vdd").split()
+def drive_columns(stack):
+    return unique(["vsrc", "ven", "vin", "vout"] + stress_columns(stack) + ["im1"]
+                  + stack.feeds + stack.supply_currents + ["idd"]
+                  + stack.supply_voltages + ["vdd"])
 
 
-def drive(folder, file_name="drive.dat"):
-    table = read_table(os.path.join(folder, file_name), "time", DRIVE_COLUMNS)
+
+def switch_figures(table, window, stack):
+    """Drain current and loss of each switch, from the top down. Each
+    switch carries the one above it and the current that the network feeds
+    into its own drain."""
+    figures, losses = {}, 0.0
+    current = 0.0
+    for switch in reversed(stack.switches):
+        current = current - table[switch.feed]
+        loss = window.mean((table[switch.drain] - table[switch.source]) * current)
+        figures[f"switch_{switch.name}_mean_ma"] = window.mean(current) * 1e3
+        figures[f"switch_{switch.name}_peak_ma"] = record_peak(table, current) * 1e3
+        figures[f"switch_{switch.name}_loss_mw"] = loss * 1e3
+        losses += loss
+    return figures, losses
+
+
+def drive(folder, file_name="drive.dat", stack=PAIR):
+    table = read_table(os.path.join(folder, file_name), "time", drive_columns(stack))
     window = CycleWindow(table, *DRIVE_CYCLES)
     figures = {}
 
     # power and efficiency
     output = window.fundamental(table["vout"])
     pout = load_power(output)
-    pdrain = (window.mean(table["vbot"] * table["ibot"])
-              + window.mean(table["vtop"] * table["itop"]))
+    pdrain = sum(window.mean(table[voltage] * table[current])
+                 for voltage, current in stack.supplies)
     ppre = window.mean(table["vdd"] * table["idd"])
     if pdrain <= 0:
         raise MeasureError(
             f"{table.path}: drain supplies deliver {pdrain * 1e3:.6g} mW, "
-            "ibot and itop must be the currents out of the supplies")
+            f"{' '.join(stack.supply_currents)} must be the currents out of the supplies")
     figures["pout_dbm"] = dbm(pout)
     figures["pdrain_mw"] = pdrain * 1e3
     figures["de_pct"] = 100.0 * pout / pdrain
@@ -364,7 +507,7 @@ def drive(folder, file_name="drive.dat"):
         figures[f"h{order}_dbc"] = relative_db(harmonic, output)
 
     # terminal voltages from rest
-    figures.update(stress(table))
+    figures.update(stress(table, stack))
 
     # losses
     losses = 0.0
@@ -372,38 +515,46 @@ def drive(folder, file_name="drive.dat"):
         loss = window.mean(table[name])
         figures[f"loss_{name[2:]}_mw"] = loss * 1e3
         losses += loss
+    if len(stack.feeds) == len(stack.switches):
+        switches, switch_losses = switch_figures(table, window, stack)
+        figures.update(switches)
+        losses += switch_losses
     figures["loss_rest_mw"] = (pdrain - pout - losses) * 1e3
 
-    # output switch current
+    # current in the core's ground strap
     figures["im1_mean_ma"] = window.mean(table["im1"]) * 1e3
     figures["im1_peak_ma"] = record_peak(table, table["im1"]) * 1e3
 
     # bottom gate
-    vgnd, vgbot, vmid = table["vgnd"], table["vgbot"], table["vmid"]
-    vgtop, vdtop = table["vgtop"], table["vdtop"]
+    bottom = stack.bottom
     rail = window.mean(table["vdd"])
     if rail <= 0:
         raise MeasureError(f"{table.path}: vdd averages {rail:.6g} V")
-    rises, falls = window.edges(vgbot, 0.1 * rail, 0.9 * rail)
+    gate = table[bottom.gate]
+    rises, falls = window.edges(gate, 0.1 * rail, 0.9 * rail)
     if not rises or not falls:
         raise MeasureError(
-            f"{table.path}: vgbot has {len(rises)} rising and {len(falls)} "
+            f"{table.path}: {bottom.gate} has {len(rises)} rising and {len(falls)} "
             "falling edges in the window")
     figures["gbot_rise_ps"] = float(np.mean(rises)) * 1e12
     figures["gbot_fall_ps"] = float(np.mean(falls)) * 1e12
     figures["gbot_edge_ps"] = max(figures["gbot_rise_ps"], figures["gbot_fall_ps"])
-    figures["gbot_duty_pct"] = 100.0 * window.fraction_above(vgbot, 0.5 * rail)
+    figures["gbot_duty_pct"] = 100.0 * window.fraction_above(gate, 0.5 * rail)
 
     # drain-source voltage of each switch at its turn-on
-    bottom = window.rising_values(vgbot - vgnd, 0.5 * rail, TURN_ON_BAND * rail,
-                                  vmid - vgnd)
-    if not bottom:
-        raise MeasureError(f"{table.path}: vgbot never rises through half the rail")
-    figures["vds_on_bottom_v"] = float(np.mean(bottom))
-    top = window.rising_values(vgtop - vmid, TOP_ON_VGS, TURN_ON_BAND, vdtop - vmid)
-    figures["top_turn_ons"] = float(len(top))
-    if top:
-        figures["vds_on_top_v"] = float(np.mean(top))
+    source = table[bottom.source]
+    values = window.rising_values(gate - source, 0.5 * rail, TURN_ON_BAND * rail,
+                                  table[bottom.drain] - source)
+    if not values:
+        raise MeasureError(f"{table.path}: {bottom.gate} never rises through half the rail")
+    figures["vds_on_bottom_v"] = float(np.mean(values))
+    for switch in stack.upper:
+        source = table[switch.source]
+        values = window.rising_values(table[switch.gate] - source, TOP_ON_VGS, TURN_ON_BAND,
+                                      table[switch.drain] - source)
+        figures[f"{switch.name}_turn_ons"] = float(len(values))
+        if values:
+            figures[f"vds_on_{switch.name}_v"] = float(np.mean(values))
     return figures
 
 
@@ -416,16 +567,16 @@ def core(folder):
 #  Bench: amlin
 # -----------------------------------------------------------------------------
 
-AMLIN_COLUMNS = "vsrc vout vmid vgtop ibot itop vbot vtop".split()
-
-
-def amlin(folder):
+def amlin(folder, stack=PAIR):
     figures = {}
     relative, phases = [], []
+    columns = unique(["vsrc", "vout"]
+                     + [name for switch in stack.upper for name in (switch.gate, switch.source)]
+                     + stack.supply_currents + stack.supply_voltages)
 
     for label, scale in AMLIN_POINTS:
         path = os.path.join(folder, f"amlin_{label}.dat")
-        table = read_table(path, "time", AMLIN_COLUMNS)
+        table = read_table(path, "time", columns)
         window = CycleWindow(table, *SETTLED_CYCLES)
         output = window.fundamental(table["vout"])
         source = window.fundamental(table["vsrc"])
@@ -436,9 +587,11 @@ def amlin(folder):
         relative.append(level)
         phases.append(phase_deg(output / source))
         figures[f"rel_db_{label}"] = level
-        figures[f"vgs_top_min_v_{label}"] = window.least(table["vgtop"] - table["vmid"])
-        figures[f"ibot_ma_{label}"] = window.mean(table["ibot"]) * 1e3
-        figures[f"itop_ma_{label}"] = window.mean(table["itop"]) * 1e3
+        for switch in stack.upper:
+            figures[f"vgs_{switch.name}_min_v_{label}"] = window.least(
+                table[switch.gate] - table[switch.source])
+        for current in stack.supply_currents:
+            figures[f"{current}_ma_{label}"] = window.mean(table[current]) * 1e3
 
     figures["line_err_db"] = (max(relative) - min(relative)) / 2.0
     figures["phase_deg"] = circular_spread(phases)
@@ -471,17 +624,20 @@ def stability(folder):
 #  Bench: quiet
 # -----------------------------------------------------------------------------
 
-QUIET_NODES    = "vout vmid vdtop vgtop vgbot".split()
-QUIET_CURRENTS = "im1 ibot itop idd".split()
+def quiet_nodes(stack):
+    return (["vout"] + [switch.drain for switch in stack.switches] + stack.upper_gates
+            + [stack.bottom.gate])
 
 
-def quiet(folder):
+def quiet(folder, stack=PAIR):
+    nodes = quiet_nodes(stack)
+    currents = ["im1"] + stack.supply_currents + ["idd"]
     table = read_table(os.path.join(folder, "quiet.dat"), "time",
-                       QUIET_NODES + QUIET_CURRENTS + ["vbot", "vtop", "vdd"])
+                       nodes + currents + stack.supply_voltages + ["vdd"])
     stop = float(table.scale[-1])
     window = Window(table, stop - QUIET_SPAN, stop, MIN_QUIET_POINTS)
-    figures = {"osc_pp_mv": max(window.spread(table[name]) for name in QUIET_NODES) * 1e3}
-    for name in QUIET_CURRENTS:
+    figures = {"osc_pp_mv": max(window.spread(table[name]) for name in nodes) * 1e3}
+    for name in currents:
         figures[f"{name}_rest_ma"] = window.mean(table[name]) * 1e3
     return figures
 
@@ -490,9 +646,9 @@ def quiet(folder):
 #  Bench: function
 # -----------------------------------------------------------------------------
 
-def function(folder):
+def function(folder, stack=PAIR):
     table = read_table(os.path.join(folder, "function.dat"), "time",
-                       ["vsrc", "vout", "vbot", "vtop"])
+                       ["vsrc", "vout"] + stack.supply_voltages)
     before = abs(CycleWindow(table, *SETTLED_CYCLES).fundamental(table["vout"]))
     after = abs(CycleWindow(table, *STEPPED_CYCLES).fundamental(table["vout"]))
     if before == 0 or after == 0:
@@ -506,9 +662,6 @@ def function(folder):
 
 PARK_PADS     = ("low", "rail", "carrier")
 PARK_SUPPLIES = ("100", "105")
-PARK_COLUMNS  = ("vsrc ven vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail im1 ibot itop "
-                 "idd vbot vtop vdd").split()
-HELD_COLUMNS  = "ven vdd im1 ibot itop idd".split()
 
 # en counts as low or high over a window when its mean is within a tenth of
 # the rail of 0 V or of the rail
@@ -533,38 +686,45 @@ def require_enable(table, window, high):
             f"expected {'high' if high else 'low'} against a {rail:.6g} V rail")
 
 
-def park(folder):
+def park(folder, stack=PAIR):
     figures = {}
-    totals, pairs, bulks = [], [], []
+    totals, pairs, bulks, forwards = [], [], [], []
+    currents = ["idd"] + stack.supply_currents
+    columns = unique(["vsrc", "ven"] + stress_columns(stack) + ["im1"] + currents
+                     + stack.supply_voltages + ["vdd"])
 
     for pad in PARK_PADS:
         for supply in PARK_SUPPLIES:
             case = f"{pad}_{supply}"
-            table = read_table(os.path.join(folder, f"park_{case}.dat"), "time",
-                               PARK_COLUMNS)
+            table = read_table(os.path.join(folder, f"park_{case}.dat"), "time", columns)
             window = late_window(table)
             require_enable(table, window, high=False)
             total = 0.0
-            for name in ("idd", "ibot", "itop"):
+            for name in currents:
                 current = window.mean(table[name]) * 1e6
                 figures[f"{case}_{name}_ua"] = current
                 total += abs(current)
             figures[f"{case}_total_ua"] = total
             totals.append(total)
 
-            peaks = stress(table)
+            peaks = stress(table, stack)
             pairs.append(peaks["pair_v"])
             bulks.append(peaks["vbulk_v"])
+            if stack.isolation:
+                forwards.append(peaks["iso_forward_v"])
 
     figures["park_ua"] = max(totals)
     figures["park_pair_v"] = max(pairs)
     figures["park_bulk_v"] = max(bulks)
+    if forwards:
+        figures["park_iso_forward_v"] = max(forwards)
 
     # pad held at the rail with en high, so M1 conducts
-    table = read_table(os.path.join(folder, "held_100.dat"), "time", HELD_COLUMNS)
+    table = read_table(os.path.join(folder, "held_100.dat"), "time",
+                       ["ven", "vdd", "im1"] + currents)
     window = late_window(table)
     require_enable(table, window, high=True)
-    for name in ("idd", "ibot", "itop", "im1"):
+    for name in currents + ["im1"]:
         figures[f"held_{name}_ma"] = window.mean(table[name]) * 1e3
     return figures
 
@@ -573,9 +733,6 @@ def park(folder):
 #  Bench: burst
 # -----------------------------------------------------------------------------
 
-BURST_COLUMNS  = "vsrc ven vout vgbot vmid vdtop vgtop vgnd vdrv vpre va2 vrail vdd".split()
-SUPPLY_COLUMNS = ["vbot", "vtop"]
-M1_COLUMNS     = ["im1"]
 BURST_RUNS     = ("sequence", "wake", "fall", "toggle")
 
 # The floor is taken in the sequence after the supplies have ramped down and
@@ -588,19 +745,41 @@ CARRIER_STEADY       = 0.9
 ZERO_SUPPLY_V        = 1e-6
 
 
-def enable_time(table):
-    time, ven = table.scale, table["ven"]
+def burst_columns(stack):
+    return unique(["vsrc", "ven", "vout"] + stress_columns(stack) + ["vdd"]
+                  + stack.supply_voltages + ["im1"])
+
+
+def first_rise(table, values, level, after=None):
+    """Time at which values first rise through level, after a given time."""
+    time = table.scale
+    rising = (values[:-1] < level) & (values[1:] >= level)
+    if after is not None:
+        rising &= time[1:] > after
+    found = np.nonzero(rising)[0]
+    if found.size == 0:
+        return None
+    k = int(found[0])
+    return crossing(time[k], time[k + 1], values[k], values[k + 1], level)
+
+
+def half_rail(table):
+    time = table.scale
     span = float(time[-1] - time[0])
     if span <= 0:
         raise MeasureError(f"{table.path}: record has no length")
     level = 0.5 * float(np.trapezoid(table["vdd"], time)) / span
     if level <= 0:
         raise MeasureError(f"{table.path}: vdd averages {2 * level:.6g} V")
-    rising = np.nonzero((ven[:-1] < level) & (ven[1:] >= level))[0]
-    if rising.size == 0:
+    return level
+
+
+def enable_time(table):
+    level = half_rail(table)
+    enabled = first_rise(table, table["ven"], level)
+    if enabled is None:
         raise MeasureError(f"{table.path}: ven never rises through {level:.6g} V")
-    k = int(rising[0])
-    return crossing(time[k], time[k + 1], ven[k], ven[k + 1], level)
+    return enabled
 
 
 def last_outside(ends, outside, enabled):
@@ -608,7 +787,16 @@ def last_outside(ends, outside, enabled):
     return float(ends[late][-1] - enabled) if np.any(late) else 0.0
 
 
-def wake(table):
+def gate_targets(stack, gates, rails):
+    """Each upper gate's level in every cycle: its share of the rail, or the
+    mean of its last cycles where it tracks the supplies."""
+    if stack.gate_ratio:
+        return {gate: stack.gate_ratio * rails for gate in gates}
+    return {gate: np.full(len(means), float(np.mean(means[-LATE_CYCLES:])))
+            for gate, means in gates.items()}
+
+
+def wake(table, stack=PAIR):
     enabled = enable_time(table)
     stop = float(table.scale[-1])
     count = int(math.floor((stop + TIME_TOLERANCE) / PERIOD))
@@ -625,11 +813,13 @@ def wake(table):
                                  MIN_PER_CYCLE * LATE_CYCLES), high=True)
 
     # carrier cycles from t = 0
-    amplitudes, gates, rails = np.zeros(count), np.zeros(count), np.zeros(count)
+    amplitudes, rails = np.zeros(count), np.zeros(count)
+    gates = {gate: np.zeros(count) for gate in stack.upper_gates}
     for k in range(count):
         window = CycleWindow(table, k, k + 1)
         amplitudes[k] = abs(window.fundamental(table["vout"]))
-        gates[k] = window.mean(table["vgtop"])
+        for gate, means in gates.items():
+            means[k] = window.mean(table[gate])
         rails[k] = window.mean(table["vrail"])
     ends = PERIOD * np.arange(1, count + 1)
 
@@ -640,9 +830,10 @@ def wake(table):
     band = 10 ** (WAKE_BAND_DB / 20)
     output_out = (amplitudes < settled / band) | (amplitudes > settled * band)
 
-    # top gate at its bias
-    target = GATE_RATIO * rails
-    gate_out = ~((target > 0) & (np.abs(gates - target) <= GATE_BAND * target))
+    # upper gates at their bias
+    gate_out = np.zeros(count, dtype=bool)
+    for gate, target in gate_targets(stack, gates, rails).items():
+        gate_out |= ~((target > 0) & (np.abs(gates[gate] - target) <= GATE_BAND * target))
 
     figures = {"wake_out_ns": last_outside(ends, output_out, enabled) * 1e9}
     if gate_out[-1]:
@@ -652,17 +843,34 @@ def wake(table):
         figures["wake_gate_ns"] = last_outside(ends, gate_out, enabled) * 1e9
         figures["gate_at_bias"] = 1.0
     figures["wake_ns"] = max(figures["wake_out_ns"], figures["wake_gate_ns"])
+
+    # A positive lead means the gate was up before the bottom gate's first
+    # rise. Cycle means remove the ripple that the drive couples onto the
+    # gate, so the gate's moment is the end of a cycle.
+    if stack.lead_gate:
+        means = gates[stack.lead_gate]
+        level = float(np.mean(means[-LATE_CYCLES:]))
+        if level <= 0:
+            raise MeasureError(f"{table.path}: {stack.lead_gate} settles at {level:.6g} V")
+        outside = np.nonzero(np.abs(means - level) > LEAD_BAND * level)[0]
+        ready = float(ends[outside[-1]]) if outside.size else 0.0
+        rise = first_rise(table, table[stack.bottom.gate], half_rail(table), after=enabled)
+        if rise is None:
+            raise MeasureError(
+                f"{table.path}: {stack.bottom.gate} never rises through half the rail "
+                "after en rises")
+        figures[f"{stack.lead_gate[1:]}_lead_ns"] = (rise - ready) * 1e9
     return figures
 
 
-def envelope_floor(table):
-    """Output with the carrier running and both drain supplies at zero."""
+def envelope_floor(table, stack=PAIR):
+    """Output with the carrier running and every drain supply at zero."""
     first, last = FLOOR_CYCLES
 
     # sources at exactly zero, the drains rung down
     supplies = Window(table, (first - FLOOR_SUPPLY_CYCLES) * PERIOD, last * PERIOD,
                       MIN_PER_CYCLE * (last - first + FLOOR_SUPPLY_CYCLES))
-    for name in ("vbot", "vtop"):
+    for name in stack.supply_voltages:
         level = float(np.max(np.abs(supplies.piece(table[name])[1])))
         if level > ZERO_SUPPLY_V:
             raise MeasureError(
@@ -685,7 +893,7 @@ def envelope_floor(table):
 
     # full output, supplies flat at their settled level
     full = CycleWindow(table, *FULL_CYCLES)
-    for name in ("vbot", "vtop"):
+    for name in stack.supply_voltages:
         if full.spread(table[name]) > ZERO_SUPPLY_V or full.mean(table[name]) <= 0:
             raise MeasureError(
                 f"{table.path}: {name} is not flat and positive in cycles "
@@ -709,39 +917,81 @@ def require_dip(table):
         raise MeasureError(f"{table.path}: en never falls through half of vdd")
 
 
-def park_delay(table):
-    """From en falling through half the rail to the top gate's cycle mean
-    falling under half of its bias."""
+def enable_fall(table):
     time, ven, rail = table.scale, table["ven"], float(np.mean(table["vdd"]))
     falling = np.nonzero((ven[:-1] >= 0.5 * rail) & (ven[1:] < 0.5 * rail))[0]
     if falling.size == 0:
         raise MeasureError(f"{table.path}: en never falls through half of vdd")
     k = int(falling[0])
-    fell = crossing(time[k], time[k + 1], ven[k], ven[k + 1], 0.5 * rail)
-    count = int(math.floor((float(time[-1]) + TIME_TOLERANCE) / PERIOD))
-    # a gate that never parks reads the rest of the record, so a bound on the
-    # delay fails it
-    for cycle in range(int(fell / PERIOD) + 1, count):
-        window = CycleWindow(table, cycle, cycle + 1)
-        if window.mean(table["vgtop"]) < 0.5 * GATE_RATIO * window.mean(table["vrail"]):
-            return (cycle + 1) * PERIOD - fell, 1.0
-    return count * PERIOD - fell, 0.0
+    return crossing(time[k], time[k + 1], ven[k], ven[k + 1], 0.5 * rail)
 
 
-def burst(folder):
+def before_fall(table, fell, gate):
+    """Mean of a gate over the last whole cycles before en falls."""
+    last = int(fell / PERIOD)
+    if last < LATE_CYCLES:
+        raise MeasureError(
+            f"{table.path}: en falls in cycle {last}, {LATE_CYCLES} whole cycles "
+            "are needed before it")
+    level = CycleWindow(table, last - LATE_CYCLES, last).mean(table[gate])
+    if level <= 0:
+        raise MeasureError(f"{table.path}: {gate} averages {level:.6g} V before en falls")
+    return level
+
+
+def park_delay(table, stack=PAIR):
+    """From en falling through half the rail to the later upper gate's cycle
+    mean falling under half of its bias."""
+    fell = enable_fall(table)
+    count = int(math.floor((float(table.scale[-1]) + TIME_TOLERANCE) / PERIOD))
+    delays = []
+    for gate in stack.upper_gates:
+        if not stack.gate_ratio:
+            reference = before_fall(table, fell, gate)
+
+        # a gate that never parks reads the rest of the record, so a bound on
+        # the delay fails it
+        delay = None
+        for cycle in range(int(fell / PERIOD) + 1, count):
+            window = CycleWindow(table, cycle, cycle + 1)
+            if stack.gate_ratio:
+                reference = stack.gate_ratio * window.mean(table["vrail"])
+            if window.mean(table[gate]) < 0.5 * reference:
+                delay = (cycle + 1) * PERIOD - fell
+                break
+        delays.append((count * PERIOD - fell, 0.0) if delay is None else (delay, 1.0))
+    return max(delay for delay, _ in delays), min(parked for _, parked in delays)
+
+
+def toggle_gate(table, stack=PAIR):
+    """Upper gates late in the toggle run: the pair's as a share of the
+    rail, a tracking gate as its departure from its level before the dip."""
+    late = late_window(table)
+    if stack.gate_ratio:
+        return {"toggle_gate_ratio": late.mean(table[stack.upper_gates[-1]])
+                / late.mean(table["vrail"])}
+    fell = enable_fall(table)
+    return {"toggle_gate_dev_pct": 100.0 * max(
+        abs(late.mean(table[gate]) / before_fall(table, fell, gate) - 1.0)
+        for gate in stack.upper_gates)}
+
+
+def burst(folder, stack=PAIR):
     figures = {}
-    pairs, bulks = [], []
+    pairs, bulks, forwards = [], [], []
     tables = {}
 
     currents = []
 
     for run in BURST_RUNS:
         table = read_table(os.path.join(folder, f"burst_{run}.dat"), "time",
-                           BURST_COLUMNS + SUPPLY_COLUMNS + M1_COLUMNS)
-        peaks = stress(table)
+                           burst_columns(stack))
+        peaks = stress(table, stack)
         figures.update({f"{run}_{name}": value for name, value in peaks.items()})
         pairs.append(peaks["pair_v"])
         bulks.append(peaks["vbulk_v"])
+        if stack.isolation:
+            forwards.append(peaks["iso_forward_v"])
         currents.append(record_peak(table, table["im1"]) * 1e3)
         figures[f"{run}_im1_peak_ma"] = currents[-1]
         tables[run] = table
@@ -753,16 +1003,17 @@ def burst(folder):
     require_enable(tables["toggle"], late_window(tables["toggle"]), high=True)
     require_dip(tables["toggle"])
 
-    # the fall run parks the top gate, and a short en low leaves it at its bias
-    delay, parked = park_delay(tables["fall"])
+    # the fall run parks the upper gates, and a short en low leaves them at
+    # their bias
+    delay, parked = park_delay(tables["fall"], stack)
     figures["fall_park_ns"] = delay * 1e9
     figures["fall_gate_parked"] = parked
-    toggle_late = late_window(tables["toggle"])
-    figures["toggle_gate_ratio"] = (toggle_late.mean(tables["toggle"]["vgtop"])
-                                    / toggle_late.mean(tables["toggle"]["vrail"]))
+    figures.update(toggle_gate(tables["toggle"], stack))
 
     figures["pair_v"] = max(pairs)
     figures["bulk_v"] = max(bulks)
+    if forwards:
+        figures["iso_forward_v"] = max(forwards)
 
     # M1's current for the drawn metal: peak over every run, mean in the hold
     figures["im1_peak_ma"] = max(currents)
@@ -771,8 +1022,8 @@ def burst(folder):
     if figures["im1_hold_ma"] <= 0:
         raise MeasureError(f"{tables['sequence'].path}: im1 averages "
                            f"{figures['im1_hold_ma']:.6g} mA at full supply")
-    figures.update(envelope_floor(tables["sequence"]))
-    figures.update(wake(tables["wake"]))
+    figures.update(envelope_floor(tables["sequence"], stack))
+    figures.update(wake(tables["wake"], stack))
     return figures
 
 
@@ -780,9 +1031,10 @@ def burst(folder):
 #  Bench: start
 # -----------------------------------------------------------------------------
 
-def start(folder):
-    table = read_table(os.path.join(folder, "start.dat"), "time", BURST_COLUMNS + M1_COLUMNS)
-    figures = stress(table)
+def start(folder, stack=PAIR):
+    columns = [name for name in burst_columns(stack) if name not in stack.supply_voltages]
+    table = read_table(os.path.join(folder, "start.dat"), "time", columns)
+    figures = stress(table, stack)
     figures["im1_peak_ma"] = record_peak(table, table["im1"]) * 1e3
     return figures
 
@@ -791,7 +1043,8 @@ def start(folder):
 #  Bench: bias
 # -----------------------------------------------------------------------------
 
-BIAS_COLUMNS = "ven vgtop vrail vdd".split()
+BIAS_GATE    = PAIR.upper_gates[-1]
+BIAS_COLUMNS = ["ven", BIAS_GATE, "vrail", "vdd"]
 READY_BAND   = 0.01
 
 
@@ -806,7 +1059,7 @@ def gate_ready(table):
 
     # A gate still outside the band at the end reads the rest of the record,
     # so a bound on the figure fails it.
-    distance = np.abs(table["vgtop"] - target) - READY_BAND * np.abs(target)
+    distance = np.abs(table[BIAS_GATE] - target) - READY_BAND * np.abs(target)
     outside = np.nonzero(distance > 0)[0]
     if outside.size == 0:
         return 0.0
@@ -822,6 +1075,46 @@ def bias(folder):
     return {"gtop_ready_ns": gate_ready(table) * 1e9}
 
 
+# -----------------------------------------------------------------------------
+#  Bench: pa3 bias
+# -----------------------------------------------------------------------------
+
+PA3_BIAS_COLUMNS = "ven vg2 vg3 vrail vdd".split()
+SETTLED_SPAN     = 2e-9
+
+
+def settled_ready(table, column):
+    """From en rising through half the rail to the last moment the gate is
+    outside 1 % of its level over the last 2 ns of the record."""
+    enabled = enable_time(table)
+    time, values = table.scale, table[column]
+    if time[-1] - SETTLED_SPAN <= enabled:
+        raise MeasureError(f"{table.path}: en rises within the last "
+                           f"{SETTLED_SPAN * 1e9:.6g} ns of the record")
+    level = Window(table, time[-1] - SETTLED_SPAN, time[-1], MIN_QUIET_POINTS).mean(values)
+    if level <= 0:
+        raise MeasureError(f"{table.path}: {column} settles at {level:.6g} V")
+    distance = np.abs(values - level) - READY_BAND * level
+    outside = np.nonzero((distance > 0) & (time >= enabled))[0]
+    if outside.size == 0:
+        return 0.0, level
+    k = int(outside[-1])
+    if k == len(time) - 1:
+        return float(time[-1] - enabled), level
+    left = crossing(time[k], time[k + 1], distance[k], distance[k + 1], 0.0)
+    return max(float(left - enabled), 0.0), level
+
+
+def pa3_bias(folder):
+    table = read_table(os.path.join(folder, "bias.dat"), "time", PA3_BIAS_COLUMNS)
+    figures = {}
+    for name, column in (("g2", "vg2"), ("g3", "vg3")):
+        ready, level = settled_ready(table, column)
+        figures[f"{name}_ready_ns"] = ready * 1e9
+        figures[f"{name}_v"] = level
+    return figures
+
+
 BENCHES = {
     "drive":     drive,
     "core":      core,
@@ -834,3 +1127,10 @@ BENCHES = {
     "start":     start,
     "bias":      bias,
 }
+
+# three-device stack, same records and file names
+BENCHES.update({
+    f"pa3_{name}": functools.partial(BENCHES[name], stack=PA3)
+    for name in ("drive", "amlin", "quiet", "function", "park", "burst", "start")
+})
+BENCHES["pa3_bias"] = pa3_bias
