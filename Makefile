@@ -88,6 +88,7 @@ compare: layout model
 # block benches at the crossings of the ranges, outside CI
 crossings: layout
 	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py pa3
 
 # -----------------------------------------------------------------------------
 #  CI
@@ -97,7 +98,7 @@ unit:
 
 # The drawn blocks' configurations and the amplifier's run at once, each in
 # its own build/signoff folder. Their logs are kept apart by -Otarget.
-SIGNOFF_RUNS := $(DRAWN:%=signoff-%) signoff-pa
+SIGNOFF_RUNS := $(DRAWN:%=signoff-%) signoff-pa signoff-pa3
 
 signoff: layout model
 	$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) -Otarget $(SIGNOFF_RUNS)
