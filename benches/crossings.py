@@ -15,19 +15,26 @@ import tomllib
 #  Constants
 # -----------------------------------------------------------------------------
 
-CONFIG   = "benches/crossings.toml"
-OUTPUT   = "build/crossings"
-DOCUMENT = "doc/crossings.rst"
 PARALLEL = 3
 
-# block, bench, in the order of the table
-BENCHES = (
-    ("pa_predriver", "predriver"),
-    ("pa_bias",      "bias"),
-    ("pa_network",   "network"),
-    ("pa_core",      "drive"),
-    ("pa_top",       "park"),
-)
+# configuration, run folder, document and (block, bench) in the order of the
+# table, for each variant
+VARIANTS = {
+    "pa": {
+        "config":   "benches/crossings.toml",
+        "output":   "build/crossings",
+        "document": "doc/crossings.rst",
+        "benches":  (("pa_predriver", "predriver"), ("pa_bias", "bias"),
+                     ("pa_network", "network"), ("pa_core", "drive"), ("pa_top", "park")),
+    },
+    "pa3": {
+        "config":   "benches/crossings_pa3.toml",
+        "output":   "build/crossings_pa3",
+        "document": "doc/crossings_pa3.rst",
+        "benches":  (("pa3_bias", "bias"), ("pa3_network", "network"),
+                     ("pa3_core", "drive"), ("pa3_top", "park")),
+    },
+}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -122,20 +129,36 @@ def bias_figures(folder, bench):
             f"settles in {figures['gtop_settle_ns']:.2f} ns")
 
 
+def tracking_bias_figures(folder, bench):
+    run = one_run(folder, bench)
+    figures = read_figures(os.path.join(run, "post.log"),
+                           ["g2_v", "g2_ready_ns", "g3_v", "g3_ready_ns"])
+    return (f"g2 {figures['g2_v']:.3f} V within 1 % in {figures['g2_ready_ns']:.2f} ns, "
+            f"g3 {figures['g3_v']:.3f} V in {figures['g3_ready_ns']:.2f} ns")
+
+
 def network_figures(folder, bench):
     path = os.path.join(folder, "spec", "values.csv")
     rows = read_values(path)
-    za_re, za_im, zb_re, zb_im = row_values(
-        rows, ["network_za_re", "network_za_im", "network_zb_re", "network_zb_im"], path)
-    return f"Z_A {impedance(za_re, za_im)}, Z_B {impedance(zb_re, zb_im)}"
+    branches = [name for name in "abc" if f"network_z{name}_re" in rows]
+    if branches[:2] != ["a", "b"]:
+        raise CrossingError(f"{path}: no rows network_za_re and network_zb_re")
+    parts = []
+    for name in branches:
+        real, imaginary = row_values(rows, [f"network_z{name}_re", f"network_z{name}_im"], path)
+        parts.append(f"Z_{name.upper()} {impedance(real, imaginary)}")
+    return ", ".join(parts)
 
 
 def drive_figures(folder, bench):
     path = os.path.join(folder, "spec", "values.csv")
     rows = read_values(path)
     pout, efficiency = row_values(rows, ["pout", "efficiency"], path)
-    bottom = row_values(rows, ["vgs_bottom", "vgd_bottom", "vds_bottom"], path)
-    top = row_values(rows, ["vgs_top", "vgd_top", "vds_top"], path)
+    switches = [("M1", "bottom"), ("M2", "middle"), ("M3", "top")]
+    if "vgs_middle" not in rows:
+        switches = [("M1", "bottom"), ("M2", "top")]
+    stresses = [(label, row_values(rows, [f"vgs_{name}", f"vgd_{name}", f"vds_{name}"], path))
+                for label, name in switches]
     bulk, = row_values(rows, ["vbulk"], path)
 
     # bottom gate over every supply point
@@ -149,9 +172,9 @@ def drive_figures(folder, bench):
         duties.append(figures["gbot_duty_pct"])
     duty = max(duties, key=lambda value: abs(value - 50.0))
 
-    return (f"pout {pout:.2f} dBm, DE {efficiency:.1f} %, "
-            f"M1 {'/'.join(f'{value:.2f}' for value in bottom)} V, "
-            f"M2 {'/'.join(f'{value:.2f}' for value in top)} V, bulk {bulk:.2f} V, "
+    stress = ", ".join(f"{label} {'/'.join(f'{value:.2f}' for value in values)} V"
+                       for label, values in stresses)
+    return (f"pout {pout:.2f} dBm, DE {efficiency:.1f} %, {stress}, bulk {bulk:.2f} V, "
             f"gbot edge {max(edges):.1f} ps, duty {duty:.1f} %")
 
 
@@ -175,11 +198,10 @@ def impedance(real, imaginary):
 
 
 FIGURES = {
-    "predriver": predriver_figures,
-    "bias":      bias_figures,
-    "network":   network_figures,
-    "drive":     drive_figures,
-    "park":      park_figures,
+    "pa": {"predriver": predriver_figures, "bias": bias_figures, "network": network_figures,
+           "drive": drive_figures, "park": park_figures},
+    "pa3": {"bias": tracking_bias_figures, "network": network_figures,
+            "drive": drive_figures, "park": park_figures},
 }
 
 
@@ -212,9 +234,10 @@ def restricted_rows(config):
             if "corners" in row}
 
 
-def simulate(bench, corner):
-    folder = os.path.join(OUTPUT, f"{bench}.{corner}")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+def simulate(variant, bench, corner):
+    settings = VARIANTS[variant]
+    folder = os.path.join(settings["output"], f"{bench}.{corner}")
+    command = ["signoff", "sim", settings["config"], bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", folder]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
@@ -231,7 +254,7 @@ def simulate(bench, corner):
         outcome["error"] = f"signoff sim exited {result.returncode}: {' / '.join(last)}"
         return outcome
     try:
-        outcome["figures"] = FIGURES[bench](folder, bench)
+        outcome["figures"] = FIGURES[variant][bench](folder, bench)
     except CrossingError as error:
         outcome["error"] = str(error)
     return outcome
@@ -251,7 +274,8 @@ def corner_text(corner):
     parameters = corner.get("params", {})
     return [corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
             corner.get("cap", "typical"),
-            f"{parameters.get('vbot', 0):g} / {parameters.get('vtop', 0):g} V"]
+            " / ".join(f"{parameters[name]:g}" for name in ("vbot", "vmid", "vtop")
+                       if name in parameters) + " V"]
 
 
 def stated(restricted, name):
@@ -268,8 +292,12 @@ def list_table(widths, header, rows):
     return lines
 
 
-def document(corners, results, restricted):
+def document(variant, corners, results, restricted):
+    settings = VARIANTS[variant]
+    config = settings["config"]
     title = "Block benches at the crossings of the specification's ranges"
+    if variant != "pa":
+        title += f", {variant}"
     lines = ["=" * len(title), title, "=" * len(title), ""]
 
     lines += ["1 Crossings", "=" * 11, "",
@@ -283,27 +311,25 @@ def document(corners, results, restricted):
                          "Drain supplies"],
                         [corner_text(corner) for corner in corners])
 
-    lines += ["", "2 Results", "=" * 9, "",
-              "This document is generated by benches/crossings.py, which ``make",
-              "crossings`` runs after ``make layout``. Every bench runs with pa_core",
-              "as its extracted layout and the other blocks as schematics, as",
-              f"``signoff sim {CONFIG} BENCH --corner NAME --samples 0``, one core a",
+    lines += ["", "2 Results", "=" * 9, ""]
+    lines += RESULTS_TEXT[variant]
+    lines += [f"``signoff sim {config} BENCH --corner NAME --samples 0``, one core a",
               "run and three runs at once. The drive bench runs at 95, 100 and 105 %",
-              "of both drain supplies, as its rows state. Its output power is taken at",
+              f"of {SUPPLY_WORDS[variant][0]} drain supplies, as its rows state. Its output power is taken at",
               "95 %, its drain efficiency at 100 % and the peak voltages (Vgs, Vgd and",
               "Vds of each switch, and drain to bulk) at 105 %. Its gate edge is the",
               "slowest and its duty cycle the one furthest from 50 % over the three",
               "points. Row figures are read from each run's values.csv, and the others",
               "from the logs of the run. The park bench holds en low with the pad at",
               "0 V, at the rail and driven, at 100 and 105 % drain supplies, and its",
-              "current is the worst sum of the three supply currents late in the run.", "",
+              f"current is the worst sum of the {SUPPLY_WORDS[variant][1]} supply currents late in the run.", "",
               "The table below lists the figures at each crossing, and every row that",
               "signoff printed as missed there, as it printed it. A row marked as",
               "stated at fewer corners is judged at those corners alone by the",
               "sign-off run. signoff sim judges it at the crossing all the same,",
               "because its --corner option takes the place of each row's corners.", ""]
     rows = []
-    for block, bench in BENCHES:
+    for block, bench in settings["benches"]:
         for corner in corners:
             outcome = results[(bench, corner["name"])]
             figures = outcome["figures"] or f"no figures ({outcome['error']})"
@@ -312,8 +338,30 @@ def document(corners, results, restricted):
             rows.append([block, bench, corner["name"], rst_cell([figures]), rst_cell(missed)])
     lines += list_table([12, 9, 12, 37, 30],
                         ["Block", "Bench", "Crossing", "Figures", "Rows missed"], rows)
-    lines += ["", "3 Cases kept", "=" * 12, "",
-              "The output power at 95 % supplies has least margin at ss_hot_bcs, so",
+    lines += ["", "3 Cases kept", "=" * 12, ""] + KEPT_TEXT[variant]
+    return "\n".join(lines) + "\n"
+
+
+SUPPLY_WORDS = {"pa": ("both", "three"), "pa3": ("all three", "four")}
+
+RESULTS_TEXT = {
+    "pa": ["This document is generated by benches/crossings.py, which ``make",
+           "crossings`` runs after ``make layout``. Every bench runs with pa_core",
+           "as its extracted layout and the other blocks as schematics, as"],
+    "pa3": ["This document is generated by benches/crossings.py pa3, which ``make",
+            "crossings`` runs after ``make layout``. Every bench runs with the",
+            "predriver as its extracted layout and pa3_core, pa3_bias and",
+            "pa3_network as schematics, as"],
+}
+
+KEPT_TEXT = {
+    "pa3": ["The drive bench holds the three drain supplies together at 95, 100 and",
+            "105 %. The bias bench wakes the bias block from park into pa3_core with",
+            "the drive stopped, and prints each upper gate's settled level and the",
+            "time from en to within 1 % of it. Every row missed at a crossing is",
+            "stated in the datasheet's section on the three-device variant, with",
+            "what was done about it."],
+    "pa": ["The output power at 95 % supplies has least margin at ss_hot_bcs, so",
               "that crossing is also the project corner slow_hot_bcs of",
               "signoff/pa.toml, where every row is held. The branch rows of the",
               "network are design checks at nominal capacitors and are held at tt",
@@ -324,29 +372,34 @@ def document(corners, results, restricted):
               "from vbot and 3.4 to 3.7 uA from vdd12 through the predriver, the last",
               "inverter and the bias block. It lies above the 5 uA that the row park_current",
               "holds at the sign-off corners. That figure is an aim stated at tt,",
-              "where the park current is 0.29 uA, and cutting the leakage at 85 C",
-              "would take a power switch in the predriver's rail."]
-    return "\n".join(lines) + "\n"
+           "where the park current is 0.29 uA, and cutting the leakage at 85 C",
+           "would take a power switch in the predriver's rail."],
+}
 
 
 # -----------------------------------------------------------------------------
 #  Main
 # -----------------------------------------------------------------------------
 
-def main():
+def main(arguments):
+    variant = arguments[0] if arguments else "pa"
+    if len(arguments) > 1 or variant not in VARIANTS:
+        print(f"usage: crossings.py [{'|'.join(VARIANTS)}]", file=sys.stderr)
+        return 1
+    settings = VARIANTS[variant]
     try:
-        corners = crossings(CONFIG)
-        restricted = restricted_rows(CONFIG)
+        corners = crossings(settings["config"])
+        restricted = restricted_rows(settings["config"])
     except (OSError, tomllib.TOMLDecodeError, CrossingError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    jobs = [(bench, corner["name"]) for _, bench in BENCHES for corner in corners]
+    jobs = [(bench, corner["name"]) for _, bench in settings["benches"] for corner in corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
+        results = dict(zip(jobs, pool.map(lambda job: simulate(variant, *job), jobs)))
 
-    with open(DOCUMENT, "w", encoding="utf-8") as handle:
-        handle.write(document(corners, results, restricted))
+    with open(settings["document"], "w", encoding="utf-8") as handle:
+        handle.write(document(variant, corners, results, restricted))
 
     failed = [(job, outcome["error"]) for job, outcome in results.items() if outcome["error"]]
     for (bench, corner), error in failed:
@@ -355,9 +408,9 @@ def main():
         for name, text in outcome["missed"]:
             print(f"{bench} at {corner}: row {name} missed: {text}")
     print(f"crossings: {len(jobs) - len(failed)} of {len(jobs)} runs gave figures, "
-          f"written to {DOCUMENT}")
+          f"written to {settings['document']}")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -114,7 +114,7 @@ class Finished:
 def test_void_run_fails(monkeypatch):
     printed = "predriver ss_cold: the measure t_rise_1 found nothing; see run.log\n"
     monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Finished(1, printed))
-    outcome = crossings.simulate("predriver", "ss_cold")
+    outcome = crossings.simulate("pa", "predriver", "ss_cold")
     assert outcome["figures"] is None
     assert "signoff sim exited 1" in outcome["error"]
 
@@ -122,9 +122,49 @@ def test_void_run_fails(monkeypatch):
 def test_missed_row_without_files_fails(monkeypatch, tmp_path):
     with open(case("crossings_printed.txt")) as handle:
         printed = handle.read()
-    monkeypatch.setattr(crossings, "OUTPUT", str(tmp_path))
+    monkeypatch.setitem(crossings.VARIANTS["pa"], "output", str(tmp_path))
     monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Finished(1, printed))
-    outcome = crossings.simulate("network", "ss_cold")
+    outcome = crossings.simulate("pa", "network", "ss_cold")
     assert outcome["figures"] is None
     assert "values.csv: file not found" in outcome["error"]
     assert [name for name, _ in outcome["missed"]] == ["network_za_re", "network_zb_im"]
+
+
+# -----------------------------------------------------------------------------
+#  Three-device figures
+# -----------------------------------------------------------------------------
+
+def write_values(folder, rows):
+    os.makedirs(os.path.join(folder, "spec"), exist_ok=True)
+    with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for name, value in rows.items():
+            handle.write(f"{name},ss_cold,{value},ohm,schematic\n")
+
+
+def test_network_figures_of_three_branches(tmp_path):
+    write_values(tmp_path, {"network_za_re": 12.1, "network_za_im": -0.2,
+                            "network_zb_re": 80.4, "network_zb_im": 0.5,
+                            "network_zc_re": 99.5, "network_zc_im": -0.3})
+    text = crossings.network_figures(str(tmp_path), "network")
+    assert text == ("Z_A 12.10 - j0.20 ohm, Z_B 80.40 + j0.50 ohm, "
+                    "Z_C 99.50 - j0.30 ohm")
+
+
+def test_network_figures_of_two_branches(tmp_path):
+    write_values(tmp_path, {"network_za_re": 8.8, "network_za_im": 0.1,
+                            "network_zb_re": 70.0, "network_zb_im": -0.1})
+    text = crossings.network_figures(str(tmp_path), "network")
+    assert text == "Z_A 8.80 + j0.10 ohm, Z_B 70.00 - j0.10 ohm"
+
+
+def test_network_figures_without_branch_b_fail(tmp_path):
+    write_values(tmp_path, {"network_za_re": 8.8, "network_za_im": 0.1,
+                            "network_zc_re": 70.0, "network_zc_im": -0.1})
+    with pytest.raises(crossings.CrossingError, match="no rows network_za_re and network_zb_re"):
+        crossings.network_figures(str(tmp_path), "network")
+
+
+def test_unknown_variant_refused(capsys):
+    assert crossings.main(["pa4"]) == 1
+    assert "usage" in capsys.readouterr().err
