@@ -1461,8 +1461,8 @@ gate's duty cycle outside its row, so none was kept (Design failures and
 their fixes, section 6.3).
 
 The list also names the work that is not built yet: the three-device
-variant and its drawn core (pa3, pa3_core), the second-antenna variant
-(pa_dual), and the planted faults of both variants. It records the park
+variant's model rows, its drawn core and the faults that come with them
+(section 12.9), the second-antenna variant (pa_dual) and its planted fault. It records the park
 current at ff and 85 C of section 10.3 (park_current_ff_hot) and the margin
 aims of section 11 that are missed (margin_aims). The design notes still
 open are the bottom gate lift, the hard turn-on of M2 and the gate drive
@@ -1520,3 +1520,273 @@ and M1's gate pairs are set by drv's overshoot of the rail and gbot's dip
 below ground at fast_cold (section 7). The phase aim is missed at
 slow_hot_bcs alone. Output power ranks first, and the lower loads that
 reach it cost drain efficiency and DC power.
+
+12 Three-device variant, pa3
+============================
+
+12.1 Description
+----------------
+
+pa3 stacks three sg13_lv_nmos switches, M1 at the bottom (drain n1), M2 in
+the middle (drain n2, gate g2) and M3 on top (drain dtop, gate g3), each with
+its own class-E network and drain supply: vbot 0.32 V, vmid 0.64 V and vtop
+0.96 V, each within 5 % and scaled together. Each switch then sees about
+1.2 V, as in the pair. The predriver is the pair's drawn pa_predriver. M3
+sits in the kit's isolbox with its p-well on its own source n2 and its deep
+n-well on its own drain dtop, so its drain to bulk is its drain-source
+voltage and the deep n-well to substrate junction takes dtop. The matches
+M_A (T section), M_B (T section) and M_C (series section) join the three
+drains at one 50 ohm load, solved for real loads of 10, 80 and 100 ohm with
+the drains driven in phase at 1 : 2 : 3. Two series sections into one node
+leave no freedom for both real parts, so M_B is a T section too.
+
+Both upper gates take a tracking bias. b2 is the gate-source voltage of a
+diode-connected replica of M2 standing on vbot, and b3 that of a replica
+standing on vmid, each fed from the rail through 1.5 kohm and a PMOS header.
+An R-C between each replica and its gate keeps the carrier off the replica,
+which would otherwise rectify it. Cg2 (10 pF) and Cg3 (1.0 pF), each with a
+series rppd, set how far each gate follows its source. Only M3 and Cg3
+touch g3, which rises above the rail while M3 is off, so the park pull-down
+sits at b3. The park gating is the pair's: en falling stops the drive at
+once and parks both gates once the drains have rung down. On en rising, a
+kick from the rail charges both gates while the park delay's node still
+holds its charge, so g3 is up before the first drive pulse.
+
+The blocks are listed in the table below. None of pa3's own blocks is drawn
+yet, and pa3_top carries the core's wire estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 74
+
+   * - Block
+     - Contents
+   * - pa3_core
+     - last inverter (NMOS 420 um, PMOS 680 um), M1 (1800 um), M2 (720 um),
+       M3 (360 um, bulk on n2), Cg2 10 pF with 25 ohm, Cg3 1.0 pF with
+       100 ohm
+   * - pa3_bias
+     - the pair's park delay and park gate, PMOS header, replicas of 100 um
+       on vbot and 80 um on vmid, R-C to each gate, pull-downs at b2 and
+       b3, wake kick (30 and 10 um PMOS)
+   * - pa3_network
+     - three feed inductors, three shunt trims (4.5, 0.5 and 0.5 pF), M_A,
+       M_B, M_C, shunt inductor at the output, decoupling of each supply
+   * - pa3_top
+     - the blocks with the pair's predriver, the isolbox (24 by 14 um), pad
+       capacitance and the core's wire estimates
+
+12.2 Results
+------------
+
+The worst value of every row over the five corners is given in the README's
+table for pa3, from ``signoff run signoff/pa3.toml`` on this machine with
+the predriver as its extracted layout and pa3's blocks as schematics. Every
+locked row on transistors is met. The model rows have no bench yet and
+stand in the pending list (section 12.9). The figures below come from the
+same run.
+
+At tt with nominal supplies the output is 9.93 dBm at 43.5 % drain
+efficiency, with 22.6 mW from the three drain supplies and 23.6 mW in the
+predriver, the last inverter and the bias block. The second and third
+harmonics at the output are at -22.6 and -36.6 dBc.
+
+12.3 Budget
+-----------
+
+The budget of the plan is compared with the release run in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 36
+
+   * - Item
+     - Budget
+     - Result (drive bench)
+   * - Output power, 95 % supplies, worst corner
+     - aim 9.5 dBm, row 8 dBm
+     - 8.63 dBm at slow_hot, aim missed by 0.87 dB, row met
+   * - Output power, tt, nominal
+     - about 10.7 dBm
+     - 9.93 dBm
+   * - Drain DC power, three supplies, tt
+     - about 26 mW
+     - 22.6 mW, 43.5 % drain efficiency
+   * - Predriver, last inverter and bias, tt
+     - at most 23 mW
+     - 23.6 mW
+   * - Total DC power, tt
+     - 49 mW, row 50 mW
+     - 46.2 mW, met
+
+The output falls short of the aim because the upper switches carry less than
+the budget gave them. Their gate biases are held low enough that the stack
+does not oscillate at rest with the output open (section 12.7), and M2 and
+M3 then conduct 10.3 and 3.9 mA on average at tt against about 18 and
+10.7 mA in the budget. The bottom branch carries the larger share. Three
+retunes that raised the upper gates are recorded in Design failures and
+their fixes, sections 9.4, 9.5 and 9.9.
+
+12.4 Upper switches at low supply
+---------------------------------
+
+Every upper switch turns off at every amlin point at every corner. The
+table below gives the least gate-source voltage of M2 and M3 over a settled
+cycle at 25 % supply, where it is highest, and the threshold of
+sg13_lv_nmos at that corner (threshold bench, drain current 100 nA times
+W/L at 50 mV, source on the bulk). M3's bulk is its source, and M2's source
+rises with n1, which lifts M2's threshold further (by 30 to 34 mV at 0.3 V
+of source to bulk). The least gate-source voltages at 50, 75 and 100 % are
+lower still, down to -0.19 V (amlin bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - M2 at 25 % (V)
+     - M3 at 25 % (V)
+     - Threshold (V)
+   * - tt
+     - 0.318
+     - 0.367
+     - 0.410
+   * - slow_hot
+     - 0.339
+     - 0.396
+     - 0.428
+   * - slow_cold
+     - 0.405
+     - 0.460
+     - 0.505
+   * - fast_cold
+     - 0.310
+     - 0.339
+     - 0.397
+   * - slow_hot_bcs
+     - 0.346
+     - 0.381
+     - 0.428
+
+The supply currents then scale with the supply. At tt vmid's current is
+1.12 mA at 25 % and 6.26 mA at full supply, and vtop's 0.85 and 3.86 mA
+(amlin bench).
+
+12.5 Isolation of M3
+--------------------
+
+signoff's LVS does not take the kit's isolbox inside a drawn block's
+schematic, so the isolbox instance (isosub n2, NWell dtop, bn vss) sits in
+pa3_top beside the core, and every bench carries it. Its junctions and M3's
+drain junction span M3 from dtop to n2, and the n2 and dtop trims book that
+coupling. The project rows iso_forward, burst_iso_forward and
+carrier_start_iso_forward hold the forward bias of either junction (n2 over
+dtop, or the substrate over dtop) to 0.3 V, under which the junctions and
+the vertical PNP that the kit's model leaves out carry no more than
+picoamperes. The largest forward bias is 0.085 V (burst bench, fast_cold,
+105 %). The deep n-well to substrate reaches 2.29 V (drive bench, fast_cold,
+105 %), well inside the isolbox diodes' range in the kit's model file. In
+park both junctions are reverse biased by at least 0.32 V (park bench).
+
+The operating point of benches with the drain supplies up failed at the
+isolbox's p-well junction at slow_cold and fast_cold, so those decks set n1,
+n2 and dtop to their supplies with a .nodeset.
+
+12.6 Switch currents and losses
+-------------------------------
+
+The drive bench prints each switch's mean and peak current (M3's is the
+current from the network into dtop, M2's adds that into n2, and M1's that
+into n1, each with the node's capacitive current) and each element's loss.
+The table below gives them at tt with nominal supplies and at fast_cold with
+105 % supplies. The core's wire estimates in pa3_top are sized from the
+fast_cold figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Switch
+     - Mean, tt (mA)
+     - Peak, tt (mA)
+     - Loss, tt (mW)
+     - Mean and peak, fast_cold 105 % (mA)
+   * - M1
+     - 56.9
+     - 144
+     - 4.47
+     - 62.6, 151
+   * - M2
+     - 10.3
+     - 28.4
+     - 1.33
+     - 11.7, 36.0
+   * - M3
+     - 3.9
+     - 11.4
+     - 0.42
+     - 4.9, 16.7
+
+At tt the drain supplies deliver 22.6 mW. The feed inductors take 2.00
+(Lfb), 0.41 (Lfm) and 0.47 mW (Lft), the matches 1.52 (M_A's series
+inductor), 0.16 (M_B's), 0.02 (M_C's) and 0.53 mW (the shunt inductor at
+the output), the switches 6.22 mW, and 1.43 mW is left for capacitors,
+harmonics and wires. The output takes 9.84 mW.
+
+12.7 Rest state and stability
+-----------------------------
+
+With en high and no drive, M2 and M3 conduct from vmid and vtop into vbot.
+The quiet bench, with the output open, gives 1.03 to 2.22 mA into vbot over
+the corners (1.72 mA at tt, 2.22 mA at fast_cold). With the output open and M2 biased harder at
+rest, the stack oscillated near 1.9 GHz through M_A, the output node and
+M_C (Design failures and their fixes, section 9.4), so M2's replica stands
+on vbot at a low current density, and Cg2 and Cg3 carry series resistance.
+The quiet bench now reads at most 0.13 mV (slow_hot). The stability factor
+is 1.0034 at its least (slow_cold, at the sweep's 12 GHz end, as for the
+pair).
+
+12.8 Planted fault
+------------------
+
+The fault tests/faults/pa3_top_kick_on_b2.patch wires the top gate's wake
+kick to b2 instead of b3. g3 then comes up through its feed alone after en
+rises and reaches its level 0.18 to 0.93 ns after the first drive pulse at
+every corner, which the row g3_lead catches (2.7 to 9.9 ns before it on the
+kept design). A p-well of M3 tied to ground instead of n2 was tried
+first and left: on an earlier cut M3's drain to its bulk then peaked at
+2.30 V at fast_cold and 105 %, under the 2.7 V row, and the benches read n2
+as the p-well. A replica of g3 standing on vbot was also
+tried, and it moved the output power at 95 % by too little to be caught
+after the last retune.
+
+12.9 Open items
+---------------
+
+The pending list names pa3's model rows (model_line, model_phase,
+model_psat, and the stretch row model_line10, which is printed as not
+measured), because the switch model of the three-device stack and its
+benches come with the drawn core. It also names the drawn core (pa3_core),
+whose locked corner file is copied and included by no configuration yet,
+the layout fault of the drawn core and the fault that moves a figure of
+pa3's model. ``signoff run signoff/pa3.toml`` ends SIGNOFF OPEN on these
+alone.
+
+The following are not checked for pa3: the isolation against LVS (the core
+is not drawn), the MIM area of pa3's networks and decoupling against the
+kit's recommended total, the network's open or shorted output, noise, and
+the crossings beyond doc/crossings_pa3.rst.
+
+12.10 Crossings
+---------------
+
+pa3's block benches (bias, network, drive and park) ran once at the four
+crossings of the specification's ranges, outside CI, with ``make
+crossings``, and doc/crossings_pa3.rst holds every figure. The drive bench
+gives 8.99 to 9.82 dBm at 95 % supplies there, with every stress pair at
+most 1.30 V. The network's branch rows, which are design checks at nominal
+capacitors, move with the capacitor corner as the pair's do. The total DC
+power is 51.9 mW at ff_cold_wcs, where the specification does not state it.
+The park current at ff_hot_low is 6.76 uA, the subthreshold leakage of the
+parked devices at ff and 85 C as in the pair, and stands in the pending list
+(pa3_park_current_ff_hot).

@@ -426,27 +426,41 @@ that covers it.
        there. The combined output hides it, but a third device or a second
        antenna port would not.
      - serious
-     - The pair keeps its divider. One tracking bias was recorded on the
-       pair, a replica of M2 on vbot: the supply currents then scale with
-       the supply, but the phase movement grew to 19.4 deg at slow_cold,
-       because the replica follows vbot with a slope of one. The variants
-       need a bias that tracks with a larger slope.
-     - amlin bench (vgs_top_min_v at each point, every corner); Design
-       failures and their fixes, note 8.6. The variants are not built.
+     - The pair keeps its divider (Design failures and their fixes, 8.6).
+       In pa3 both upper gates take a threshold replica standing on the
+       supply below (vbot for M2, vmid for M3), behind an R-C that keeps
+       the carrier off the replica. A replica of M2 on vmid, with twice the
+       slope, made the stack oscillate at rest with the output open, so
+       M2's stands on vbot at a low current density (Design failures and
+       their fixes, 9.4 and 9.5). Every upper switch turns off at every
+       amlin point at every corner, with its least gate-source voltage at
+       25 % 30 to 100 mV under the corner's threshold.
+     - amlin bench of signoff/pa3.toml at every corner
+       (vgs_middle_min_v and vgs_top_min_v at each point), threshold bench;
+       datasheet section 12.4.
    * - T2
      - M3's isolation junctions span M3 and take about 0.25 pF from n2, so
        n2 would peak near 2.45 V and M2's gate-drain near 1.5 V.
      - serious
-     - None yet. The three-device variant is not built, and stands in
-       signoff/pending.
-     - signoff/pending (pa3, pa3_core).
+     - The isolbox (isosub n2, NWell dtop) sits in pa3_top beside the core
+       in every bench, and the n2 and dtop trims book its coupling. M2's
+       gate-drain peaks at 0.86 V and n2 to ground at 1.62 V at fast_cold
+       and 105 %. Project rows hold either junction's forward bias to 0.3 V
+       on the drive, burst and start benches (largest 0.085 V).
+     - rows vgd_middle, vbulk, iso_forward, burst_iso_forward and
+       carrier_start_iso_forward of signoff/pa3.toml at every corner.
    * - T3
      - A third branch's current passes through M1 and M2, raising M1's
        mean to about 62 mA and M2's to 18 mA.
      - serious
-     - None yet. The three-device variant is not built. The pair's metal is
-       now sized for 64.5 mA mean and 331 mA peak in M1.
-     - signoff/pending (pa3).
+     - M2 is twice the pair's width, and pa3_top's wire estimates are sized
+       from each switch's own mean and peak current at fast_cold and
+       105 % (M1 62.6 and 151 mA, M2 11.7 and 36 mA, M3 4.9 and 16.7 mA).
+       The budget was set from the pair's losses; the output aim of
+       9.5 dBm is missed (8.63 dBm), and the total DC power at tt is
+       46.2 mW.
+     - drive bench of signoff/pa3.toml (switch_*_mean_ma, _peak_ma,
+       _loss_mw and each inductor's loss); datasheet sections 12.3 and 12.6.
    * - T4
      - An open or shorted antenna port leaves its drain with no resistive
        load, and a shunt-inductor section would put M2's gate-drain over
@@ -454,3 +468,13 @@ that covers it.
      - serious
      - None yet. The second-antenna variant is not built.
      - signoff/pending (pa_dual).
+   * - T minor
+     - In pa3, M2 switching under a low g3 after en rises lifts n2 above dtop
+       and forward-biases M3's isolation.
+     - minor
+     - A kick from the rail charges b3 and g3 while the park delay's node
+       still holds its charge, and an R-C keeps the replica from
+       rectifying g3's ripple. g3 is within 5 % of its level 2.7 to 9.9 ns
+       before the first drive pulse.
+     - rows g3_lead and burst_iso_forward of signoff/pa3.toml at every
+       corner; the planted fault pa3_top_kick_on_b2.

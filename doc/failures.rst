@@ -578,3 +578,120 @@ output power there fell from 8.69 to 8.62 dBm and the bottom gate's edge
 rose from 67.8 to 69.0 ps, 1.0 ps under its 70 ps row, so it was not kept.
 The tracking bias of 8.6 made the phase movement larger. The best figure
 that keeps every row's margin is 18.68 deg.
+
+9 Three-device variant
+======================
+
+The notes below come from scratch runs of pa3's benches on the schematic
+core, with the predriver as its schematic unless a note names its extracted
+layout. Figures at 95 and 105 % are those of all three drain supplies.
+
+9.1 Upper branches starved on the first cut
+--------------------------------------------
+The first cut gave 8.78 dBm at 35.9 % drain efficiency at tt. M2 lost 3.8 mW
+at 12 mA, because its gate averaged 0.70 V against 0.80 V at the bias
+block's operating point. The replica diode rectified the carrier ripple that
+reached it through the 0.2 kohm series rppd. M3 carried 4.9 mA. Both
+replicas now sit behind an R-C (0.94 pF at the replica node, 0.1 and 0.35
+kohm to the gates), and the loads and trims were solved again.
+
+9.2 Top branch with no trim
+---------------------------
+A cut with M3 widened to 540 um and the dtop trim cut to 0.02 pF left the
+top drain a load of 24 + j199 ohm at the carrier, and M3 carried 1.8 mA at
+tt. The top branch gave 0.2 mW. Each node is now trimmed so that its drain
+peaks near 2.5 times its supply, as in the pair, and M3 is back at 360 um.
+
+9.3 M3's gate-drain at the top drain's peak
+-------------------------------------------
+With Cg3 at 3 pF, g3 followed n2 by about 0.14 of its swing and M3's
+gate-drain reached 1.79 V at tt, with dtop peaking at 3.0 V. Larger trims at
+n2 and dtop brought the peak to 2.45 V, and a smaller Cg3 lets g3 follow:
+0.7 pF gave 1.28 V at fast_cold and 105 %, and 1.0 pF with a 0.6 pF trim
+at dtop 1.25 V. Cg3 is now 1.0 pF with 100 ohm in series, which also damps
+the rest-state loop of 9.4.
+
+9.4 Rest state oscillating with the output open
+-----------------------------------------------
+With en high, no drive and the output open (quiet bench), the stack swung 2
+to 3.5 V peak to peak near 1.9 to 2.35 GHz at tt and fast_cold. The gate
+bias of M2 then stood on vmid, which gave M2 a rest gate-source voltage of
+about 0.7 V, and the stack carried 17 to 30 mA from vmid and vtop into vbot.
+A series resistance of 100 to 330 ohm with Cg3, Cg3 at 5 pF, 50 ohm with
+Cg2, and Cg2 at 10 pF each lowered the swing but left it growing at
+fast_cold. 100 ohm with Cg2 and 200 ohm with Cg3 held it, but g2 then
+followed n1 and the drain efficiency fell to 30.9 % at tt. With M_A's or
+M_C's series capacitor cut to 0.05 pF the oscillation stopped, and with
+M_B's it did not, so the loop runs from dtop through M_C, the output node
+and M_A to n1, with M2 and M3 as common-gate stages. The fix lowers the rest
+current. The replica of M2 stands on vbot again, at a low current density
+(100 um), so the rest gate-source voltage is about 0.5 V and the stack
+carries 2.2 mA at fast_cold. Cg2 is 10 pF with 25 ohm, Cg3 1.0 pF with
+100 ohm, and the quiet bench reads 0.08 mV at fast_cold.
+
+9.5 Slope of the middle gate's bias
+-----------------------------------
+The replica of M2 standing on vmid moves g2 twice as far as vbot and turns
+M2 off at 25 % supply at every corner (least gate-source voltage 0.30 V at
+fast_cold), but it is what made the rest state of 9.4 oscillate. A replica
+on a tap at 1.4 times vbot (1 kohm from vmid, 1 kohm to a foot switch on
+vbot) still oscillated at fast_cold with Cg2 at 5 pF, and with 10 pF it
+under-drove M2 (8.9 dBm at tt). The kept replica stands on vbot with a
+slope of one. Its effect at 25 % supply is given with the thresholds in
+the datasheet's section on the three-device variant.
+
+9.6 Bottom gate's duty cycle with a narrower M1
+-----------------------------------------------
+M1 at 1800 um instead of 2160 um saves 2.4 mW of gate drive at tt and 1 to
+2 deg of phase movement, but with the pair's last inverter the bottom gate's
+duty cycle rose to 53.5 % at slow_hot_bcs and 95 % (extracted predriver),
+over the 53 % of its row. A pull-down of 360 um gave 52.6 %, and 420 um
+gives 52.0 % with the rise at 66.7 ps.
+
+9.7 Middle gate settling at power-up
+------------------------------------
+With Cg2 at 10 pF, g2 settled with a time constant of 6 to 10 ns when the
+rails came up with en high, and the quiet bench read the drift as 15 to 80
+mV of swing in its last 10 ns. The wake kick of the bias block only fired
+from park. Its delay capacitor now returns to the rail, so dly also starts
+high at power-up, and the kick into b2 is 30 um wide. The series rppd to g2
+is 0.1 kohm, because 1 kohm into 10 pF made g2's time constant 10 ns.
+
+9.8 Top gate late at a wake
+---------------------------
+The top gate was within 5 % of its settled level 1.8 ns after the first
+drive pulse at fast_cold, because the replica rectified g3's ripple and held
+the running level 6 % under the quiet one. A 0.94 pF capacitor at b3 with
+0.35 kohm to g3 removed the rectification, and a kick from the rail while
+dly still holds its park charge brings b3 and g3 up in about 1.5 ns. A
+0.8 kohm series rppd alone, and a speed-up capacitor from b3 to the header,
+were each too slow.
+
+9.9 Operating point with the isolbox
+------------------------------------
+With the drain supplies up, the operating point failed at the isolbox's
+p-well junction at slow_cold (park and start benches) and at fast_cold
+(stability bench). Each of these decks sets n1, n2 and dtop to their
+supplies with a .nodeset.
+
+9.10 Output power and phase on the first full run
+-------------------------------------------------
+The first full run of signoff/pa3.toml (loads of 12, 80 and 100 ohm, M_A's
+series inductor 1.98 nH, Cg3 0.7 pF with 150 ohm) met the output power row
+by 0.04 dB (8.04 dBm at slow_hot, 95 %) and missed the phase row at
+slow_cold (20.18 deg). M_A's series inductor lost 2.3 mW at tt. A bottom
+load of 10 ohm with a 4.5 pF trim brought the phase to 19.1 deg, and M1 at
+2160 um gave 0.2 dB more output but 21.3 deg. M_A's series inductor at
+1.3 nH gave 8.49 dBm and 18.3 deg, and at 1.0 nH with Cg3 at 1.0 pF and
+100 ohm 8.62 dBm and 17.7 deg on the schematic predriver. Cg3 at 1.2 pF
+with 75 ohm gave 0.1 dB more but 1.04 mV of rest swing at fast_cold. The
+kept design gives 8.63 dBm and 17.8 deg on the extracted predriver.
+
+9.11 Planted fault
+------------------
+The first planted fault, the top gate's replica standing on vbot, took
+0.6 to 0.9 dB of output power at 95 % supplies and was caught on the loads
+of 9.10's first run, but not after the retune, where the output sits
+0.63 dB above its row. The kept fault wires the top gate's kick to b2,
+which leaves g3 0.18 to 0.93 ns late at every corner, against 2.7 to 9.9 ns
+early on the kept design (burst bench, signoff run signoff/pa3.toml).

@@ -9,6 +9,12 @@ follows the two modulated drain supplies with no predistortion or trim. An
 enable, en, parks the amplifier between bursts, and the supplies then see
 only leakage.
 
+The design comes in two variants. The pair, described first, is the
+two-device stack and signs off with every block but the networks drawn. The
+three-device variant pa3 adds a third switch in the kit's isolated p-well,
+with its own network and drain supply (vmid), and runs on schematics around
+the pair's drawn predriver (section "The three-device variant, pa3" below).
+
 ```
  vdd12 ------+----------------------+---------------------+
              |                      |                     |
@@ -137,12 +143,13 @@ others extracted around it:
 The predriver's rail decoupling (912 pF) is thick-oxide NMOS, because the
 kit's recommended MIM area for a chip is taken up by the load networks and
 the input termination. The pending list, `signoff/pending`, which CI prints,
-holds no row of the specification that is built. It names the stretch row
+holds no row of the pair's specification. It names the pair's stretch row
 model_line10, which is missed at all five corners and gates nothing, the
-park current at ff and 85 C, the missed design aims, and the work not built
-yet: the variants pa3 (a third stacked device) and pa_dual (a second antenna
-port) with their cores and faults. The crossings of the
-specification's ranges are in doc/crossings.rst.
+park current at ff and 85 C, the missed design aims, pa3's model rows and
+drawn core with the faults that come with them, and the variant pa_dual (a
+second antenna port) with its fault, which is not built yet. The crossings
+of the specification's ranges are in doc/crossings.rst for the pair and
+doc/crossings_pa3.rst for pa3.
 
 The output power came back above its row on the per-finger netlist by
 lower drain loads (8.8 and 70 ohm instead of 11 and 103 ohm) and an M1 and
@@ -154,6 +161,96 @@ inverter and M1 stay near 1.31 V at fast_cold, because drv overshoots the
 10 %, come from the gate drive feeding through M1's gate-drain capacitance,
 which the wider M1 raised. The retunes and attempts, with those of the park
 mode and the burst start, are recorded in doc/failures.rst.
+
+## The three-device variant, pa3
+
+pa3 stacks three sg13_lv_nmos switches: M1 at the bottom (drain n1), M2 in
+the middle (drain n2) and M3 on top (drain dtop). Each has its own class-E
+network and drain supply, vbot 0.32 V, vmid 0.64 V and vtop 0.96 V, scaled
+together. M3 sits in the kit's isolbox with its p-well on n2 and its deep
+n-well on dtop, so none of its junctions sees more than its own
+drain-source voltage. Both upper gates take a tracking bias, a threshold
+replica standing on the supply below, so that M2 and M3 turn off at every
+supply point. The predriver is the pair's drawn block, unchanged.
+
+```
+ vdd12 ------+----------------------+---------------------+
+             |                      |                     |
+        +----+---------+      +-----+------------+   +----+-------+
+ in ----| pa_predriver |-drv->| pa3_core         |<--| pa3_bias   |
+ (pad)  | (the pair's, |      | last inverter    |   | park gate, |
+        |  drawn)      |      | gbot -> M1 (n1)  |   | replicas   |
+        |              |      | g2 -> M2 (n2)    |   | on vbot    |
+        |              |      | g3 -> M3 (dtop)  |   | and vmid,  |
+        |              |      | Cg2, Cg3         |   | wake kick  |
+        +----+---------+      +--n1----n2---dtop-+   +----+-------+
+             |                   |     |     |  isolbox   |
+ en ---------+-------------------|-----|-----|------------+
+                                 |     |     |
+                           +-----+-----+-----+------------+
+            vbot --------->| pa3_network                  |
+            vmid --------->| Lfb, Lfm, Lft, shunt trims   |---> out (pad)
+            vtop --------->| M_A (T), M_B (T), M_C        |     50 ohm
+                           +------------------------------+
+```
+
+The table below gives the worst value of each row over the five corners of
+signoff/pa3.toml (the pair's four and slow_hot_bcs). Every figure comes from
+`signoff run signoff/pa3.toml` on this machine, with the predriver as its
+extracted layout and pa3_core, pa3_bias and pa3_network as schematics, with
+the wire estimates of pa3_top. pa3_core is not drawn yet. The drain supplies
+are scaled together as each row states.
+
+| Row | Condition | Worst | Corner | Limit | Margin |
+|---|---|---|---|---|---|
+| Output power | all supplies at 95 % | 8.63 dBm | slow_hot | at least 8 dBm | 0.63 dB |
+| Drain efficiency | nominal supplies | 39.3 % | slow_hot | at least 30 % | 9.3 points |
+| Drain efficiency, 10 mismatch samples | nominal supplies | 43.4 % | tt | at least 30 % | 13.4 points |
+| Drain efficiency, stretch | nominal supplies, tt | 43.5 % | tt | at least 40 % | 3.5 points |
+| Total DC power, predriver included | nominal supplies | 46.2 mW | tt | at most 50 mW | 3.8 mW |
+| Peak Vgs, Vgd and Vds of M1, from rest | all supplies at 105 % | 1.298 V (Vgs) | fast_cold | at most 1.32 V | 22 mV |
+| Peak Vgs, Vgd and Vds of M2, from rest | all supplies at 105 % | 0.894 V (Vds) | slow_cold | at most 1.32 V | 426 mV |
+| Peak Vgs, Vgd and Vds of M3, from rest | all supplies at 105 % | 0.989 V (Vgd) | fast_cold | at most 1.32 V | 331 mV |
+| Peak Vgd of M3, 10 mismatch samples | all supplies at 105 % | 0.785 V | tt | at most 1.32 V | 535 mV |
+| Peak drain or source to its own bulk, from rest | all supplies at 105 % | 1.62 V | fast_cold | at most 2.7 V | 1.08 V |
+| Amplitude line, 25 to 100 % | four points | 0.518 dB | slow_hot | at most 1 dB | 0.48 dB |
+| Phase movement, 25 to 100 % | four points | 17.8 deg | slow_cold | at most 20 deg | 2.2 deg |
+| Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0034 | slow_cold | above 1 | 0.0034 |
+| Swing with no drive, output open | rails ramped from zero | 0.13 mV | slow_hot | at most 1 mV | 0.87 mV |
+| Output step, supplies 50 to 100 % | whole circuit | 6.33 to 6.60 dB | all corners | 4.02 to 8.02 dB | 1.42 dB |
+| Model rows (line, phase, saturated power, stretch line from 10 %) | model | not measured | | | pending |
+| Bottom gate edge (project row) | corner's supplies | 60.4 ps | slow_hot_bcs | at most 70 ps | 9.6 ps |
+| Bottom gate duty cycle (project row) | corner's supplies | 48.3 to 51.8 % | all corners | 47 to 53 % | 1.2 points |
+| Last inverter, largest pair (project row) | all supplies at 105 % | 1.299 V | fast_cold | at most 1.32 V | 21 mV |
+| Predriver's last stage, largest pair (project row) | all supplies at 105 % | 1.294 V | fast_cold | at most 1.32 V | 26 mV |
+| Isolation forward bias, drive (project row) | all supplies at 105 % | 0.071 V | fast_cold | at most 0.3 V | 0.23 V |
+| Park current, en low (project row) | pad low, at the rail or driven | 0.48 uA | slow_hot | at most 5 uA | 4.52 uA |
+| Largest pair in park (project row) | 100 and 105 % | 1.262 V | fast_cold | at most 1.32 V | 58 mV |
+| Largest pair, burst sequence, wake, en falling and toggling (project row) | all supplies at 105 % | 1.302 V | fast_cold | at most 1.32 V | 18 mV |
+| Drain or source to bulk, the same runs (project row) | all supplies at 105 % | 1.64 V | fast_cold | at most 2.7 V | 1.06 V |
+| Isolation forward bias, the same runs (project row) | all supplies at 105 % | 0.085 V | fast_cold | at most 0.3 V | 0.21 V |
+| Wake time (project row) | carrier running, 105 % | 19.8 ns | slow_cold | at most 50 ns | 30.2 ns |
+| Top gate up before the first drive pulse (project row) | carrier running, 105 % | 2.74 ns ahead | fast_cold | at least 0 ns | 2.74 ns |
+| Park delay, en falling to both gates parked (project row) | carrier running, 105 % | 23.2 to 36.6 ns | fast_cold, slow_cold | 15 to 40 ns | 3.4 ns |
+| Upper gates after en low for 12 cycles (project row) | carrier running, 105 % | 1.09 % | slow_hot | at most 2 % | 0.91 points |
+| Largest pair, carrier start with supplies up (project row) | all supplies at 105 % | 1.299 V | fast_cold | at most 1.32 V | 21 mV |
+| Drain to bulk, carrier start (project row) | all supplies at 105 % | 1.62 V | fast_cold | at most 2.7 V | 1.08 V |
+| Isolation forward bias, carrier start (project row) | all supplies at 105 % | -0.010 V | slow_cold | at most 0.3 V | 0.31 V |
+| Branch impedances of the matches (project rows) | tt, nominal capacitors | 10.0, 80.4 and 99.7 ohm | tt | within 5 % and 5 deg | met |
+
+At tt with nominal supplies pa3 gives 9.93 dBm at 43.5 % drain efficiency,
+with 22.6 mW from the drain supplies and 23.6 mW in the predriver. Against
+its budget in the plan, the output at the worst corner with 95 % supplies
+(8.63 dBm) misses the 9.5 dBm aim by 0.87 dB, and the total DC power at tt
+(46.2 mW) is within 50 mW. The upper switches carry less than the budget
+gave them (M2 10.3 mA and M3 3.9 mA mean at tt), because their gate biases
+are held low enough that the stack does not oscillate at rest with the
+output open. The datasheet's section 12 gives the budget, the upper
+switches' turn-off at low supply, the switch currents and losses, and the
+failed attempts. The variant's open items in `signoff/pending` are its
+model rows, its drawn core and the faults that come with them, so `signoff
+run signoff/pa3.toml` ends SIGNOFF OPEN. Its planted fault, the top gate's
+wake kick wired to the middle gate's node, is caught by the row g3_lead.
 
 ## Tools and set-up
 
@@ -167,7 +264,7 @@ Two commands set up and check the design:
 
 ```
 make sim     # layout and model, then the drive bench at the typical corner
-make test    # what CI runs: own tests, layout, model, four signoff runs, pending list
+make test    # what CI runs: own tests, layout, model, five signoff runs, pending list
 ```
 
 `make layout` draws the core, the predriver and the bias block with
@@ -225,11 +322,11 @@ release runs above.
 
 | Folder | Contents |
 |---|---|
-| pa/ | one subcircuit a file: pa_predriver, pa_core, pa_bias, pa_network, and pa_top above them |
+| pa/ | one subcircuit a file: pa_predriver, pa_core, pa_bias, pa_network, pa_inductor, and pa_top above them; pa3_core, pa3_bias, pa3_network and pa3_top for the three-device variant |
 | layout/ | the KLayout scripts of the core, the predriver and the bias block, their extraction and their plots |
 | model/ | the Verilog-A switch, the model's core netlist and its characterisation |
-| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, park, burst, start, core, network, predriver, bias), the model's command bench, the measurement code, and the crossings configuration and script |
+| benches/ | ngspice testbenches (drive, amlin, stability, quiet, function, park, burst, start, core, network, predriver, bias), pa3's testbenches (the same names with pa3_ in front, and threshold), the model's command bench, the measurement code, and the crossings configurations and script |
 | tables/ | device sweeps for gm/ID, on-resistance and capacitance |
-| signoff/ | the locked limits, the amplifier's configuration, one for each drawn block, and the pending list |
+| signoff/ | the locked limits, the pair's and pa3's configurations, one for each drawn block, and the pending list |
 | tests/ | tests of the measurement, model, table, crossing, extraction and datasheet-table code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet with its plots and generated tables, design review, failure notes and the crossings results |
+| doc/ | datasheet with its plots and generated tables, design review, failure notes and the crossings results of both variants |
