@@ -1672,6 +1672,11 @@ The supply currents then scale with the supply. At tt vmid's current is
 1.12 mA at 25 % and 6.26 mA at full supply, and vtop's 0.85 and 3.86 mA
 (amlin bench).
 
+The amlin bench, like the pair's, takes cycles 30 to 40 after en rises. Its
+window was checked against a scratch run of 100 cycles measured over cycles
+90 to 100, at slow_cold and slow_hot where the wake is slowest: the line
+error and phase movement differ by at most 0.04 dB and 0.1 deg.
+
 12.5 Isolation of M3
 --------------------
 

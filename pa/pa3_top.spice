@@ -39,8 +39,8 @@ cwgbot   gbot  vss   100f     $ M1's gate bus, as the pair's drawn bus
 cwn1     n1    vss   60f      $ 20 um TopMetal1 band for 151 mA peak, and the route to Lfb and M_A
 cwn2     n2    vss   30f      $ 20 um of Metal5 for 36 mA peak, and the route to Lfm and M_B
 cwdtop   dtop  vss   30f      $ 10 um of Metal5 for 17 mA peak, and the route to Lft and M_C
-cwg2     g2    vss   10f
-cwg3     g3    vss   10f
+cwg2     g2    vss   10f      $ bias block to the middle gate, 80 um
+cwg3     g3    vss   10f      $ bias block to the top gate, 80 um
 
 rwn1     n1    n1n   0.065    $ the pair's band, 0.054 ohm, and 10 squares of TopMetal2 route
 rwn2     n2    n2n   0.10     $ strap 0.09 ohm, and 10 squares of 10 um TopMetal2 route
