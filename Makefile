@@ -96,7 +96,7 @@ crossings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks' configurations and the amplifier's run at once, each in
+# The drawn blocks' configurations and both variants' runs at once, each in
 # its own build/signoff folder. Their logs are kept apart by -Otarget.
 SIGNOFF_RUNS := $(DRAWN:%=signoff-%) signoff-pa signoff-pa3
 
@@ -110,7 +110,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff pending
+# The project's own tests run beside the layout and the sign-off runs, and
+# the pending list is printed once both have ended.
+test:
+	$(MAKE) --no-print-directory -j2 -Otarget unit signoff
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

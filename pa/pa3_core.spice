@@ -10,8 +10,8 @@
 * The pair's stage with a wider pull-down. M1 is narrower than the pair's, so
 * the gate's fall led its rise less and the duty cycle rose to 53.5 % at
 * slow_hot_bcs with the drawn predriver.
-XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=420u   l=0.13u  ng=42   $ duty 52.0 % at slow_hot_bcs, 95 %
-XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=680u   l=0.13u  ng=68   $ 66.7 ps rise into M1 at slow_hot_bcs
+XMN1  gbot  drv   vss    vss    sg13_lv_nmos  w=420u   l=0.13u  ng=42   $ duty 51.8 % at slow_hot_bcs, 95 %
+XMP1  gbot  drv   vdd12  vdd12  sg13_lv_pmos  w=680u   l=0.13u  ng=68   $ 60.4 ps rise into M1 at slow_hot_bcs
 
 * -----------------------------------------------------------------------------
 *  Switches

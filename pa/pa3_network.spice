@@ -22,8 +22,8 @@ xlft   dtop  vtop  pa_inductor l=5.063n             $ C3 = 0.45 pF, 4.86 nH + 0.
 * -----------------------------------------------------------------------------
 *  Class-E shunt trims
 * -----------------------------------------------------------------------------
-* Each node is held above its C so that the drains peak near 2.5 times their
-* supply, as in the pair. At dtop this holds M3's gate-drain, and at n2 the
+* Each node is held above its C so that the drains peak at 2.3 to 2.9 times
+* their supply at 105 % (drive bench), against 3.65 times untrimmed. At dtop this holds M3's gate-drain, and at n2 the
 * trim books the isolbox junctions from dtop, which take about 0.25 pF from
 * n2. A larger n1 trim keeps the gate drive's feedthrough small against the
 * bottom branch at low supply, where it sets the phase movement.
