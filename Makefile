@@ -94,7 +94,7 @@ crossings: layout
 #  CI
 # -----------------------------------------------------------------------------
 unit:
-	$(PYTHON) -m pytest -q tests
+	nice -n 10 $(PYTHON) -m pytest -q tests
 
 # The drawn blocks' configurations and both variants' runs at once, each in
 # its own build/signoff folder. Their logs are kept apart by -Otarget.
@@ -105,6 +105,11 @@ signoff: layout model
 
 signoff-%:
 	signoff run signoff/$*.toml
+
+# pa.toml's run is the longest, so pa3's run and the project's tests take
+# the cores that it leaves idle.
+signoff-pa3:
+	nice -n 10 signoff run signoff/pa3.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
