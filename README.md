@@ -311,12 +311,20 @@ of the predriver, and 11 min 12 s for the planted faults, each of which then
 rebuilt every block), and `signoff run` of signoff/pa_core.toml,
 signoff/pa_predriver.toml and signoff/pa_bias.toml with --release took
 107 s, 118 s and 70 s one after another. A fault now rebuilds only the block
-it patches, and `make test` runs the four configurations at once. The whole
-of `.ci/run` on a clean clone, with an empty HOME and the Python packages
-installed afresh, took 24 min 56 s of wall time on the same machine (300
-tests passed, all four configurations SIGNOFF PASS with 41 of 41 rows on the
-amplifier, every planted fault caught), and its values equal those of the
-release runs above.
+it patches.
+
+`make test` runs the project's tests and the five configurations at once,
+with pa3's run and the tests at a lower priority, because pa.toml's run is
+the longest. The whole of `.ci/run` on a clean clone, with an empty HOME
+and the Python packages installed afresh, took 23 min 23 s of wall time on
+this machine's 8 cores (380 tests passed; pa_core, pa_predriver, pa_bias
+and pa.toml SIGNOFF PASS with 41 of 41 rows on the pair and every planted
+fault caught; pa3.toml SIGNOFF OPEN on its three model rows alone, with 45
+of 48 items passed and its fault caught). In that run pa.toml took 12 min
+40 s for its rows and 8 min 16 s for its faults, and pa3.toml 18 min 12 s
+for its rows and 3 min 47 s for its fault. The pair's values equal those of
+its release runs above, and pa3's those of its table. Before the priorities
+were set, the same run took 29 min 38 s.
 
 ## Layout of the repository
 
