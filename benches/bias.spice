@@ -8,6 +8,7 @@ bias : top gate level and settling after en rises
 .include build/extract/pa_core.spice
 .include build/extract/pa_predriver.spice
 .include pa/pa_bias.spice
+.include pa/pa_input.spice
 .include pa/pa_top.spice
 
 .param t_step = 2n

@@ -10,6 +10,7 @@ core : drawn core driven by the predriver into the load networks
 .include pa/pa_bias.spice
 .include pa/pa_inductor.spice
 .include pa/pa_network.spice
+.include pa/pa_input.spice
 .include pa/pa_top.spice
 
 .param period    = 416.6667p

@@ -4,6 +4,7 @@ predriver : bottom gate edges and duty cycle at 2.4 GHz
 * =============================================================================
 
 * pad estimate and the routes of pa_top
+.include pa/pa_input.spice
 .include pa/pa_top.spice
 
 .param period = 416.6667p

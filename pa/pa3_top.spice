@@ -20,11 +20,8 @@ xiso    n2    dtop  vss    isolbox  w=24u  l=14u
 * -----------------------------------------------------------------------------
 *  Pads and routes
 * -----------------------------------------------------------------------------
-cpadin   in    vss   100f     $ input pad
+xinput   in    drvp  drv   en    vss  pa_input
 cpadout  out   vss   100f     $ output pad
-cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
-cwen     en    vss   10f      $ enable to the first stage and the bias block, 100 um
-rwdrv    drvp  drv   0.574    $ the drawn predriver's last stage 0.508 ohm, 6 squares
 
 * -----------------------------------------------------------------------------
 *  Core wire estimates

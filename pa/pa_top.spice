@@ -38,16 +38,10 @@ rwgnd    vssc  vss   0.047    $ strap 0.036 ohm, 10 squares
 *  Input pad and the routes from the predriver and bias block
 * -----------------------------------------------------------------------------
 * Kept apart so that the block benches, which leave out the networks, load
-* the same wiring as pa_top. The last stage's rail and ground straps sit
-* inside the predriver, where a capacitance-only extraction leaves them out,
-* so rwdrv carries the larger of its pull-up path (rail 0.257 and drain 0.251
-* ohm) and pull-down path (0.200 and 0.266 ohm) in series with drv.
+* the same wiring as pa_top.
 
 .subckt pa_links in drvp drv gtopb gtop en vss
-cpadin   in    vss   100f     $ input pad
-cwdrv    drv   vss   15f      $ predriver to last inverter, 60 um
+xinput   in    drvp  drv   en    vss  pa_input
 cwgtop   gtop  vss   5f       $ bias divider to the top gate, 40 um
-cwen     en    vss   10f      $ enable to the first stage and the divider, 100 um
-rwdrv    drvp  drv   0.574    $ last stage 0.508 ohm, 6 squares
 rwgtop   gtopb gtop  5.14     $ strap from the divider's tap 5.1 ohm, 4 squares
 .ends pa_links
