@@ -1591,6 +1591,16 @@ efficiency, with 22.6 mW from the three drain supplies and 23.6 mW in the
 predriver, the last inverter and the bias block. The second and third
 harmonics at the output are at -22.6 and -36.6 dBc.
 
+The upper gates' biases follow a rise of the drain supplies slowly, because
+each replica node is charged up through its 1.5 kohm feed while its diode
+pulls it down at once. In the drive bench, whose supplies ramp from zero in
+20 ns and whose window is 30 to 40 cycles after the ramp, g2 is still
+rising by about 1 mV a window. A scratch run at slow_hot with 95 % supplies
+and 44 more cycles gave 8.65 dBm over cycles 170 to 180, against 8.62 dBm
+in the bench's window, so the window reads the output 0.03 dB low. The
+function bench's 50 to 100 % step is held by its row, and how fast the
+biases follow a faster envelope is not checked.
+
 12.3 Budget
 -----------
 
