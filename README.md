@@ -316,14 +316,15 @@ it patches.
 `make test` runs the project's tests and the five configurations at once,
 with pa3's run and the tests at a lower priority, because pa.toml's run is
 the longest. The whole of `.ci/run` on a clean clone, with an empty HOME
-and the Python packages installed afresh, took 23 min 23 s of wall time on
+and the Python packages installed afresh, took 25 min 43 s of wall time on
 this machine's 8 cores (380 tests passed; pa_core, pa_predriver, pa_bias
 and pa.toml SIGNOFF PASS with 41 of 41 rows on the pair and every planted
 fault caught; pa3.toml SIGNOFF OPEN on its three model rows alone, with 45
-of 48 items passed and its fault caught). In that run pa.toml took 12 min
-40 s for its rows and 8 min 16 s for its faults, and pa3.toml 18 min 12 s
-for its rows and 3 min 47 s for its fault. The pair's values equal those of
-its release runs above, and pa3's those of its table. Before the priorities
+of 48 items passed and its fault caught). In that run pa.toml took 13 min
+21 s for its rows and 9 min 27 s for its faults, and pa3.toml 19 min 55 s
+for its rows and 4 min 23 s for its fault. The pair's values equal those of
+its release runs above, and pa3's those of its table. An earlier run of the
+same configurations took 23 min 23 s, and before the priorities
 were set, the same run took 29 min 38 s.
 
 ## Layout of the repository
