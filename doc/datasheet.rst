@@ -620,7 +620,7 @@ so the first gate pulses are short and the networks ring up gently. At 105 %
 drain supplies the start bench gives the largest pairs and M1's largest
 current peak below (start bench, extracted blocks, ``signoff run
 signoff/pa.toml --release``), so the carrier may start at any drain supply
-up to 105 %.
+up to 105 % from a pad that has rested at 0 V since the supplies came up.
 
 .. list-table::
    :header-rows: 1
@@ -661,6 +661,13 @@ The largest pair is the last inverter's at every corner. With the 8.1 pF
 termination of the first cut the same start peaked at 1.435 V on M2 at
 fast_cold. The project rows carrier_start and carrier_start_bulk hold these
 at every corner.
+
+A carrier that stops for a few periods with en high and the supplies up,
+and then starts again, fails the 1.32 V limit on M2's drain to source,
+because the termination is still charged when the carrier returns to
+networks at rest (Design failures and their fixes, section 7.7). With en
+high the carrier therefore stops only after both drain supplies have ramped
+to zero (section 6.5).
 
 6.7 Input held at the rail
 --------------------------

@@ -18,7 +18,7 @@ added D1 to D7, and a review of the plan's later sections added P1 to P5.
 A review of the burst landing, with scratch runs of en falling and toggling,
 the output at zero supply and the per-finger extraction, added B1 to B4, and
 a review of the plan for a third device and a second antenna path added T1
-to T4.
+to T4. Restart runs of the carrier with the supplies up added C1.
 
 2 Findings
 ==========
@@ -262,8 +262,8 @@ that covers it.
        runs the burst order (en, carrier, supplies ramped from zero in
        20 ns). The input termination's capacitor, now 49 pF, widens the
        first gate pulses gently, so a carrier that starts with the supplies
-       up peaks at 1.280 V on M2 at fast_cold and 105 %. The datasheet
-       states the sequence and its timing.
+       up from a rested pad peaks at 1.280 V on M2 at fast_cold and 105 %.
+       The datasheet states the sequence and its timing.
      - drive bench from rest (the locked stress rows), burst bench (project
        rows burst_stress and burst_bulk), start bench (project rows
        carrier_start and carrier_start_bulk), every corner at 105 %.
@@ -478,3 +478,9 @@ that covers it.
        before the first drive pulse.
      - rows g3_lead and burst_iso_forward of signoff/pa3.toml at every
        corner; the planted fault pa3_top_kick_on_b2.
+   * - C1
+     - A carrier stopped for 3 periods and restarted, en high and 105 %
+       supplies, takes M2's drain-source to 1.53 V at fast_cold.
+     - serious
+     - None. The carrier stops only after the supplies ramp to zero.
+     - datasheet section 6.6, no bench.

@@ -422,9 +422,10 @@ because its charging sets how fast the first gate pulses widen.
 
 With the final predriver the carrier start peaks at 1.280 V on M2 and 1.312
 V on the last inverter at fast_cold (start bench, extracted core, signoff
-run of signoff/pa.toml), so the carrier may start at any drain supply up to
-105 %. Benches that judge only settled cycles (amlin, function, model,
-predriver) start the termination at the carrier's mean.
+run of signoff/pa.toml). The start bench begins from a pad that has rested
+at 0 V, and a restart from a charged termination is note 7.7. Benches that
+judge only settled cycles (amlin, function, model, predriver) start the
+termination at the carrier's mean.
 
 7.5 Top gate lowered by the header
 ----------------------------------
@@ -451,6 +452,35 @@ no more than 0.3 mV above the sequence's at any corner (burst bench, five
 corners, scratch runs). Single pairs of M2 can read higher in the fall run
 (0.667 against 0.581 V drain to source at slow_hot) while staying well under
 the largest.
+
+7.7 Carrier restarted with the supplies up (open)
+-------------------------------------------------
+With en high and both drain supplies at 105 %, a carrier that ran for 24
+periods, stopped for 3 periods (1.25 ns) and then started again took M2's
+drain-source voltage to 1.53 V at fast_cold on the second cycle after the
+restart, against the 1.32 V limit. A 1 ps source edge gave the same. Stops
+of 2, 5 and 7 periods read 1.51, 1.36 and 1.35 V, a stop of 1 period 1.32 V,
+and stops of 12 or 24 periods 1.20 V. After a 3-period stop, ff at 85 C read
+1.45 V and tt 1.34 V, both with a 1.26 V rail. Drain to bulk peaked at 2.23
+V, within its 2.7 V limit. These are restart runs outside the sign-off, with
+the start bench's supplies, enable, load and 30 ps source edges, the
+predriver, core and bias block extracted and the networks as schematics.
+Their deck is not kept, and no bench stops and restarts the carrier.
+
+The termination's 49 pF discharges through its own 50 ohm and the source's
+50 ohm in about 5 ns, while the networks ring down in about 1 ns. A carrier
+that returns within a few nanoseconds finds the pad's mean still near its
+running level, so the first gate pulses are near full width and meet
+networks at rest. The top drain then overshoots while M1 holds the
+intermediate node low. The gentle start of note 7.4 needs an empty
+termination. With the termination at its running charge and the networks
+at rest, the same start read 1.48 V on M2 at fast_cold, against 1.20 V from
+a rested pad.
+
+The burst sequence stops the carrier only after both drain supplies have
+ramped to zero, and no requirement is missed within it, so the circuit is
+unchanged. The datasheet's section 6.6 (Carrier start with the supplies
+up) allows a carrier stop with en high only in that order.
 
 8 Margin
 ========
