@@ -260,8 +260,8 @@ row holds the harmonics.
      - Second (dBc)
      - Third (dBc)
    * - tt
-     - -22.4
-     - -39.0
+     - -22.3
+     - -38.9
    * - slow_hot
      - -25.5
      - -39.2
@@ -270,7 +270,7 @@ row holds the harmonics.
      - -39.2
    * - fast_cold
      - -19.4
-     - -39.0
+     - -38.9
    * - slow_hot_bcs
      - -21.7
      - -36.8
@@ -355,7 +355,7 @@ the output there is the gate drive fed through M1's gate-drain capacitance
 (the envelope floor of section 6.5), which the drain supplies do not pay
 for. At the four points of the amlin bench on transistors (25, 50, 75 and
 100 %) vbot sources current at every corner, least at fast_cold and 25 %
-(0.041 mA) (amlin bench, extracted blocks, ``signoff run signoff/pa.toml
+(0.042 mA) (amlin bench, extracted blocks, ``signoff run signoff/pa.toml
 --release``).
 
 6.3 Envelope response
@@ -376,13 +376,13 @@ corner are listed below (function bench, extracted blocks,
    * - tt
      - 6.060
    * - slow_hot
-     - 5.773
+     - 5.774
    * - slow_cold
      - 5.428
    * - fast_cold
-     - 6.150
+     - 6.151
    * - slow_hot_bcs
-     - 5.876
+     - 5.877
 
 6.4 Park mode
 -------------
@@ -528,28 +528,28 @@ current peak (burst bench, extracted blocks, ``signoff run signoff/pa.toml
    * - tt
      - 12.7
      - 1.254
-     - 1.654
-     - 237.5
+     - 1.655
+     - 237.7
    * - slow_hot
      - 15.2
      - 1.210
      - 1.356
-     - 159.4
+     - 159.5
    * - slow_cold
      - 15.2
      - 1.237
      - 1.263
-     - 173.0
+     - 173.1
    * - fast_cold
      - 10.6
      - 1.311
-     - 1.912
-     - 327.2
+     - 1.913
+     - 327.3
    * - slow_hot_bcs
      - 11.5
-     - 1.213
-     - 1.539
-     - 151.3
+     - 1.214
+     - 1.540
+     - 151.4
 
 The top gate sets the wake time at every corner except slow_cold, where
 the output is the later of the two (15.2 ns against 14.0 ns for the top
@@ -585,19 +585,19 @@ burst bench on transistors and the line from the switch model (both
    * - tt
      - -10.19
      - 20.5
-     - 1.073
+     - 1.072
    * - slow_hot
-     - -10.66
+     - -10.65
      - 20.1
      - 1.196
    * - slow_cold
-     - -9.94
-     - 19.4
-     - 1.336
+     - -9.93
+     - 19.3
+     - 1.335
    * - fast_cold
      - -9.80
      - 20.3
-     - 1.006
+     - 1.005
    * - slow_hot_bcs
      - -10.28
      - 19.8
@@ -605,7 +605,7 @@ burst bench on transistors and the line from the switch model (both
 
 The gate drive feeds through M1's gate-drain capacitance into the bottom
 network whatever the drain supplies, so the output cannot fall below the
-floor. The floor lies 19.4 to 20.5 dB under full output, about where a line
+floor. The floor lies 19.3 to 20.5 dB under full output, about where a line
 through the origin puts the 10 % point, so the 10 % point stands above its
 line and the stretch row model_line10 is missed at every corner (section
 10.6).
@@ -634,28 +634,28 @@ up to 105 % from a pad that has rested at 0 V since the supplies came up.
    * - tt
      - 0.922
      - 1.253
-     - 1.606
+     - 1.607
      - 223.0
    * - slow_hot
      - 0.600
      - 1.210
      - 1.284
-     - 161.7
+     - 161.8
    * - slow_cold
      - 0.650
-     - 1.235
+     - 1.236
      - 1.169
-     - 177.2
+     - 177.4
    * - fast_cold
      - 1.192
      - 1.308
-     - 1.859
-     - 294.5
+     - 1.860
+     - 294.7
    * - slow_hot_bcs
      - 0.686
      - 1.212
-     - 1.482
-     - 153.9
+     - 1.483
+     - 154.0
 
 The largest pair is the last inverter's at every corner. With the 8.1 pF
 termination of the first cut the same start peaked at 1.435 V on M2 at
@@ -761,7 +761,7 @@ for every pair (drive bench, extracted blocks, ``signoff run signoff/pa.toml
      - 0.029
    * - M1 drain to source
      - 0.858
-     - 0.819
+     - 0.820
      - 0.852
      - 0.899
      - 0.845
@@ -778,27 +778,27 @@ for every pair (drive bench, extracted blocks, ``signoff run signoff/pa.toml
    * - M2 gate to drain
      - 0.952
      - 0.893
-     - 0.900
+     - 0.901
      - 1.007
      - 0.903
      - 1.32
      - 0.313
    * - M2 drain to source
-     - 0.850
+     - 0.851
      - 0.581
      - 0.688
-     - 1.070
+     - 1.071
      - 0.723
      - 1.32
-     - 0.250
+     - 0.249
    * - Drain or source to bulk
      - 1.654
      - 1.355
      - 1.262
-     - 1.889
+     - 1.890
      - 1.539
      - 2.7
-     - 0.811
+     - 0.810
    * - Last inverter, largest pair (project row)
      - 1.254
      - 1.209
@@ -828,7 +828,7 @@ fixes, section 7.2). The pairs that the load networks set stay at or under
 margin (section 11).
 
 Neither switch turns on at zero voltage. At tt with nominal supplies M1
-turns on with 0.291 V on the intermediate node and M2 with 0.714 V across
+turns on with 0.291 V on the intermediate node and M2 with 0.715 V across
 it (drive bench, extracted blocks, ``signoff run signoff/pa.toml --release``).
 A turn-on spike sets the peak current in the core's switch ground, which
 carries M1's source current. At fast_cold with 105 % supplies the mean is
@@ -903,7 +903,13 @@ the intermediate node and the top drain. By the current-density rules of the
 SG13G2 Process Specification, section 2.15, the ground band (TopMetal1
 12.78 um and TopMetal2 10.6 um wide) carries 361 mA and the intermediate
 band (11.48 and 10.3 um) 337 mA. M2 sits above the intermediate band, 18.3
-um above M1's row. The contacts, vias and column metal hold M1's 64.6 mA
+um above M1's row. A ptap runs under M2 and M1 in the gap between their gate
+bars, strapped in Metal1 past M1's right end to the ground band, so that no
+part of M2's N+Activ is more than 13.7 um from a substrate tie (at most 20
+um by rule LU.b of the SG13G2 Layout Rules, section 7.2). The source and
+drain stripes of each switch are 0.24 um apart on Metal3 to Metal5, the
+space that rules M3.e to M5.e (section 5.17) set beside lines wider than
+0.39 um. The contacts, vias and column metal hold M1's 64.6 mA
 mean, and the bands also hold its 327 mA peak (section 7). The layout
 script's header gives the arithmetic.
 
@@ -916,11 +922,11 @@ node, 0.036 ohm on the switch ground and 0.191 ohm on the top drain, each
 with 0.011 ohm of route added.
 
 ``signoff run signoff/pa_core.toml --release`` passes DRC with no violation,
-matches LVS with 6 devices and 7 ports, and extracts 967.7 fF of wiring
+matches LVS with 6 devices and 7 ports, and extracts 961 fF of wiring
 capacitance. Its row on the core bench holds the bottom gate's 10 to 90 %
-edge to 70 ps, with 68.86 ps at slow_hot (extracted core driven by the
+edge to 70 ps, with 68.85 ps at slow_hot (extracted core driven by the
 extracted predriver into the load networks). The same row of ``signoff run
-signoff/pa.toml --release`` reads 69.09 ps at slow_hot_bcs.
+signoff/pa.toml --release`` reads 69.08 ps at slow_hot_bcs.
 
 8.2 Drawn predriver
 -------------------
@@ -994,7 +1000,7 @@ violation, matches LVS with 15 devices and 5 ports, and extracts 48.5 pF of
 wiring capacitance, most of it in parallel with the banks. Its row runs the
 core bench with the drawn predriver into the drawn core and the load
 networks, and holds the bottom gate's edge to 70 ps. The edge reads 52.60
-ps at tt, 68.86 ps at slow_hot, 61.66 ps at slow_cold and 39.09 ps at
+ps at tt, 68.85 ps at slow_hot, 61.65 ps at slow_cold and 39.09 ps at
 fast_cold.
 
 8.3 Drawn bias block
@@ -1209,8 +1215,8 @@ The junction terms are close to physical. Their built-in potentials, 0.51 to
 kit's 0.71 V for the junction's floor and 0.79 V for its trench edge. The
 gradings, 0.215 to 0.305, sit slightly below the kit's 0.31 (floor) and
 0.27 (trench edge), because one term stands for the kit's three junction
-parts. The constant on the intermediate node (mid to ground below, 225 to
-329 fF) is only partly physical against the 399 fF of wiring that the
+parts. The constant on the intermediate node (mid to ground below, 219 to
+323 fF) is only partly physical against the 393 fF of wiring that the
 extraction puts from that node to ground, because the flattest junction part
 trades against it. On the top drain the constant sits at or near its floor
 of zero (0 to 1.3 fF) against 4.6 fF of wiring. alpha (0.94 to 5.5) is a
@@ -1304,7 +1310,7 @@ missed row for the bias and drive benches at any crossing. The least output
 power at 95 % supplies is 8.72 dBm and the slowest bottom gate edge 69.1 ps,
 both at ss_hot_bcs, and M1's gate peaks at 1.29 V at ff_cold_wcs (drive
 bench). The predriver bench, whose drains hang on their bond wires with no
-network and which no row holds, reads a 70.1 ps fall at ss_hot_bcs and a
+network and which no row holds, reads a 70.2 ps fall at ss_hot_bcs and a
 53.0 % duty cycle at ff_hot_low, where the drive bench reads 69.1 ps and
 52.7 %. The four network rows missed at every crossing, where the
 capacitors sit at their corners (M_A's real part 8.22 to 9.35 ohm against
@@ -1338,13 +1344,13 @@ release runs of the configurations named.
      - Cg's series rppd returns to the intermediate node instead of ground,
        in the schematic and the layout alike
      - pout
-     - 6.617 dBm at slow_cold, 4 of 5 corners below the limit, 8.609 dBm
+     - 6.619 dBm at slow_cold, 4 of 5 corners below the limit, 8.610 dBm
        at fast_cold (``signoff run signoff/pa.toml --release``)
    * - gate_bars_metal5
      - gate bars stacked to Metal5 instead of Metal2, which LVS cannot see
      - gbot_edge
-     - 72.72 ps at slow_hot_bcs and 72.42 ps at slow_hot, against 69.09
-       and 68.87 ps clean, 2 of 5 corners above the limit
+     - 72.72 ps at slow_hot_bcs and 72.41 ps at slow_hot, against 69.08
+       and 68.86 ps clean, 2 of 5 corners above the limit
        (``signoff run signoff/pa.toml --release``)
    * - last_inverter_quarter
      - last inverter at a quarter of its fingers, in the schematic and the
@@ -1396,15 +1402,15 @@ signoff/pa.toml --release``).
      - Caught
    * - tt
      - +0.156
-     - +1.277
+     - +1.278
      - yes
    * - slow_hot
      - +0.376
-     - +4.021
+     - +4.023
      - yes
    * - slow_cold
      - +0.280
-     - +3.469
+     - +3.471
      - yes
    * - fast_cold
      - +0.088
@@ -1412,7 +1418,7 @@ signoff/pa.toml --release``).
      - yes
    * - slow_hot_bcs
      - +0.201
-     - +3.779
+     - +3.781
      - yes
 
 Every clean error is positive, so none masks the fault. At fast_cold the
@@ -1457,7 +1463,7 @@ The following are not checked by any run of the project:
 
 The pending list, which CI prints, holds no row of the specification. It
 names the stretch row model_line10, which is missed on the model at all
-five corners (1.006 to 1.336 dB, worst at slow_cold, against 1 dB) and gates
+five corners (1.005 to 1.335 dB, worst at slow_cold, against 1 dB) and gates
 nothing. Before the wider M1 it was missed at three corners (0.909 to
 1.128 dB). Below about 20 % supply the output no longer falls in proportion
 to the supplies, because the bottom gate's swing feeds through M1's
@@ -1495,7 +1501,7 @@ Design failures and their fixes, section 8.
      - Met
    * - 1
      - output power at least 8.5 dBm at every corner with 95 % supplies
-     - 8.716 dBm at slow_hot_bcs (drive bench)
+     - 8.717 dBm at slow_hot_bcs (drive bench)
      - yes
    * - 2
      - every stress pair at most 1.29 V

@@ -278,6 +278,24 @@ now makes the same slip in the layout (en's track runs on to the
 pull-down's gate) and rebuilds it, so LVS still matches and the burst
 bench reads a 59.8 ns wake at tt with 105 % supplies against the 50 ns row.
 
+4.11 Stripe space and M2's substrate tie
+----------------------------------------
+The switches' source and drain stripes stood 0.22 um apart on Metal3 to
+Metal5, under the 0.24 um that rules M3.e to M5.e of the SG13G2 Layout
+Rules, section 5.17, set beside lines wider than 0.39 um, and the far edge
+of M2's N+Activ lay 29.8 um from the only ptap, M1's, against the 20 um of
+LU.b (section 7.2). The kit's KLayout deck, which signoff's drc runs, reports
+neither: its LU.b passes an N+Activ shape that reaches the 20 um zone
+anywhere, and its M3.e to M5.e found nothing on these stripes. The stripes
+now stand 0.24 um apart, and a ptap between the gate bars of M1 and M2,
+strapped in Metal1 to the ground band, holds M2 within 13.7 um. Together the
+wider space and the tie took 6 fF off the intermediate node's 399 fF to
+ground (project extraction). On ``signoff run signoff/pa.toml --release`` M2's drain to
+source at fast_cold went from 1.070 to 1.071 V, drain to bulk from 1.889 to
+1.890 V and the phase movement on the model from 18.64 to 18.65 deg, while
+the output power at slow_hot_bcs rose from 8.716 to 8.717 dBm and the
+bottom gate's edge fell from 69.09 to 69.08 ps.
+
 5 Benches
 =========
 

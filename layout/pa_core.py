@@ -69,7 +69,9 @@ output = globals().get("output", "build/gds/pa_core.gds")
 layout, top, layer = begin("pa_core")
 
 FINGER = 10.0         # finger width
-HALF = 4.89           # switch source stripe top; the drain stripe starts at 5.11
+HALF = 4.88           # switch source stripe top; the drain stripe starts at 5.12,
+                      # 0.24 um apart, as M3.e to M5.e ask beside lines over
+                      # 0.39 um (SG13G2 Layout Rules, section 5.17)
 SPLIT = 4.0           # inverter stripes, kept 2 um apart for less gate load
 
 
@@ -152,7 +154,9 @@ X_M1 = X_GBOT + 2.5
 M1_END = X_M1 + 216 * PITCH + 0.30
 M1_MID = (X_M1 + M1_END) / 2
 X_M2 = round((M1_MID - (36 * PITCH + 0.30) / 2) / 0.01) * 0.01
-Y_M2 = Y_ROW + 18.3                # intermediate band 4.8 um wider, M2 within LU.b of its tie
+Y_M2 = Y_ROW + 18.3                # intermediate band 4.8 um wider
+Y_TIE = Y_ROW + 13.65              # ptap between M1 and M2, midway between their gate bars
+X_STRAP = M1_END + 0.5             # its ground strap, right of M1, down to the ground band
 MID_TOP = Y_M2 - 1.0
 GROUND_LOW = Y_ROW - 8.6
 M2_END = X_M2 + 36 * PITCH + 0.30
@@ -202,6 +206,19 @@ gate_bars(X_M2, X_GTOP + 2.0, Y_M2)
 gate_bus(X_GTOP, X_GTOP + 2.0, Y_M2, "Metal4")
 topvia_rows(X_M2, M2_END, Y_M2, "source")
 topvia_rows(X_M2, M2_END, Y_M2, "drain")
+
+# -----------------------------------------------------------------------------
+#  Substrate tie of M2
+# -----------------------------------------------------------------------------
+# M2 reaches 29.8 um above M1's tie, and LU.b (SG13G2 Layout Rules, section
+# 7.2) holds every part of N+Activ within 20 um of a ptap, so a ptap runs
+# under M2 and M1 in the gap between their gate bars (M2's far edge 13.7 um
+# from it). It is Metal1 only, as TopVia1 here would land on the intermediate
+# band; a Metal1 strap right of M1 takes it down to a TopVia1 stack under the
+# ground band.
+pcell("ptap1", X_M2, Y_TIE, w=f"{X_STRAP + 1.8 - X_M2:.2f}u", l="1u")
+box("Metal1", X_STRAP, Y_ROW - 2.34, X_STRAP + 1.8, Y_TIE + 0.97)
+stack(X_STRAP, Y_ROW - 2.34, X_STRAP + 1.8, Y_ROW + 3.5, "Metal1", "TopMetal1")
 
 # -----------------------------------------------------------------------------
 #  Cg and its series rppd

@@ -64,14 +64,14 @@ because the networks are a schematic. The drain supplies are 0.32 V and
 | Peak Vgs of M2, from rest | both supplies at 105 % | 1.008 V | fast_cold | at most 1.32 V | 312 mV | predriver, core and bias extracted |
 | Peak Vgd of M2, from rest | both supplies at 105 % | 1.007 V | fast_cold | at most 1.32 V | 313 mV | predriver, core and bias extracted |
 | Peak Vgd of M2, 10 mismatch samples | both supplies at 105 % | 0.954 V | tt | at most 1.32 V | 366 mV | predriver, core and bias extracted |
-| Peak Vds of M2, from rest | both supplies at 105 % | 1.070 V | fast_cold | at most 1.32 V | 250 mV | predriver, core and bias extracted |
+| Peak Vds of M2, from rest | both supplies at 105 % | 1.071 V | fast_cold | at most 1.32 V | 249 mV | predriver, core and bias extracted |
 | Peak drain or source to bulk, from rest | both supplies at 105 % | 1.89 V | fast_cold | at most 2.7 V | 0.81 V | predriver, core and bias extracted |
 | Amplitude line, 25 to 100 % | four points | 0.380 dB | slow_cold | at most 1 dB | 0.62 dB | predriver, core and bias extracted |
 | Phase movement, 25 to 100 % | four points | 18.6 deg | slow_hot_bcs | at most 20 deg | 1.4 deg | predriver, core and bias extracted |
 | Stability factor mu, 0.1 to 12 GHz | input at threshold | 1.0044 | slow_cold | above 1 | 0.0044 | predriver, core and bias extracted |
 | Swing with no drive, output open | rails ramped from zero | 0.15 mV | slow_hot | at most 1 mV | 0.85 mV | predriver, core and bias extracted |
 | Output step, supplies 50 to 100 % | whole circuit | 5.43 to 6.15 dB | all corners | 4.02 to 8.02 dB | 1.41 dB | predriver, core and bias extracted |
-| Model amplitude line, 25 to 100 % | 2.5 % steps | 0.263 dB | slow_cold | at most 1 dB | 0.74 dB | model core, predriver and bias extracted |
+| Model amplitude line, 25 to 100 % | 2.5 % steps | 0.262 dB | slow_cold | at most 1 dB | 0.74 dB | model core, predriver and bias extracted |
 | Model phase movement, 25 to 100 % | 2.5 % steps | 18.6 deg | slow_hot_bcs | at most 20 deg | 1.4 deg | model core, predriver and bias extracted |
 | Model amplitude line, 10 to 100 %, stretch | 2.5 % steps | 1.336 dB | slow_cold | at most 1 dB | missed by 0.34 dB | model core, predriver and bias extracted |
 | Model against transistors, saturated power | corner's supplies | 0.376 dB | slow_hot | at most 0.5 dB | 0.12 dB | model core, and predriver, core and bias extracted |
@@ -99,7 +99,7 @@ running and the supplies up.
 
 At tt with nominal supplies the output is 9.89 dBm with 52.3 % drain
 efficiency, the predriver takes 25.4 mW, and the second and third harmonics
-are at -22.4 and -39.0 dBc (drive bench, extracted blocks). With the carrier
+are at -22.3 and -38.9 dBc (drive bench, extracted blocks). With the carrier
 running and both drain supplies at zero the output is -10.2 dBm at tt, 20.5
 dB under full output (burst bench). The datasheet, doc/datasheet.rst, holds
 every row with its margin, the model's parameters and agreement at each
@@ -136,8 +136,8 @@ others extracted around it:
 
 | Configuration | Row | Worst | Corner | Limit | Area |
 |---|---|---|---|---|---|
-| signoff/pa_core.toml | bottom gate's 10 to 90 % edge, core bench | 68.9 ps | slow_hot | at most 70 ps | 10710 um^2 |
-| signoff/pa_predriver.toml | bottom gate's 10 to 90 % edge, core bench | 68.9 ps | slow_hot | at most 70 ps | 360260 um^2 |
+| signoff/pa_core.toml | bottom gate's 10 to 90 % edge, core bench | 68.8 ps | slow_hot | at most 70 ps | 10710 um^2 |
+| signoff/pa_predriver.toml | bottom gate's 10 to 90 % edge, core bench | 68.8 ps | slow_hot | at most 70 ps | 360260 um^2 |
 | signoff/pa_bias.toml | en rising to the top gate within 1 % of 0.75 of the rail | 16.9 ns | slow_hot | at most 25 ns | 2726 um^2 |
 
 The predriver's rail decoupling (912 pF) is thick-oxide NMOS, because the
