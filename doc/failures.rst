@@ -290,11 +290,11 @@ anywhere, and its M3.e to M5.e found nothing on these stripes. The stripes
 now stand 0.24 um apart, and a ptap between the gate bars of M1 and M2,
 strapped in Metal1 to the ground band, holds M2 within 13.7 um. Together the
 wider space and the tie took 6 fF off the intermediate node's 399 fF to
-ground (project extraction). On ``signoff run signoff/pa.toml --release`` M2's drain to
-source at fast_cold went from 1.070 to 1.071 V, drain to bulk from 1.889 to
-1.890 V and the phase movement on the model from 18.64 to 18.65 deg, while
-the output power at slow_hot_bcs rose from 8.716 to 8.717 dBm and the
-bottom gate's edge fell from 69.09 to 69.08 ps.
+ground (project extraction). On ``signoff run signoff/pa.toml --release``
+M2's drain to source at fast_cold went from 1.070 to 1.071 V, drain to bulk
+from 1.889 to 1.890 V and the phase movement on the model from 18.64 to
+18.65 deg, while the output power at slow_hot_bcs rose from 8.716 to
+8.717 dBm and the bottom gate's edge fell from 69.09 to 69.08 ps.
 
 5 Benches
 =========

@@ -215,7 +215,10 @@ topvia_rows(X_M2, M2_END, Y_M2, "drain")
 # under M2 and M1 in the gap between their gate bars (M2's far edge 13.7 um
 # from it). It is Metal1 only, as TopVia1 here would land on the intermediate
 # band; a Metal1 strap right of M1 takes it down to a TopVia1 stack under the
-# ground band.
+# ground band. The ptap runs on over the strap so that its own Metal1 (0.03
+# to 0.97 um up the PCell) joins it. The strap is 1.8 um wide for one column
+# of TopVia1, starts level with M1's tie stack and stops 0.68 um inside the
+# ground band's TopMetal1, whose top edge is 4.18 um up the row.
 pcell("ptap1", X_M2, Y_TIE, w=f"{X_STRAP + 1.8 - X_M2:.2f}u", l="1u")
 box("Metal1", X_STRAP, Y_ROW - 2.34, X_STRAP + 1.8, Y_TIE + 0.97)
 stack(X_STRAP, Y_ROW - 2.34, X_STRAP + 1.8, Y_ROW + 3.5, "Metal1", "TopMetal1")
